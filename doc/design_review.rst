@@ -1,0 +1,231 @@
+Design review findings
+======================
+
+This table carries the findings R1 to R9 of the document "Design review of the
+buffer architecture" against the plan "tahsize architecture". For each finding
+we give the failing case, its severity as the design review grades it, the fix
+and what checks it in this project. Most of the checks belong to parts that are
+not built yet. For those we name the part that will carry the check and the
+pending row in ``signoff/pending`` that holds it meanwhile. The rows of the
+specification stand there as ``buffer_50p:spec:ROW`` until a bench measures
+them.
+
+In this first slice we have the specification reader, the sizing, the first
+hand sizing of buffer_50p, the equations with their tests at one operating point
+at tt_27, the block's SPICE subcircuit, the Magic layout and the signoff
+configuration of buffer_50p. Its ``signoff run`` does DRC, LVS, extraction and
+LEF. No bench exists yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - severity
+     - checked now
+   * - R1
+     - serious
+     - in part, at tt_27 only
+   * - R2
+     - serious
+     - first schematic run only
+   * - R3
+     - serious
+     - first schematic run only
+   * - R4
+     - serious
+     - no
+   * - R5
+     - serious
+     - no
+   * - R6
+     - serious
+     - no
+   * - R7
+     - moderate
+     - no
+   * - R8
+     - moderate
+     - no
+   * - R9
+     - moderate
+     - no
+
+
+R1. Rest currents do not follow W/L ratios
+------------------------------------------
+
+:Case: At L = 0.15 um, M8a with 1.35 V across it passes 8.4 times what the W/L
+   ratio to the M4a diode predicts at tt_27, and 26 times at ff_85. A sizing
+   with k = 0.5 by W/L then has a real k of about 13 at ff_85. The tail has no
+   rest point and the detector stays on after a step.
+:Severity: serious
+:Fix: Every rest current (I8, I7, MP and MN) is read from the device tables at
+   the device's own length and drain voltage. M8 is drawn at 0.5 um or longer,
+   and MP no longer shares the length of M4a. The first hand sizing draws M8a at
+   1 um, M8b at 4 um, MP at 0.5 um and M4a at 2 um.
+:Checked by: The tests of ``tahsize/equations.py`` compare the mirror currents
+   with one ngspice operating point at tt_27. They do not reach the short length
+   or ff_85 of this case. The test at L = 0.15 um and ff_85 needs the device
+   tables of the issue "Hand equations, device tables, the load study and the
+   start point", which are not built. The pending rows of the device tables, of
+   iq and of the m4a_widened fault hold it meanwhile.
+
+
+R2. The NMOS pair has no headroom at the top of the range
+---------------------------------------------------------
+
+:Case: At IN = 1.65 V and tt_27 an NMOS input of 100/2 at 0.25 uA has its
+   source at 1.043 V. A diode-connected pfet load of 100/0.5 drops 0.731 V, so
+   M1a keeps only 26 mV across it. At sf_m40 its drain falls below its source,
+   and follower_error fails at the top of the range at every cold corner.
+:Severity: serious
+:Fix: The hard constraint ``1.8 V - |VSD4a| >= 1.65 V - VGS1a + 4 Ut`` holds at
+   all 15 corners, with its mirror image on VDS4b at IN = 0.15 V. The load
+   configuration is the first study, with a triode load on a biased gate and a
+   mirror whose gate is shifted below its drain, both in nfet_01v8 and
+   pfet_01v8.
+:Checked by: The first hand sizing takes the level-shifted mirror for the upper
+   half. M3a and M4a share a gate node G, which the NMOS source follower M9a,
+   biased by M10a from the IBN mirror, holds one gate-source voltage below the
+   drain of M4a. The drain of M4a then sits near VDD, which answers this case
+   in principle. The lower half keeps a plain diode-connected NMOS mirror,
+   because an NMOS diode drops only about 0.5 V and leaves the PMOS pair its
+   headroom at IN = 0.15 V. A quick ngspice DC sweep of this sizing at tt_27,
+   on the schematic, followed the input within 1 mV from 0.35 V to 1.25 V and
+   was off by about +0.7 mV at 1.65 V. This is a first observation from a
+   schematic run and not a sign-off figure. Nothing checks the 15 corners yet.
+   The load study will carry the constraint and the follower bench the row. The
+   pending rows of the load study and of follower_error hold it meanwhile.
+
+
+R3. One pair is starved over most of the range
+----------------------------------------------
+
+:Case: At IN = 1.6 V and tt_27 the PMOS pair is cut off and MN carries only
+   leakage. MP must carry the same, so node A must rise about 0.35 V. The upper
+   half supplies that only as an input error of 0.35 V / A1, about 26 mV at
+   A1 = 13.5. Meeting 5 mV needs A1 of 60 to 70, and there the current spread
+   between the halves is about 500 times, so iq_mismatch fails.
+:Severity: serious
+:Fix: The equations carry the single-pair error and the turn-off room of each
+   gate node. A1 is sized from the range ends, and dV is bounded by matching
+   area booked in the layout budget, about 1,200 um2 of gate at A1 = 31. If the
+   bare output stage of the letter cannot meet follower_error and iq_mismatch
+   together, shown by equations and simulation, we size a class-AB control
+   between A and B as a rival design that keeps M1 to M8, MP and MN.
+:Checked by: The schematic sweep of R2 shows this finding at the low end. The
+   output was off by -12.5 mV at 0.15 V and by -25 mV at 0.25 V. There the NMOS
+   pair is starved and MP carries only leakage, so MN cannot be turned down to
+   match it. This too is a first observation from a schematic run and not a
+   sign-off figure. The load study and the optimiser will carry the check at
+   IN = 0.15, 0.2, 1.6 and 1.65 V. Both are not built, and the pending rows of
+   follower_error and iq_mismatch hold the finding meanwhile, as the fix asks.
+
+
+R4. Phase margin collapses at the starved input levels
+------------------------------------------------------
+
+:Case: At IN = 0.2 V the output stage carries 8 % of its rest current at tt_27
+   and 0.6 % at fs_m40. A Miller capacitor sized at 0.7 V, 1.56 pF a half,
+   leaves about 5 degrees at 0.2 V before the right-half-plane zero, and
+   positive feed-forward at fs_m40.
+:Severity: serious
+:Fix: The poles, the zero and the phase margin are computed at every probe
+   level with the output current that the starved half leaves. CC is chosen
+   inside the window that all levels allow.
+:Checked by: Nothing yet. The first hand sizing has no CC. The stability
+   equations need the device tables, and the loop-gain bench does not exist.
+   The test of the equation against the loop-gain probe at 0.2 V and fs_m40
+   will come with the equations on the device tables and the loopgain bench.
+   The pending rows of phase_margin and of the loopgain bench hold it
+   meanwhile.
+
+
+R5. CI does not fit its time on two cores
+-----------------------------------------
+
+:Case: Three designs need about 1,000 signoff ngspice starts, the faults about
+   35, and a replay through ``signoff sim`` with Monte Carlo about 550 more. At
+   about 4.5 s of model loading a start, that is 104 CPU-minutes, or 52 minutes
+   on two cores before DRC, LVS, extraction and installs.
+:Severity: serious
+:Fix: The Monte Carlo replay runs in the project's own looping process, one
+   ngspice start per condition. Only nominal figures go through
+   ``signoff sim``, and the three designs run as parallel make jobs.
+:Checked by: Not measured yet. Today's ``signoff run`` of buffer_50p runs no
+   bench, so its time does not yet show the budget. This first slice records
+   the count of starts and the time of a whole signoff run in its closing note
+   once CI runs. The benches' issue records them again when the benches exist.
+
+
+R6. An open M8b drain need not break the falling slew rate
+----------------------------------------------------------
+
+:Case: With no CC, MN of 20/2 and a 1 uA static tail, node B still charges fast
+   enough that MN slews the 50 pF load at 6 to 7 V/us with the drain of M8b
+   open. slew_fall passes and the fault is not caught, so signoff fails a sound
+   design.
+:Severity: serious
+:Fix: The step bench prints boost_rise and boost_fall, the peak current of each
+   edge over its rest value, in the supply pin that the load does not use. The
+   project adds binding rows that hold each at 10 or more. The m8b_drain_open
+   fault names boost_fall, and a second entry names lvs. CC is never added to
+   make a fault visible.
+:Checked by: Nothing yet. The step bench, its boost figures and the project's
+   rows for them are not built, and neither is the m8b_drain_open fault. The
+   schematic step with the drain of M8b open, kept as a case, has not been run.
+   The pending rows of the step bench, of slew_fall and of the m8b_drain_open
+   fault hold it meanwhile.
+
+
+R7. The swapped-edge patch touches a file that CI never runs
+------------------------------------------------------------
+
+:Case: The swap_edges patch swaps the measures in the optimiser's step
+   template. CI does not run the optimiser, so the replay compares two unchanged
+   records and passes.
+:Severity: moderate
+:Fix: The replay re-evaluates the committed sizing in CI through tahsize's own
+   templates, reader and corner reduction. It checks the fresh figures against
+   the run record and compares them with the hand-written benches.
+:Checked by: The swap_edges fault, run against the replay test. The optimiser,
+   its templates, the replay test and the fault are all not built. The first
+   sizing is a hand sizing with no run record, so there is nothing to replay
+   yet. The pending rows of the replay test and of the swap_edges fault hold it
+   meanwhile.
+
+
+R8. Monte Carlo figures cannot agree within 3 % between independent draws
+-------------------------------------------------------------------------
+
+:Case: An offset of about 8 mV at 3 sigma from 40 samples has a standard error
+   of about 11 %. Two independent sets then differ by about 1.3 mV and meet
+   0.5 mV only about 30 % of the time. The largest of 40 quiescent samples can
+   differ by a factor of 2.
+:Severity: moderate
+:Fix: Zero-mismatch figures are compared at 3 % or 0.5 mV. Statistics of 40
+   samples are compared within a band set by the sample count, the mean within
+   3 sigma / sqrt(40) plus 0.5 mV and sigma within 35 %. The optimiser accepts
+   the mismatch rows only when a second, disjoint set of 40 seeds also passes.
+:Checked by: The replay test, which is not built. The pending row of the replay
+   test holds it meanwhile, beside the pending rows of offset and iq_mismatch.
+
+
+R9. One bench set cannot name three cells, and the cold overlap escapes the probe
+---------------------------------------------------------------------------------
+
+:Case: The decks instantiate their cell by name, so benches written for
+   buffer_50p void every run of buffer_20p and buffer_200p. Apart from that, at
+   ss_m40 and sf_m40 both pairs conduct only between 0.59 and 0.69 V. No probe
+   level of the first table fell there, so every probe at those corners
+   measured a loop biased by leakage.
+:Severity: moderate
+:Fix: Each design gets a generated wrapper ``dut`` through ``[spice] include``,
+   and the benches instantiate ``xdut``. The locked phase_margin row gains the
+   level 0.65 V, the loop-gain bench prints ugf_hz and sweeps from 0.01 Hz, and
+   the optimiser also evaluates the centre of each corner's overlap.
+:Checked by: The run ``signoff run --only spec`` through the wrapper. The
+   wrapper ``signoff/NAME.dut.spice``, the benches and the designs buffer_20p
+   and buffer_200p are not built, so this run has not been made. The locked
+   phase_margin row already lists 0.65 V among its levels. The pending rows of
+   the wrapper, of phase_margin and of the two designs hold it meanwhile.

@@ -1,0 +1,1 @@
+"""Sizing, views and sign-off of the sky130 rail-to-rail buffer."""

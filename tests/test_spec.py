@@ -1,0 +1,107 @@
+from pathlib import Path
+
+import pytest
+
+from tahsize import spec
+
+COMMITTED = Path(__file__).resolve().parent.parent / "specs" / "buffer_50p.toml"
+
+
+def write(tmp_path, old="", new=""):
+    text = COMMITTED.read_text()
+    assert old in text
+    path = tmp_path / "case.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def fails(path, key):
+    with pytest.raises(spec.SpecError) as error:
+        spec.load(path)
+    assert key in str(error.value)
+    assert path.name in str(error.value)
+
+
+# COMMITTED SPEC
+def test_committed():
+    loaded = spec.load(COMMITTED)
+    assert (loaded.name, loaded.kit) == ("buffer_50p", "sky130")
+    assert loaded.load_pf == 50 and loaded.vdd_v == 1.8
+    assert (loaded.quiescent_max_ua, loaded.ibn_ua, loaded.ibp_ua) == (10, 0.5, 0.5)
+    assert (loaded.input_min_v, loaded.input_max_v) == (0.15, 1.65)
+    assert loaded.path == COMMITTED
+    assert len(loaded.sha256) == 64 and int(loaded.sha256, 16) >= 0
+
+
+def test_frozen():
+    with pytest.raises(AttributeError):
+        spec.load(COMMITTED).vdd_v = 3.3
+
+
+# FILE AND SYNTAX
+def test_missing_file(tmp_path):
+    fails(tmp_path / "absent.toml", "absent.toml")
+
+
+def test_garbled(tmp_path):
+    fails(write(tmp_path, "vdd_v = 1.8", "vdd_v = = 1.8"), "TOML")
+
+
+def test_missing_key(tmp_path):
+    fails(write(tmp_path, "vdd_v = 1.8\n"), "supply.vdd_v")
+
+
+def test_missing_table(tmp_path):
+    fails(write(tmp_path, "[load]\ncapacitance_pf = 50\n"), "[load]")
+
+
+def test_unknown_key(tmp_path):
+    fails(write(tmp_path, "capacitance_pf", "capacitance_pff"), "load.capacitance_pff")
+
+
+def test_unknown_table(tmp_path):
+    fails(write(tmp_path, "[input]", "[output]\nswing_v = 1\n[input]"), "output")
+
+
+# VALUES
+def test_kit(tmp_path):
+    fails(write(tmp_path, '"sky130"', '"nokit"'), "kit")
+
+
+def test_bool(tmp_path):
+    fails(write(tmp_path, "vdd_v = 1.8", "vdd_v = true"), "supply.vdd_v")
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_not_finite(tmp_path, value):
+    fails(write(tmp_path, "capacitance_pf = 50", f"capacitance_pf = {value}"),
+          "load.capacitance_pf")
+
+
+@pytest.mark.parametrize("value", ["0", "-50"])
+def test_load_not_positive(tmp_path, value):
+    fails(write(tmp_path, "capacitance_pf = 50", f"capacitance_pf = {value}"),
+          "load.capacitance_pf")
+
+
+def test_load_just_inside(tmp_path):
+    path = write(tmp_path, "capacitance_pf = 50", "capacitance_pf = 1e-3")
+    assert spec.load(path).load_pf == 1e-3
+
+
+def test_input_empty(tmp_path):
+    fails(write(tmp_path, "max_v = 1.65", "max_v = 0.15"), "input.max_v")
+
+
+def test_input_above_supply(tmp_path):
+    fails(write(tmp_path, "max_v = 1.65", "max_v = 1.85"), "input.max_v")
+
+
+def test_bias_at_budget(tmp_path):
+    path = write(tmp_path, "ibn_ua = 0.5\nibp_ua = 0.5", "ibn_ua = 5\nibp_ua = 5")
+    assert spec.load(path).ibp_ua == 5
+
+
+def test_bias_past_budget(tmp_path):
+    path = write(tmp_path, "ibn_ua = 0.5\nibp_ua = 0.5", "ibn_ua = 5\nibp_ua = 5.001")
+    fails(path, "current.quiescent_max_ua")

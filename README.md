@@ -1,0 +1,48 @@
+# tahsize
+
+tahsize sizes, draws and signs off a rail-to-rail output buffer with dynamic current biasing on sky130, after the letter "Compact low-power high-slew-rate buffer for LCD driver applications". One specification file (load, supply, current budget, bias currents, input range) goes in. A sized SPICE subcircuit, a Magic layout script with its built layout, and a LEF view come out. The schematic, symbol, Verilog-A model and datasheet follow in later releases.
+
+The first design is buffer_50p, a 50 pF buffer at 1.8 V from a hand sizing.
+
+## On a fresh machine
+
+Build buffer_50p from its committed sizing and sign it off:
+
+```
+make views signoff
+```
+
+Run the tests, which also build every view from source and sign every design off:
+
+```
+make test
+```
+
+`.ci/run` installs what these need and runs `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 | the tahsize package, installed into .venv by `make setup` |
+| ngspice | the equation tests |
+| Magic with the sky130A kit under PDK_ROOT | the device generators and the layout build |
+| signoff | the project's sign-off: DRC, LVS, extraction, LEF and the specification table |
+
+signoff is the project's sign-off command and is needed on the machine. Only a run whose last line is SIGNOFF PASS signs a design off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which `make test` prints at its end.
+
+## Layout
+
+| path | what it is |
+|---|---|
+| specs/NAME.toml | the specification that a sizing is made for |
+| designs/NAME/sizing.toml | the sizing, with the hash of its specification |
+| designs/NAME/NAME.spice | the block's subcircuit, written by `tahsize views`, the schematic for LVS |
+| designs/NAME/NAME.tcl | the Magic script of the layout, written by `tahsize views` |
+| designs/NAME/NAME.lef | the LEF from the built layout, compared with a fresh one by signoff |
+| build/NAME/ | the built .mag, GDS and LEF (not committed) |
+| signoff/NAME.toml | the signoff configuration, including the locked NAME.limits.toml |
+| signoff/pending | every row, design and fault not met or not built yet |
+| doc/ | design notes and the project's table of the design review |
+
+The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing, run `make views`, build, and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout signs off clean.
