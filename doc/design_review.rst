@@ -36,7 +36,7 @@ LEF. No bench exists yet.
      - no
    * - R5
      - serious
-     - no
+     - layout checks only
    * - R6
      - serious
      - no
@@ -90,11 +90,12 @@ R2. The NMOS pair has no headroom at the top of the range
    drain of M4a. The drain of M4a then sits near VDD, which answers this case
    in principle. The lower half keeps a plain diode-connected NMOS mirror,
    because an NMOS diode drops only about 0.5 V and leaves the PMOS pair its
-   headroom at IN = 0.15 V. A quick ngspice DC sweep of this sizing at tt_27,
-   on the schematic, followed the input within 1 mV from 0.35 V to 1.25 V and
-   was off by about +0.7 mV at 1.65 V. This is a first observation from a
-   schematic run and not a sign-off figure. Nothing checks the 15 corners yet.
-   The load study will carry the constraint and the follower bench the row. The
+   headroom at IN = 0.15 V. The schematic sweep
+   ``tests/cases/schematic/follower_sweep.sp`` at tt_27 follows the input
+   within 3.4 mV from 0.35 V to 1.65 V, and within 0.14 mV at the top end. This
+   is a schematic run at one corner and not a sign-off figure. Nothing checks
+   the 15 corners yet. The load study will carry the constraint and the
+   follower bench the row. The
    pending rows of the load study and of follower_error hold it meanwhile.
 
 
@@ -113,10 +114,10 @@ R3. One pair is starved over most of the range
    bare output stage of the letter cannot meet follower_error and iq_mismatch
    together, shown by equations and simulation, we size a class-AB control
    between A and B as a rival design that keeps M1 to M8, MP and MN.
-:Checked by: The schematic sweep of R2 shows this finding at the low end. The
-   output was off by -12.5 mV at 0.15 V and by -25 mV at 0.25 V. There the NMOS
-   pair is starved and MP carries only leakage, so MN cannot be turned down to
-   match it. This too is a first observation from a schematic run and not a
+:Checked by: The schematic sweep of R2 shows this finding at the low end.
+   The output is off by -9.1 mV at 0.15 V and by -14.5 mV at 0.30 V. There the
+   NMOS pair is starved and MP carries only leakage, so MN cannot be turned
+   down to match it. This too is a schematic run at one corner and not a
    sign-off figure. The load study and the optimiser will carry the check at
    IN = 0.15, 0.2, 1.6 and 1.65 V. Both are not built, and the pending rows of
    follower_error and iq_mismatch hold the finding meanwhile, as the fix asks.
@@ -133,7 +134,11 @@ R4. Phase margin collapses at the starved input levels
 :Fix: The poles, the zero and the phase margin are computed at every probe
    level with the output current that the starved half leaves. CC is chosen
    inside the window that all levels allow.
-:Checked by: Nothing yet. The first hand sizing has no CC. The stability
+:Checked by: No stability equation or loop-gain bench exists yet. The
+   schematic case ``tests/cases/schematic/full_step.sp`` shows that the hand
+   sizing, which has no CC, falls into a large-signal limit cycle after a step
+   to 0.7 V at tt_27, fs_m40, ss_m40 and ff_85 (case C2 below), while its
+   operating point at 0.7 V holds when no step disturbs it. The first hand sizing has no CC. The stability
    equations need the device tables, and the loop-gain bench does not exist.
    The test of the equation against the loop-gain probe at 0.2 V and fs_m40
    will come with the equations on the device tables and the loopgain bench.
@@ -152,10 +157,12 @@ R5. CI does not fit its time on two cores
 :Fix: The Monte Carlo replay runs in the project's own looping process, one
    ngspice start per condition. Only nominal figures go through
    ``signoff sim``, and the three designs run as parallel make jobs.
-:Checked by: Not measured yet. Today's ``signoff run`` of buffer_50p runs no
-   bench, so its time does not yet show the budget. This first slice records
-   the count of starts and the time of a whole signoff run in its closing note
-   once CI runs. The benches' issue records them again when the benches exist.
+:Checked by: Not measured with benches yet. The first whole
+   ``signoff run signoff/buffer_50p.toml`` of this slice starts no ngspice run,
+   because no bench exists, and takes about 4 s for DRC, LVS, extraction and
+   LEF. ``.ci/run`` on a fresh clone of this slice takes 24 s. The benches'
+   issue records the count of starts and the time again when the benches
+   exist.
 
 
 R6. An open M8b drain need not break the falling slew rate
@@ -229,3 +236,78 @@ R9. One bench set cannot name three cells, and the cold overlap escapes the prob
    and buffer_200p are not built, so this run has not been made. The locked
    phase_margin row already lists 0.65 V among its levels. The pending rows of
    the wrapper, of phase_margin and of the two designs hold it meanwhile.
+
+
+Cases of the second review
+==========================
+
+A second reading of the plan brought four more cases. We ran the shortest
+schematic simulation that shows each, from the decks in
+``tests/cases/schematic/`` on the first hand sizing, with the ideal bias
+sources of the benches. Each case is a row of the project's own in
+``signoff/buffer_50p.toml`` and stands in ``signoff/pending`` until its bench
+exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - held for the plan
+     - run and result
+     - state
+   * - C1. A step near one end of the range
+     - yes
+     - ``small_step.sp`` at fs_m40 left OUT at 0.198 V 99 us after a 0.2 to
+       0.4 V step, and took 31 us to 90 % of a 1.6 to 1.0 V step
+     - still open, rows slew_small_rise and slew_small_fall
+   * - C2. The detector latches after a step
+     - yes
+     - ``full_step.sp`` leaves OUT at 1.80 V after the step to 1.6 V, and
+       swinging between 0.26 and 1.78 V after the step to 0.7 V, drawing up to
+       1.7 mA, at tt_27. fs_m40, ss_m40 and ff_85 behave alike.
+     - still open, rows step_final_error and powerup_error
+   * - C3. Mismatch at one corner only
+     - yes, in its general form
+     - ``mismatch_iq.sp`` with seeds 1 to 12 gave 4 copies above 10 uA at
+       ff_85, 3 at tt_85, 2 at tt_27 and none at tt_m40
+     - not built yet, rows iq_mismatch_every_corner and the two offset rows
+   * - C4. Fixed bias currents
+     - yes
+     - ``bias_scale.sp`` at tt_85 gave 2.53, 3.23 and 3.83 uA at bias scales
+       of 0.78, 1 and 1.19
+     - not built yet, row iq_bias_range and the bias range of the
+       specification file
+
+C1. Only the starved pair drives its output device near the range ends. With
+OUT at 0.2 V and IN stepped to 0.4 V, MN turns off and MP keeps only what the
+starved NMOS pair gives it. The locked slew rows step between 0.2 and 1.6 V,
+where the needed pair conducts at the end of the step, so they miss this. The
+fix belongs to the class-AB control between A and B of the plan, which the load
+study sizes. The rule for the small-step bench is a 0.2 to 0.4 V rising step and
+a 1.6 to 1.0 V falling step into the load, each held to 2 V/us.
+
+C2. The load must follow the boosted tail. At the end of the 0.7 V segment at
+fs_m40 we read A at 10 mV, C and TA near 0 V and the drain of M8a at 0.96 V.
+The upper detector then sinks more than M3a and M4a can supply, so A stays low
+and MP and the detector draw more than 1 mA until the lower half pulls OUT down
+and the cycle starts again. The hand sizing is therefore a relaxation
+oscillator after a large step, although k at rest is far below 2 and the
+operating point at 0.7 V holds when no step disturbs it. The load study must
+reject any load whose largest current is below the largest boosted tail, and
+the stability study must cover the large-signal recovery of A and B as well as
+the small-signal loop (R4). The rule for the step bench is a final value read
+against the input at the end of each step, including a step that ends at 0.7 V,
+and a power-up run.
+
+C3. signoff draws mismatch samples at the typical corners only, and the spread
+between the halves depends on the corner. For this sizing the spread is larger
+when hot than when cold, which is the reverse of the case's estimate, so the
+worst corner cannot be guessed. The rule for the mismatch bench is 40 fixed
+seeds looped in one ngspice process at every corner, for the quiescent current
+and the offset, held to the same limits.
+
+C4. The benches feed fixed bias currents, and a constant-gm reference gives a
+current that rises with temperature. We state the range 0.78 to 1.19 in
+``specs/buffer_50p.toml``. The quiescent current follows the bias scale almost
+in proportion in the run above. Resistor spread and the mismatch between the
+bias block's outputs are not in that range until the bias block is sized.

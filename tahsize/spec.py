@@ -13,9 +13,10 @@ TABLES = {
     "supply": {"vdd_v": "vdd_v"},
     "current": {"quiescent_max_ua": "quiescent_max_ua", "ibn_ua": "ibn_ua", "ibp_ua": "ibp_ua"},
     "input": {"min_v": "input_min_v", "max_v": "input_max_v"},
+    "bias_range": {"scale_min": "bias_scale_min", "scale_max": "bias_scale_max"},
 }
 POSITIVE = ("load.capacitance_pf", "supply.vdd_v", "current.quiescent_max_ua",
-            "current.ibn_ua", "current.ibp_ua")
+            "current.ibn_ua", "current.ibp_ua", "bias_range.scale_min")
 
 
 class SpecError(ValueError):
@@ -33,6 +34,8 @@ class Spec:
     ibp_ua: float
     input_min_v: float
     input_max_v: float
+    bias_scale_min: float
+    bias_scale_max: float
     path: Path
     sha256: str
 
@@ -115,6 +118,11 @@ def load(path):
         raise SpecError(f"{path}: input.max_v {high:g} is above supply.vdd_v {vdd:g}")
     if low >= high:
         raise SpecError(f"{path}: input.min_v {low:g} must be below input.max_v {high:g}")
+
+    # BIAS RANGE
+    if not fields["bias_scale_min"] <= 1 <= fields["bias_scale_max"]:
+        raise SpecError(f"{path}: bias_range.scale_min {fields['bias_scale_min']:g} and"
+                        f" bias_range.scale_max {fields['bias_scale_max']:g} must hold 1 between them")
 
     # BIAS BUDGET
     # A bias sum equal to the budget passes.

@@ -29,6 +29,7 @@ def test_committed():
     assert loaded.load_pf == 50 and loaded.vdd_v == 1.8
     assert (loaded.quiescent_max_ua, loaded.ibn_ua, loaded.ibp_ua) == (10, 0.5, 0.5)
     assert (loaded.input_min_v, loaded.input_max_v) == (0.15, 1.65)
+    assert (loaded.bias_scale_min, loaded.bias_scale_max) == (0.78, 1.19)
     assert loaded.path == COMMITTED
     assert len(loaded.sha256) == 64 and int(loaded.sha256, 16) >= 0
 
@@ -105,3 +106,13 @@ def test_bias_at_budget(tmp_path):
 def test_bias_past_budget(tmp_path):
     path = write(tmp_path, "ibn_ua = 0.5\nibp_ua = 0.5", "ibn_ua = 5\nibp_ua = 5.001")
     fails(path, "current.quiescent_max_ua")
+
+
+def test_bias_range_just_past_one(tmp_path):
+    assert spec.load(write(tmp_path, "scale_min = 0.78", "scale_min = 1")).bias_scale_min == 1
+    fails(write(tmp_path, "scale_min = 0.78", "scale_min = 1.001"), "bias_range.scale_min")
+    fails(write(tmp_path, "scale_max = 1.19", "scale_max = 0.999"), "bias_range.scale_max")
+
+
+def test_bias_range_missing(tmp_path):
+    fails(write(tmp_path, "scale_max = 1.19", ""), "bias_range.scale_max")
