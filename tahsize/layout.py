@@ -122,9 +122,19 @@ def shape_from_mag(text, kind):
     return UnitShape(bbox, diffusion, strips, pads)
 
 
+def _magic(script, folder, magic):
+    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    try:
+        return subprocess.run(
+            [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(Path(script).resolve())],
+            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+        )
+    except FileNotFoundError:
+        raise LayoutError(f"{magic} not found") from None
+
+
 def probe(kinds, magic="magic"):
     kinds = sorted(set(kinds), key=lambda k: (k.kind, k.w, k.l, k.fingers))
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
     with tempfile.TemporaryDirectory() as folder:
         lines = ["drc off", "snap internal", "load probe -silent"]
         for index, unit in enumerate(kinds):
@@ -136,13 +146,7 @@ def probe(kinds, magic="magic"):
         lines += ["writeall force", "quit -noprompt"]
         script = Path(folder) / "probe.tcl"
         script.write_text("\n".join(lines) + "\n")
-        try:
-            run = subprocess.run(
-                [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-            )
-        except FileNotFoundError:
-            raise LayoutError(f"{magic} not found") from None
+        run = _magic(script, folder, magic)
         cells = dict(re.findall(r"^PROBE (\d+) (\S+)$", run.stdout, re.M))
         shapes = {}
         for index, unit in enumerate(kinds):
@@ -186,19 +190,15 @@ class Drawing:
     def box(self, layer, x1, y1, x2, y2):
         self.paint.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
+    def via(self, layers, cut, pad, x, y):
+        for layer, size in ((layers[0], pad), (layers[2], pad), (layers[1], cut)):
+            self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
     def via1(self, x, y):
-        h = VIA1_PAD // 2
-        self.box("metal1", x - h, y - h, x + h, y + h)
-        self.box("metal2", x - h, y - h, x + h, y + h)
-        c = VIA1 // 2
-        self.box("via1", x - c, y - c, x + c, y + c)
+        self.via(("metal1", "via1", "metal2"), VIA1, VIA1_PAD, x, y)
 
     def via2(self, x, y):
-        h = VIA2_PAD // 2
-        self.box("metal2", x - h, y - h, x + h, y + h)
-        self.box("metal3", x - h, y - h, x + h, y + h)
-        c = VIA2 // 2
-        self.box("via2", x - c, y - c, x + c, y + c)
+        self.via(("metal2", "via2", "metal3"), VIA2, VIA2_PAD, x, y)
 
 
 def unit_kinds(sizing):
@@ -225,7 +225,6 @@ def plan(sizing, shapes):
     drawing = Drawing()
     counters = {}
     tracks = {}
-    spans = []
     y_top = 0
     right_edge = 0
     for row, kind, groups in FLOORPLAN:
@@ -318,7 +317,6 @@ def plan(sizing, shapes):
         drawing.via1(tap_x, side_track[rail])
         tracks.setdefault(rail, []).append((side_track[rail], tap_x))
         right_edge = max(right_edge, tap_right + WELL_MARGIN)
-        spans.append((row, y_top, row_bottom))
         y_top = row_bottom - ROW_GAP
     # SPINES
     nets = list(PORTS) + sorted(n for n in tracks if n not in PORTS)
@@ -348,7 +346,7 @@ def plan(sizing, shapes):
 # MAGIC SCRIPT
 
 PORT_USE = {"VDD": ("power", "inout"), "VSS": ("ground", "inout"), "IN": ("signal", "input"),
-            "OUT": ("signal", "output"), "IBN": ("signal", "input"), "IBP": ("signal", "output")}
+            "OUT": ("signal", "output"), "IBN": ("signal", "input"), "IBP": ("signal", "input")}
 
 
 def script(sizing, drawing, source):
@@ -404,14 +402,7 @@ def build(tcl, folder, magic="magic"):
     name = Path(tcl).stem
     for old in [*folder.glob("*.mag"), folder / f"{name}.gds", folder / f"{name}.lef"]:
         old.unlink(missing_ok=True)
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    try:
-        run = subprocess.run(
-            [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(Path(tcl).resolve())],
-            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-        )
-    except FileNotFoundError:
-        raise LayoutError(f"{magic} not found") from None
+    run = _magic(tcl, folder, magic)
     (folder / "magic.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise LayoutError(f"magic exited with {run.returncode}; see {folder / 'magic.log'}")

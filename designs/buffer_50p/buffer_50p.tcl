@@ -3066,7 +3066,7 @@ box 10800 200 10880 400
 label IBP c metal3
 port make 6
 port use signal
-port class output
+port class input
 
 # WRITE
 writeall force
