@@ -27,7 +27,7 @@ make test
 | Python 3.11 | the tahsize package, installed into .venv by `make setup` |
 | ngspice | the equation tests |
 | Magic with the sky130A kit under PDK_ROOT | the device generators and the layout build |
-| signoff | the project's sign-off: DRC, LVS, extraction, LEF and the specification table |
+| signoff, with Netgen and KLayout | the project's sign-off: DRC, LVS, extraction, LEF and the specification table |
 
 signoff is the project's sign-off command and is needed on the machine. Only a run whose last line is SIGNOFF PASS signs a design off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which `make test` prints at its end.
 
@@ -43,6 +43,7 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | build/NAME/ | the built .mag, GDS and LEF (not committed) |
 | signoff/NAME.toml | the signoff configuration, including the locked NAME.limits.toml |
 | signoff/pending | every row, design and fault not met or not built yet |
-| doc/ | design notes and the project's table of the design review |
+| doc/ | the note on the hand sizing and the project's table of the design review |
+| tests/cases/schematic/ | schematic decks of the first runs, run with tests/cases/schematic/run |
 
 The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing, run `make views`, build, and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout signs off clean.
