@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -116,3 +117,12 @@ def test_bias_range_just_past_one(tmp_path):
 
 def test_bias_range_missing(tmp_path):
     fails(write(tmp_path, "scale_max = 1.19", ""), "bias_range.scale_max")
+
+
+# SIGNOFF ROW OF THE BIAS RANGE
+def test_signoff_bias_row_follows_specification():
+    configuration = tomllib.loads((COMMITTED.parent.parent / "signoff" / "buffer_50p.toml").read_text())
+    rows = [row for row in configuration["spec"] if row["name"] == "iq_bias_range"]
+    assert len(rows) == 1, "signoff/buffer_50p.toml has no single iq_bias_range row"
+    loaded = spec.load(COMMITTED)
+    assert rows[0]["at"]["ibscale"] == [loaded.bias_scale_min, loaded.bias_scale_max]

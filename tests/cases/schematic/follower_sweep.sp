@@ -1,14 +1,9 @@
 * buffer_50p follower sweep at tt_27, schematic
 * Run from the project root: ngspice -b tests/cases/schematic/follower_sweep.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include designs/buffer_50p/buffer_50p.spice
+.include tests/cases/schematic/buffer.sp
 .temp 27
-VDD vdd 0 1.8
 VIN in 0 0.9
-IBN vdd ibn 0.5u
-IBP ibp 0 0.5u
-X1 vdd 0 in out ibn ibp buffer_50p
-CL out 0 50p
 .control
 set num_threads=1
 dc vin 0.15 1.65 0.05

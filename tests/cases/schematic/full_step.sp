@@ -2,14 +2,9 @@
 * Run from the project root: tests/cases/schematic/run tests/cases/schematic/full_step.sp PROCESS TEMP
 * 0.2 to 1.6 V at 20 us, back to 0.2 V at 120 us, up to 0.7 V at 220 us, end at 320 us.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
-.include designs/buffer_50p/buffer_50p.spice
+.include tests/cases/schematic/buffer.sp
 .temp TEMP
-VDD vdd 0 1.8
 VIN in 0 PWL(0 0.2 20u 0.2 20.01u 1.6 120u 1.6 120.01u 0.2 220u 0.2 220.01u 0.7 320u 0.7)
-IBN vdd ibn 0.5u
-IBP ibp 0 0.5u
-X1 vdd 0 in out ibn ibp buffer_50p
-CL out 0 50p
 .ic v(out)=0.2
 .control
 set num_threads=1

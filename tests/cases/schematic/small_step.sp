@@ -2,14 +2,9 @@
 * Run from the project root: tests/cases/schematic/run tests/cases/schematic/small_step.sp PROCESS TEMP
 * Rising 0.2 to 0.4 V at 20 us, then falling 1.6 to 1.0 V at 140 us, each held 100 us.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
-.include designs/buffer_50p/buffer_50p.spice
+.include tests/cases/schematic/buffer.sp
 .temp TEMP
-VDD vdd 0 1.8
 VIN in 0 PWL(0 0.2 20u 0.2 20.01u 0.4 120u 0.4 120.01u 1.6 140u 1.6 140.01u 1.0 240u 1.0)
-IBN vdd ibn 0.5u
-IBP ibp 0 0.5u
-X1 vdd 0 in out ibn ibp buffer_50p
-CL out 0 50p
 .ic v(out)=0.2
 .control
 set num_threads=1
