@@ -21,6 +21,14 @@ def subcircuit(sizing, source):
                 f"X{device.name}_{unit} {device.d} {device.g} {device.s} {device.b} {device.model}"
                 f" W={width} L={_number(device.l)}"
             )
+    if sizing.capacitors:
+        lines.append("* A capacitor's top plate comes first.")
+    for capacitor in sizing.capacitors:
+        for unit in range(1, capacitor.units + 1):
+            lines.append(
+                f"X{capacitor.name}_{unit} {capacitor.top} {capacitor.bottom} {capacitor.model}"
+                f" W={_number(capacitor.w)} L={_number(capacitor.l)}"
+            )
     lines.append(f".ends {sizing.name}")
     return "\n".join(lines) + "\n"
 

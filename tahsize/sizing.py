@@ -5,11 +5,21 @@ from pathlib import Path
 
 KINDS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 BODY = {"nfet": "VSS", "pfet": "VDD"}
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ("VDD", "VSS", "IN", "OUT", "IBN", "IBP")
 
-# KIT LIMITS OF THE TWO DEVICES
+# KIT LIMITS OF THE DEVICES
 W_MIN = 0.42
 L_MIN = 0.15
+# Magic's generator draws a MIM unit from 2 to 30 um on a side.
+CAPACITOR_MIN = 2.0
+CAPACITOR_MAX = 30.0
+
+# KEYS OF A SIZING FILE
+DESIGN_KEYS = {"name", "spec", "spec_sha256", "origin", "load_upper", "load_lower", "split",
+               "rising_path", "detectors", "about"}
+DEVICE_KEYS = {"name", "kind", "d", "g", "s", "w", "l", "fingers", "units"}
+CAPACITOR_KEYS = {"name", "top", "bottom", "w", "l", "units"}
 
 
 class SizingError(ValueError):
@@ -42,12 +52,25 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+    units: int
+
+    model = CAPACITOR
+
+
+@dataclass(frozen=True)
 class Sizing:
     name: str
     spec: str
     spec_sha256: str
     design: dict
     devices: tuple
+    capacitors: tuple = ()
 
     def device(self, name):
         for device in self.devices:
@@ -57,8 +80,10 @@ class Sizing:
 
     def nets(self):
         found = []
-        for device in self.devices:
-            for net in (device.d, device.g, device.s, device.b):
+        terminals = [(d.d, d.g, d.s, d.b) for d in self.devices]
+        terminals += [(c.top, c.bottom) for c in self.capacitors]
+        for nets in terminals:
+            for net in nets:
                 if net not in found:
                     found.append(net)
         return found
@@ -80,17 +105,63 @@ def _count(entry, key, where):
     return value
 
 
+def _unknown(entry, known, where):
+    extra = sorted(set(entry) - known)
+    if extra:
+        raise SizingError(f"{where}: unknown key {', '.join(extra)}")
+
+
+def _net(entry, key, where):
+    net = entry.get(key)
+    if not isinstance(net, str) or not net:
+        raise SizingError(f"{where}: no net for terminal {key}")
+    return net
+
+
+def _capacitors(path, entries, taken):
+    if entries is None:
+        return ()
+    if not isinstance(entries, list):
+        raise SizingError(f"{path}: capacitor must be an array of tables")
+    capacitors = []
+    for index, entry in enumerate(entries):
+        if not isinstance(entry, dict):
+            raise SizingError(f"{path}: capacitor {index} is not a table")
+        where = f"{path}: capacitor {entry.get('name', index)}"
+        _unknown(entry, CAPACITOR_KEYS, where)
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise SizingError(f"{where}: no name")
+        if name in taken:
+            raise SizingError(f"{where}: named twice")
+        capacitor = Capacitor(name, _net(entry, "top", where), _net(entry, "bottom", where),
+                              _number(entry, "w", where), _number(entry, "l", where),
+                              _count(entry, "units", where))
+        for side in (capacitor.w, capacitor.l):
+            if not CAPACITOR_MIN <= side <= CAPACITOR_MAX:
+                raise SizingError(f"{where}: side {side:g} um outside {CAPACITOR_MIN:g} to {CAPACITOR_MAX:g} um")
+        if capacitor.top == capacitor.bottom:
+            raise SizingError(f"{where}: both plates on {capacitor.top}")
+        taken.add(name)
+        capacitors.append(capacitor)
+    return tuple(capacitors)
+
+
 def load(path):
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SizingError(f"{path}: no such sizing file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: cannot read sizing file: {error}") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not valid TOML: {error}") from None
+    _unknown(data, {"design", "device", "capacitor"}, str(path))
     design = data.get("design")
     if not isinstance(design, dict):
         raise SizingError(f"{path}: no [design] table")
+    _unknown(design, DESIGN_KEYS, f"{path}: [design]")
     for key in ("name", "spec", "spec_sha256"):
         if not isinstance(design.get(key), str) or not design[key]:
             raise SizingError(f"{path}: [design] needs {key}")
@@ -99,19 +170,17 @@ def load(path):
         raise SizingError(f"{path}: no [[device]] entries")
     devices = []
     for index, entry in enumerate(entries):
+        if not isinstance(entry, dict):
+            raise SizingError(f"{path}: device {index} is not a table")
         where = f"{path}: device {entry.get('name', index)}"
+        _unknown(entry, DEVICE_KEYS, where)
         name = entry.get("name")
         if not isinstance(name, str) or not name:
             raise SizingError(f"{where}: no name")
         kind = entry.get("kind")
         if kind not in KINDS:
             raise SizingError(f"{where}: kind must be one of {sorted(KINDS)}, got {kind!r}")
-        nets = []
-        for key in ("d", "g", "s"):
-            net = entry.get(key)
-            if not isinstance(net, str) or not net:
-                raise SizingError(f"{where}: no net for terminal {key}")
-            nets.append(net)
+        nets = [_net(entry, key, where) for key in ("d", "g", "s")]
         device = Device(name, kind, *nets, _number(entry, "w", where), _number(entry, "l", where),
                         _count(entry, "fingers", where), _count(entry, "units", where))
         if device.w < W_MIN or device.l < L_MIN:
@@ -119,7 +188,8 @@ def load(path):
         if any(d.name == name for d in devices):
             raise SizingError(f"{where}: named twice")
         devices.append(device)
-    sizing = Sizing(design["name"], design["spec"], design["spec_sha256"], design, tuple(devices))
+    capacitors = _capacitors(path, data.get("capacitor"), {d.name for d in devices})
+    sizing = Sizing(design["name"], design["spec"], design["spec_sha256"], design, tuple(devices), capacitors)
     missing = [port for port in PORTS if port not in sizing.nets()]
     if missing:
         raise SizingError(f"{path}: ports {missing} reach no device")

@@ -25,3 +25,22 @@ def test_ports_units_and_sizes():
             assert f" W={device.w * device.fingers:g} L={device.l:g}" in line
             assert line.split()[1:5] == [device.d, device.g, device.s, device.b]
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+
+
+# CANDIDATES OF THE TOPOLOGY STUDY
+CANDIDATES = sorted((ROOT / "study/topology").glob("*.toml"))
+
+
+def test_committed_candidate_netlists_are_fresh():
+    assert CANDIDATES
+    for path in CANDIDATES:
+        source = path.relative_to(ROOT).as_posix()
+        assert path.with_suffix(".spice").read_text() == netlist.subcircuit(sizing.load(path), source)
+
+
+def test_capacitor_units_with_top_plate_first():
+    design = sizing.load(ROOT / "study/topology/fold_pair.toml")
+    text = netlist.subcircuit(design, "study/topology/fold_pair.toml")
+    lines = [line for line in text.splitlines() if line.startswith("XCCB_")]
+    assert lines == ["XCCB_1 B OUT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2",
+                     "XCCB_2 B OUT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2"]

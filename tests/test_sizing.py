@@ -71,3 +71,60 @@ def test_port_reaching_no_device(tmp_path):
     path.write_text(COMMITTED.read_text().replace('"IBP"', '"NBP"'))
     with pytest.raises(sizing.SizingError, match="IBP"):
         sizing.load(path)
+
+
+# CANDIDATES OF THE TOPOLOGY STUDY
+CANDIDATE = ROOT / "study/topology/fold_pair.toml"
+
+
+def candidate_changed(tmp_path, old, new):
+    text = CANDIDATE.read_text()
+    assert old in text
+    path = tmp_path / "candidate.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "study/topology").glob("*.toml")), ids=lambda p: p.stem)
+def test_candidate_records_its_specification_and_capacitors(path):
+    design = sizing.load(path)
+    assert design.name == path.stem
+    assert design.spec_sha256 == spec.load(ROOT / design.spec).sha256
+    assert {(c.name, c.top, c.bottom) for c in design.capacitors} == {("CCA", "GP", "OUT"), ("CCB", "B", "OUT")}
+
+
+@pytest.mark.parametrize("side, ok", [("30.0", True), ("30.01", False), ("2.0", True), ("1.99", False)])
+def test_capacitor_side_limits(tmp_path, side, ok):
+    path = candidate_changed(tmp_path, "w = 22.2", f"w = {side}")
+    if ok:
+        assert sizing.load(path).capacitors[0].w == float(side)
+    else:
+        with pytest.raises(sizing.SizingError, match="outside"):
+            sizing.load(path)
+
+
+def test_capacitor_with_both_plates_on_one_net(tmp_path):
+    with pytest.raises(sizing.SizingError, match="both plates"):
+        sizing.load(candidate_changed(tmp_path, 'bottom = "OUT"', 'bottom = "GP"'))
+
+
+def test_capacitor_named_like_a_device(tmp_path):
+    with pytest.raises(sizing.SizingError, match="named twice"):
+        sizing.load(candidate_changed(tmp_path, 'name = "CCA"', 'name = "MP"'))
+
+
+@pytest.mark.parametrize("old, new", [
+    ('split = "fold"', 'splt = "fold"'),
+    ('kind = "nfet"', 'kind = "nfet"\nbody = "TB"'),
+    ('top = "GP"', 'top = "GP"\nvalue = 1.0'),
+])
+def test_unknown_key_is_an_error(tmp_path, old, new):
+    with pytest.raises(sizing.SizingError, match="unknown key"):
+        sizing.load(candidate_changed(tmp_path, old, new))
+
+
+def test_device_that_is_not_a_table(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text("device = [1, 2]\n" + COMMITTED.read_text().split("[[device]]")[0])
+    with pytest.raises(sizing.SizingError, match="not a table"):
+        sizing.load(path)

@@ -1,6 +1,6 @@
 * Shared part of the schematic case decks: the block, its bias sources and the load.
 * The bias sources scale with the parameter scale, 1 unless a deck alters it.
-.include designs/buffer_50p/buffer_50p.spice
+.include @ROOT@/designs/buffer_50p/buffer_50p.spice
 .param scale=1
 VDD vdd 0 1.8
 IBN vdd ibn {0.5u*scale}

@@ -1,9 +1,10 @@
 * buffer_50p full steps, schematic (second review, case 2)
-* Run from the project root: tests/cases/schematic/run tests/cases/schematic/full_step.sp PROCESS TEMP
+* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/schematic/full_step.sp PROCESS TEMP
 * 0.2 to 1.6 V at 20 us, back to 0.2 V at 120 us, up to 0.7 V at 220 us, end at 320 us.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
-.include tests/cases/schematic/buffer.sp
-.temp TEMP
+* expect: high_end high_supply low_end mid_highest mid_lowest mid_supply_peak
+.lib @KIT@ @CORNER@
+.include @ROOT@/tests/cases/schematic/buffer.sp
+.temp @TEMP@
 VIN in 0 PWL(0 0.2 20u 0.2 20.01u 1.6 120u 1.6 120.01u 0.2 220u 0.2 220.01u 0.7 320u 0.7)
 .ic v(out)=0.2
 .control

@@ -1,9 +1,10 @@
 * buffer_50p largest supply current over the input sweep in one mismatch sample, schematic (second review, case 3)
-* Run from the project root: tests/cases/schematic/run tests/cases/schematic/mismatch_iq.sp PROCESS TEMP SEED
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER_mm
-.include tests/cases/schematic/buffer.sp
-.options seed=SEED
-.temp TEMP
+* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/schematic/mismatch_iq.sp PROCESS TEMP SEED=N
+* expect: supply_max
+.lib @KIT@ @CORNER@_mm
+.include @ROOT@/tests/cases/schematic/buffer.sp
+.options seed=@SEED@
+.temp @TEMP@
 VIN in 0 0.65
 .control
 set num_threads=1

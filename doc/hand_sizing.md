@@ -61,7 +61,7 @@ The supply equation adds the simulated rest currents of MP, M8a, M8b, M7a and M7
 
 ## First schematic runs
 
-The decks are in tests/cases/schematic/ and run from the project root.
+The decks are in tests/cases/schematic/. Each runs from the project root with `tests/cases/run DECK PROCESS TEMP`.
 
 - `follower_sweep.sp` at tt_27 follows within 3.4 mV from 0.35 to 1.65 V, and is off by -14.5 mV at 0.30 V, where the NMOS pair is starved.
 - `full_step.sp` shows a large-signal limit cycle after a step to 0.7 V at tt_27, fs_m40, ss_m40 and ff_85. The operating point at 0.7 V holds when nothing disturbs it.
