@@ -311,3 +311,118 @@ current that rises with temperature. We state the range 0.78 to 1.19 in
 ``specs/buffer_50p.toml``. The quiescent current follows the bias scale almost
 in proportion in the run above. Resistor spread and the mismatch between the
 bias block's outputs are not in that range until the bias block is sized.
+
+
+Findings of the review of revision 2
+====================================
+
+The document "Design review of the buffer architecture" adds the findings R10
+to R14 against revision 2 of the plan, which added the class-AB control, the
+split gate node and the Miller capacitors. The topology study of
+``doc/topology_study.md`` takes them up at schematic level, with the case decks
+in ``tests/cases/topology/`` run by ``tahsize study`` at the 15 corners of the
+specification. Its figures are the schematic's, not sign-off figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - severity
+     - checked now
+   * - R10
+     - serious
+     - schematic cases at all 15 corners, one bound missed
+   * - R11
+     - serious
+     - schematic cases at all 15 corners, the small rising step missed
+   * - R12
+     - serious
+     - no
+   * - R13
+     - moderate
+     - not needed by the chosen candidate
+   * - R14
+     - moderate
+     - schematic cases at all 15 corners
+
+
+R10. A rising path biased by GP - B cannot be off when hot and strong when cold
+-------------------------------------------------------------------------------
+
+:Case: GP - B moves from 0.13 V at ss_m40 to 0.57 V at ff_85. A rising path
+   biased by it carries 26 % of MCN's current at rest at ff_85, or too little
+   at ss_m40 to carry CCB through a 2 V/us falling edge. The same small GP - B
+   leaves MCN near triode when cold.
+:Severity: serious
+:Fix: The rising path comes from the upper half's signal current, and MCN's
+   drain-source voltage at rest stays above 4 Ut at the cold corners.
+:Checked by: The rising path of the chosen candidate, fold_pair, is the fold's
+   second branch, a copy of the NMOS pair's difference current into B.
+   ``rest.sp`` measures MCN's drain-source voltage over the follower sweep, at
+   least 145 mV at ss_m40 against 80.4 mV, and the rising path's net current at
+   rest, 2.05 to 2.54 % of MCN's at the 85 C corners against the plan's 1 %.
+   That net current is a copy error of the mirrors and not a bias, and it is
+   held in the row tahsize:circuit:class_ab. ``small_fall.sp`` runs the 1.6 to
+   1.0 V step from both starts and slews at 2.52 V/us at least, at ff_m40.
+   The candidate shift_gate shows the finding's failure: its MCN has -136 mV
+   across it at ff_m40.
+
+
+R11. No detector fires on a step that stays at one end of the range
+-------------------------------------------------------------------
+
+:Case: A rising step from 0.2 to 0.4 V at ss_m40 leaves the NMOS pair cut off,
+   so neither of the letter's detectors fires, and the edge slews at
+   0.2 V/us. The falling step from 1.6 to 1.0 V has the same gap.
+:Severity: serious
+:Fix: Each boost reaches the tail of every pair that conducts.
+:Checked by: ``small_rise.sp`` and ``small_fall.sp`` at all 15 corners from
+   both starts. The study rejects detectors on GP and B (candidate fold_gate,
+   0.032 and 0.056 V/us at worst), because the Miller loop holds the output
+   current under their threshold. fold_pair senses each pair's own currents, so
+   each pair that slews boosts its own tail. Its falling small step meets
+   2 V/us at every corner. Its rising small step meets it only at the 27 C
+   corners and falls to 0.37 V/us at fs_m40, which the row slew_small_rise
+   holds.
+
+
+R12. The mismatch rows at every corner would pass on one sample
+---------------------------------------------------------------
+
+:Case: signoff refuses a deck that sets its own seed, draws samples at the
+   typical corner only and keeps one sample's draw across reset.
+:Severity: serious
+:Fix: A command bench runs ngspice with the corner's mismatch section and 40
+   fixed seeds, and its test fails unless the 40 values differ.
+:Checked by: Nothing yet. The mismatch bench carries it, and the rows
+   iq_mismatch_every_corner, offset_low_every_corner and
+   offset_high_every_corner hold it meanwhile. The study's one mismatch run,
+   ``mismatch.sp`` with 24 seeds at tt_27, is a spot check and not this bench.
+
+
+R13. The lower detector is a replica of MN
+------------------------------------------
+
+:Case: M8b's gate is B, which sits at VGS of MN, so its rest current is a fixed
+   share of MN's and the letter's triode condition does not bound it.
+:Severity: moderate
+:Fix: M8b's rest current is (S8b / S_MN) I_MN at every corner, bounded in the
+   equations.
+:Checked by: The chosen candidate has no device with its gate on B but MN and
+   MCN's source, so the bound has nothing to hold. The rejected candidates
+   fold_gate and shift_gate keep the plan's M8b. The equations of the revision
+   2 buffer carry the bound should a later candidate bring M8b back.
+
+
+R14. A ratio error between IBN and IBP becomes offset
+-----------------------------------------------------
+
+:Case: With MSA fed from IBP and MSB from IBN, their difference flows through
+   the input pairs, 0.66 mV of offset for each percent of ratio error.
+:Severity: moderate
+:Fix: MSA and MSB are fed from one bias input.
+:Checked by: Every candidate feeds MSA from MBP and MSB through MSP and MSN,
+   both from IBP. ``sweep.sp`` runs IBN alone at 0.9 and 1.1 of its value. For
+   fold_pair the follower error stays within 2.28 mV and the supply current
+   under 8.19 uA at every corner. The offset bench with IBN alone scaled, which
+   the fix names, is not built yet.

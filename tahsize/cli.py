@@ -2,20 +2,31 @@ import argparse
 import sys
 from pathlib import Path
 
-from tahsize import layout, netlist, sizing, spec
+from tahsize import corners, layout, netlist, sizing, spec, study
 
 
 def _design(name):
     return Path("designs") / name / "sizing.toml"
 
 
-def _views(name):
-    source = _design(name)
+def _checked(source):
     design = sizing.load(source)
     target = spec.load(design.spec)
     if target.sha256 != design.spec_sha256:
         raise SystemExit(f"{source}: sized for another version of {design.spec} "
                          f"(recorded {design.spec_sha256[:12]}, now {target.sha256[:12]})")
+    return design
+
+
+def _netlist(source):
+    source = Path(source)
+    design = _checked(source)
+    print(f"{design.name}: wrote {netlist.write(design, source.as_posix(), source.parent)}")
+
+
+def _views(name):
+    source = _design(name)
+    design = _checked(source)
     folder = source.parent
     print(f"{name}: wrote {netlist.write(design, source, folder)}")
     tcl = layout.write(design, source, folder)
@@ -29,6 +40,10 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     views = commands.add_parser("views", help="write the netlist and layout script of each design, and build its layout")
     views.add_argument("designs", nargs="+", help="design names under designs/")
+    netlists = commands.add_parser("netlist", help="write the subcircuit of each sizing file beside it")
+    netlists.add_argument("sizings", nargs="+", help="sizing files, such as study/topology/fold_pair.toml")
+    topology = commands.add_parser("study", help="run the topology case decks of each candidate at every corner")
+    topology.add_argument("candidates", nargs="+", help="candidate names under study/topology/")
     check = commands.add_parser("spec", help="read and check a specification file")
     check.add_argument("path")
     arguments = parser.parse_args(argv)
@@ -36,11 +51,20 @@ def main(argv=None):
         if arguments.command == "views":
             for name in arguments.designs:
                 _views(name)
+        elif arguments.command == "netlist":
+            for source in arguments.sizings:
+                _netlist(source)
+        elif arguments.command == "study":
+            names, values, failures = study.run_all(".", arguments.candidates)
+            command = "tahsize study " + " ".join(arguments.candidates)
+            print(f"wrote {study.write('.', arguments.candidates, names, values, failures, command)}")
+            for candidate, corner, error in failures:
+                print(f"{candidate} {corner}: {error}", file=sys.stderr)
         elif arguments.command == "spec":
             target = spec.load(arguments.path)
             print(f"{target.name}: {target.load_pf:g} pF at {target.vdd_v:g} V, "
                   f"{target.quiescent_max_ua:g} uA, sha256 {target.sha256}")
-    except (spec.SpecError, sizing.SizingError, layout.LayoutError) as error:
+    except (spec.SpecError, sizing.SizingError, layout.LayoutError, study.StudyError, corners.CornerError) as error:
         print(f"tahsize: {error}", file=sys.stderr)
         return 1
     return 0

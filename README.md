@@ -44,6 +44,11 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | signoff/NAME.toml | the signoff configuration, including the locked NAME.limits.toml |
 | signoff/pending | every row, design and fault not met or not built yet |
 | doc/ | the note on the hand sizing and the project's table of the design review |
-| tests/cases/schematic/ | schematic decks of the first runs, run with tests/cases/schematic/run |
+| study/topology/NAME.toml | a candidate of the topology study, with its subcircuit NAME.spice written by `tahsize netlist` |
+| study/topology/results.md | the worst figure of each candidate over the corners, written by `tahsize study` |
+| tests/cases/run | runs one case deck at one corner and fails unless it prints every figure that the deck expects |
+| tests/cases/topology/ | schematic case decks of the topology study |
+| tests/cases/schematic/ | schematic case decks of the first hand sizing |
+| doc/topology_study.md | the topology study of revision 2 and the candidate it chooses |
 
 The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing, run `make views`, build, and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout signs off clean.
