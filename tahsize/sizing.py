@@ -118,6 +118,20 @@ def _net(entry, key, where):
     return net
 
 
+def _entry(path, what, index, entry, keys, taken):
+    if not isinstance(entry, dict):
+        raise SizingError(f"{path}: {what} {index} is not a table")
+    where = f"{path}: {what} {entry.get('name', index)}"
+    _unknown(entry, keys, where)
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise SizingError(f"{where}: no name")
+    if name in taken:
+        raise SizingError(f"{where}: named twice")
+    taken.add(name)
+    return where, name
+
+
 def _capacitors(path, entries, taken):
     if entries is None:
         return ()
@@ -125,15 +139,7 @@ def _capacitors(path, entries, taken):
         raise SizingError(f"{path}: capacitor must be an array of tables")
     capacitors = []
     for index, entry in enumerate(entries):
-        if not isinstance(entry, dict):
-            raise SizingError(f"{path}: capacitor {index} is not a table")
-        where = f"{path}: capacitor {entry.get('name', index)}"
-        _unknown(entry, CAPACITOR_KEYS, where)
-        name = entry.get("name")
-        if not isinstance(name, str) or not name:
-            raise SizingError(f"{where}: no name")
-        if name in taken:
-            raise SizingError(f"{where}: named twice")
+        where, name = _entry(path, "capacitor", index, entry, CAPACITOR_KEYS, taken)
         capacitor = Capacitor(name, _net(entry, "top", where), _net(entry, "bottom", where),
                               _number(entry, "w", where), _number(entry, "l", where),
                               _count(entry, "units", where))
@@ -142,7 +148,6 @@ def _capacitors(path, entries, taken):
                 raise SizingError(f"{where}: side {side:g} um outside {CAPACITOR_MIN:g} to {CAPACITOR_MAX:g} um")
         if capacitor.top == capacitor.bottom:
             raise SizingError(f"{where}: both plates on {capacitor.top}")
-        taken.add(name)
         capacitors.append(capacitor)
     return tuple(capacitors)
 
@@ -169,14 +174,9 @@ def load(path):
     if not isinstance(entries, list) or not entries:
         raise SizingError(f"{path}: no [[device]] entries")
     devices = []
+    taken = set()
     for index, entry in enumerate(entries):
-        if not isinstance(entry, dict):
-            raise SizingError(f"{path}: device {index} is not a table")
-        where = f"{path}: device {entry.get('name', index)}"
-        _unknown(entry, DEVICE_KEYS, where)
-        name = entry.get("name")
-        if not isinstance(name, str) or not name:
-            raise SizingError(f"{where}: no name")
+        where, name = _entry(path, "device", index, entry, DEVICE_KEYS, taken)
         kind = entry.get("kind")
         if kind not in KINDS:
             raise SizingError(f"{where}: kind must be one of {sorted(KINDS)}, got {kind!r}")
@@ -185,10 +185,8 @@ def load(path):
                         _count(entry, "fingers", where), _count(entry, "units", where))
         if device.w < W_MIN or device.l < L_MIN:
             raise SizingError(f"{where}: w {device.w} or l {device.l} under the kit's minimum")
-        if any(d.name == name for d in devices):
-            raise SizingError(f"{where}: named twice")
         devices.append(device)
-    capacitors = _capacitors(path, data.get("capacitor"), {d.name for d in devices})
+    capacitors = _capacitors(path, data.get("capacitor"), taken)
     sizing = Sizing(design["name"], design["spec"], design["spec_sha256"], design, tuple(devices), capacitors)
     missing = [port for port in PORTS if port not in sizing.nets()]
     if missing:

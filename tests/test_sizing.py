@@ -9,8 +9,8 @@ SIZINGS = sorted((ROOT / "designs").glob("*/sizing.toml"))
 COMMITTED = ROOT / "designs/buffer_50p/sizing.toml"
 
 
-def changed(tmp_path, old, new):
-    text = COMMITTED.read_text()
+def changed(tmp_path, old, new, source=COMMITTED):
+    text = source.read_text()
     assert old in text
     path = tmp_path / "sizing.toml"
     path.write_text(text.replace(old, new, 1))
@@ -78,11 +78,7 @@ CANDIDATE = ROOT / "study/topology/fold_pair.toml"
 
 
 def candidate_changed(tmp_path, old, new):
-    text = CANDIDATE.read_text()
-    assert old in text
-    path = tmp_path / "candidate.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return changed(tmp_path, old, new, CANDIDATE)
 
 
 @pytest.mark.parametrize("path", sorted((ROOT / "study/topology").glob("*.toml")), ids=lambda p: p.stem)
@@ -128,3 +124,8 @@ def test_device_that_is_not_a_table(tmp_path):
     path.write_text("device = [1, 2]\n" + COMMITTED.read_text().split("[[device]]")[0])
     with pytest.raises(sizing.SizingError, match="not a table"):
         sizing.load(path)
+
+
+def test_device_named_twice(tmp_path):
+    with pytest.raises(sizing.SizingError, match="named twice"):
+        sizing.load(changed(tmp_path, 'name = "M2a"', 'name = "M1a"'))
