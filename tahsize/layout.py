@@ -123,7 +123,12 @@ def shape_from_mag(text, kind):
 
 
 def _magic(script, folder, magic):
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise LayoutError("PDK_ROOT is not set, so Magic has no kit")
+    rcfile = Path(pdk_root) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    if not rcfile.is_file():
+        raise LayoutError(f"no Magic rcfile at {rcfile}")
     try:
         return subprocess.run(
             [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(Path(script).resolve())],

@@ -36,7 +36,8 @@ def instance(device, unit, parameter):
 
 
 def deck(design, target, subcircuit):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
     prints = [f"print v({node})" for node in NODES] + ["print i(vdd)"]
     for name in MEASURED:
         device = design.device(name)

@@ -86,3 +86,15 @@ def test_build_without_magic_fails(tmp_path):
 def test_probe_without_magic_fails(design):
     with pytest.raises(layout.LayoutError, match="not found"):
         layout.probe(layout.unit_kinds(design)[:1], magic="nomagic")
+
+
+def test_magic_without_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(layout.LayoutError, match="PDK_ROOT"):
+        layout.probe([layout.UnitKind("nfet", 1.0, 1.0, 1)])
+
+
+def test_magic_with_a_wrong_kit_root_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(layout.LayoutError, match="rcfile"):
+        layout.probe([layout.UnitKind("nfet", 1.0, 1.0, 1)])
