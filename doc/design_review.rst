@@ -318,8 +318,8 @@ Findings of the review of revision 2
 
 The document "Design review of the buffer architecture" adds the findings R10
 to R14 against revision 2 of the plan, which added the class-AB control, the
-split gate node and the Miller capacitors. The topology study of
-``doc/topology_study.md`` takes them up at schematic level, with the case decks
+split gate node and the Miller capacitors. The note "Topology study of
+revision 2" takes them up at schematic level, with the case decks
 in ``tests/cases/topology/`` run by ``tahsize study`` at the 15 corners of the
 specification. Its figures are the schematic's, not sign-off figures.
 

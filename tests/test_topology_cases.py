@@ -9,7 +9,7 @@ from tahsize import study
 ROOT = Path(__file__).resolve().parent.parent
 RUN = "tests/cases/run"
 DECKS = ROOT / "tests/cases/topology"
-# The candidate that doc/topology_study.md chooses.
+# The candidate that the topology study chooses.
 CHOSEN = "fold_pair"
 
 
