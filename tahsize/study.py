@@ -29,7 +29,6 @@ CASES = (
     ("rest", "0"),
     ("small_signal", "0"),
 )
-SETTINGS = ("s078", "s100", "s119", "n090", "n110")
 
 # 4 Ut at -40 C
 COLD_HEADROOM_MV = 4 * 1.380649e-23 * 233.15 / 1.602176634e-19 * 1000
