@@ -46,6 +46,8 @@ class Rule:
 
 def _rule(figure):
     """The study's bound on a figure, taken from the specification's rows where one exists."""
+    if figure.startswith("err_max"):
+        return Rule(figure, maximum=5, about="largest magnitude of the follower error, 5 mV")
     if figure.startswith("err_"):
         return Rule(figure, minimum=-5, maximum=5, about="follower and final error, 5 mV")
     if figure.startswith("ripple_"):
@@ -82,7 +84,10 @@ def spec_corners(root):
         raise StudyError(f"{path}: cannot read corners: {error}") from None
     found = {}
     for entry in data.get("corner", []):
-        found[entry["name"]] = (entry["process"], int(entry["temp"]))
+        try:
+            found[entry["name"]] = (entry["process"], int(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise StudyError(f"{path}: garbled corner {entry!r}: {error}") from None
     if not found:
         raise StudyError(f"{path}: no corners")
     return found

@@ -81,3 +81,19 @@ def test_figure_of_a_failed_run_is_a_failed_row():
 def test_every_deck_names_its_figures():
     figures = study.expected_figures(Path(__file__).resolve().parent.parent)
     assert "full_step@1.8:slew_fall" in figures and "rest@0:rising_rest_pct" in figures
+
+
+def test_largest_error_has_an_upper_bound_only():
+    figures = {"sweep@0:err_max_s100": {"tt_27": 1.0, "ss_m40": 5.01, "ff_85": 0.5}}
+    ((_, _, worst, _),) = study.judge(NAMES, figures, TEMPERATURES)
+    assert (worst.bound, worst.corner, worst.met) == ("max", "ss_m40", False)
+
+
+def test_garbled_corner_table_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / study.LIMITS).write_text('[[corner]]\nname = "tt_27"\nprocess = "tt"\n')
+    with pytest.raises(study.StudyError, match="garbled corner"):
+        study.spec_corners(tmp_path)
+    (tmp_path / study.LIMITS).write_text("[[corner\n")
+    with pytest.raises(study.StudyError):
+        study.spec_corners(tmp_path)

@@ -12,7 +12,7 @@ fold_pair keeps the two complementary input pairs of the letter and adds three t
 - **The rising path.** The fold's second branch (MRP1 from the gate of M4a, MRP2 from the diode MFY) puts the same difference current into B. It is zero at rest and zero while the NMOS pair is cut off.
 - **The lower half.** The drains of M1b and M2b feed nfet diodes (M3b at E, M4b at D). MNE, MPF and MPB copy I1b into B, and MND copies I2b out of it. B is MN's gate and sits at VGS of MN.
 - **The class-AB control.** MCN runs from GP to B with its gate on VBN. MSR, MRC and MRN set VBN, so MN and MP carry a rest current fixed by the translinear loop. MSA sources MCN's current into GP, and MSB sinks it out of B. MSA and MSB are both fed from IBP, MSB through MSP and MSN (review R14).
-- **The detectors.** Each pair has two current comparators. A comparator sets the copy of the conducting side against twice the copy of the other side and passes the excess to a diode (M6ar, M6af, M6br, M6bf), which drives extra tail current (M7ar, M7af into TA, M7br, M7bf into TB). MLA and MLB cap each tail's boost at a copy of IBN or IBP about 20 times its width over length. The comparators of the upper pair fire above a current ratio of 4, about 48 mV of imbalance, and those of the lower pair above a ratio of 2, about 24 mV.
+- **The detectors.** Each pair has two current comparators. A comparator sets the copy of the conducting side against twice the copy of the other side and passes the excess to a diode (M6ar, M6af, M6br, M6bf), which drives extra tail current (M7ar, M7af into TA, M7br, M7bf into TB). MLA and MLB cap each tail's boost at copies of IBN and IBP scaled 20 and 24 times by width over length. The comparators of the upper pair fire above a current ratio of 4, about 48 mV of imbalance, and those of the lower pair above a ratio of 2, about 24 mV.
 - **The capacitors.** CCA from GP to OUT and CCB from B to OUT, each two cap_mim_m3_1 units of 22.2 by 22.2 um, about 2 pF.
 
 The block has 58 transistors of nfet_01v8 and pfet_01v8 and four MIM units. Its ports are the plan's, in the order `VDD VSS IN OUT IBN IBP`.
