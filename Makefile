@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 DESIGNS := buffer_50p
 
-.PHONY: setup views signoff test
+.PHONY: setup views signoff cases compare test
 
 # PYTHON PACKAGES
 setup: $(VENV)/installed
@@ -21,6 +21,16 @@ views: setup
 # SIGN-OFF
 signoff: views
 	@for design in $(DESIGNS); do signoff run signoff/$$design.toml || exit 1; done
+
+# STUDIES OUTSIDE CI
+# The study's cases at every corner, and the full step before and after extraction.
+cases: views
+	@for design in $(DESIGNS); do $(BIN)/tahsize cases $$design || exit 1; done
+
+compare: views
+	@for design in $(DESIGNS); do \
+	  signoff extract signoff/$$design.toml && $(BIN)/tahsize compare $$design tt_27 sf_m40 || exit 1; \
+	done
 
 # TESTS
 test: setup

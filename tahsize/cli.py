@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tahsize import corners, layout, netlist, sizing, spec, study
+from tahsize import corners, drawing, extraction, netlist, placement, sizing, spec, study
 
 
 def _design(name):
@@ -29,9 +29,9 @@ def _views(name):
     design = _checked(source)
     folder = source.parent
     print(f"{name}: wrote {netlist.write(design, source, folder)}")
-    tcl = layout.write(design, source, folder)
+    tcl = drawing.write(design, source, folder)
     print(f"{name}: wrote {tcl}")
-    gds = layout.build(tcl, Path("build") / name)
+    gds = drawing.build(tcl, Path("build") / name)
     print(f"{name}: built {gds}")
 
 
@@ -44,6 +44,11 @@ def main(argv=None):
     netlists.add_argument("sizings", nargs="+", help="sizing files, such as study/topology/fold_pair.toml")
     topology = commands.add_parser("study", help="run the topology case decks of each candidate at every corner")
     topology.add_argument("candidates", nargs="+", help="candidate names under study/topology/")
+    cases = commands.add_parser("cases", help="run the topology case decks on a design's subcircuit at every corner")
+    cases.add_argument("design", help="design name under designs/")
+    compare = commands.add_parser("compare", help="run the full step on a design's schematic and extracted netlists")
+    compare.add_argument("design", help="design name under designs/, with build/extracted/NAME.spice made")
+    compare.add_argument("corners", nargs="+", help="corner names of the specification, such as tt_27")
     check = commands.add_parser("spec", help="read and check a specification file")
     check.add_argument("path")
     arguments = parser.parse_args(argv)
@@ -60,11 +65,27 @@ def main(argv=None):
             print(f"wrote {study.write('.', arguments.candidates, names, values, failures, command)}")
             for candidate, corner, error in failures:
                 print(f"{candidate} {corner}: {error}", file=sys.stderr)
+        elif arguments.command == "cases":
+            name = arguments.design
+            netlist = f"designs/{name}/{name}.spice"
+            if not Path(netlist).is_file():
+                raise study.StudyError(f"no subcircuit {netlist}")
+            names, values, failures = study.run_all(".", [name], netlists={name: netlist})
+            path = study.write(".", [name], names, values, failures, f"tahsize cases {name}",
+                               folder=f"study/design/{name}", title=f"{name} at every corner")
+            print(f"wrote {path}")
+            for candidate, corner, error in failures:
+                print(f"{candidate} {corner}: {error}", file=sys.stderr)
+        elif arguments.command == "compare":
+            values = extraction.run(".", arguments.design, arguments.corners)
+            table = extraction.rows(values, arguments.corners)
+            command = " ".join(["tahsize compare", arguments.design, *arguments.corners])
+            print(f"wrote {extraction.write('.', arguments.design, table, command)}")
         elif arguments.command == "spec":
             target = spec.load(arguments.path)
             print(f"{target.name}: {target.load_pf:g} pF at {target.vdd_v:g} V, "
                   f"{target.quiescent_max_ua:g} uA, sha256 {target.sha256}")
-    except (spec.SpecError, sizing.SizingError, layout.LayoutError, study.StudyError, corners.CornerError) as error:
+    except (spec.SpecError, sizing.SizingError, drawing.LayoutError, placement.PlacementError, study.StudyError, corners.CornerError) as error:
         print(f"tahsize: {error}", file=sys.stderr)
         return 1
     return 0

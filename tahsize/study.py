@@ -115,13 +115,35 @@ def parse(text, allow_empty=False):
     return figures
 
 
-def run_case(root, deck, candidate, process, temp, start):
+# Devices whose currents rest.sp reads, by the name of their finger count in the deck.
+PROBED = {"MCNFINGERS": "MCN", "SOURCEFINGERS": "MRP1", "SINKFINGERS": "MRP2"}
+
+
+def finger_counts(root, netlist):
+    """Settings that give rest.sp the count of instances of each device it reads."""
+    path = Path(root) / netlist
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    settings = []
+    for setting, device in PROBED.items():
+        count = len(re.findall(rf"^X{device}_\d+ ", text, re.M))
+        if count == 0:
+            raise StudyError(f"{netlist} has no instance of {device}")
+        settings.append(f"{setting}={count}")
+    return settings
+
+
+def run_case(root, deck, netlist, cell, process, temp, start):
     """Figures of one case, and the reason it failed or None.
 
     A case that fails keeps the figures it printed. The ones it missed stay
     missing, so that their rows fail at that corner.
     """
-    command = [RUN, f"{CASES_DIR}/{deck}.sp", process, str(temp), f"CANDIDATE={candidate}", f"START={start}"]
+    path = f"{CASES_DIR}/{deck}.sp"
+    counts = finger_counts(root, netlist) if "FINGERS@" in (Path(root) / path).read_text() else []
+    command = [RUN, path, process, str(temp), f"NETLIST={netlist}", f"CELL={cell}", f"START={start}", *counts]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if done.returncode == 0:
         return parse(done.stdout), None
@@ -134,17 +156,22 @@ def key(deck, start, figure):
 
 
 # ALL RUNS
-def run_all(root, candidates, corner_names=None, workers=None):
+def run_all(root, candidates, corner_names=None, workers=None, netlists=None):
+    """Figures of each candidate at each corner.
+
+    A candidate's subcircuit is study/topology/NAME.spice unless netlists names another file for it.
+    """
     table = spec_corners(root)
     names = list(table) if corner_names is None else list(corner_names)
     jobs = [(c, deck, start, name) for c in candidates for deck, start in CASES for name in names]
     workers = workers or os.cpu_count() or 1
+    paths = {c: (netlists or {}).get(c, f"{CANDIDATES_DIR}/{c}.spice") for c in candidates}
 
     def one(job):
         candidate, deck, start, name = job
         process, temp = table[name]
         try:
-            return (job, *run_case(root, deck, candidate, process, temp, start))
+            return (job, *run_case(root, deck, paths[candidate], candidate, process, temp, start))
         except StudyError as error:
             return job, {}, f"{deck}@{start}: {error}"
 
@@ -220,10 +247,11 @@ def table_markdown(candidate, rows, failures):
     return "\n".join(lines) + "\n"
 
 
-def write(root, candidates, names, values, failures, command):
+def write(root, candidates, names, values, failures, command, folder=CANDIDATES_DIR, title="Topology study results"):
     temperatures = {name: temp for name, (_, temp) in spec_corners(root).items()}
-    folder = Path(root) / CANDIDATES_DIR
-    parts = [f"# Topology study results\n\nWritten by `{command}` from the case decks in {CASES_DIR}. "
+    folder = Path(root) / folder
+    folder.mkdir(parents=True, exist_ok=True)
+    parts = [f"# {title}\n\nWritten by `{command}` from the case decks in {CASES_DIR}. "
              "Do not edit.\n\n"
              "A figure's name is DECK@START:FIGURE, where START is the initial voltage of OUT. "
              "Each row gives the worst value over the corners that its bound covers.\n\n"]

@@ -10,14 +10,16 @@ import pytest
 from tahsize import equations, netlist, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
-SIZING = "designs/buffer_50p/sizing.toml"
+# The equations describe the first slice, so they are checked against its hand sizing
+# until the equations of revision 2 replace them.
+SIZING = "tests/cases/hand_sizing.toml"
 SPEC = "specs/buffer_50p.toml"
 TEMP_C = 27.0
 # Both pairs conduct only between about 0.62 and 0.72 V at tt_27, so the tails are
 # compared inside that overlap. At 0.9 V the PMOS pair is starved and M5b sits in triode.
 INPUT_V = 0.65
 
-# A tail in saturation lands within 4 % of its W/L ratio at tt_27 (M5a 0.96, M10a 1.02).
+# At tt_27 the tails land at 0.90 (M5a), 0.96 (M5b) and 1.02 (M10a) of their W/L ratios.
 # 25 % still catches a factor of 2 and leaves room for the Vds mismatch of the mirrors.
 CURRENT_TOLERANCE = 0.25
 # M1a sits at the edge of moderate inversion, where gm/Id falls about 23 % below
@@ -31,8 +33,8 @@ LINE = re.compile(r"^(\S+) = (\S+)$")
 
 
 # OPERATING POINT
-def instance(device, unit, parameter):
-    return f"@m.x1.x{device.name.lower()}_{unit}.m{device.model}[{parameter}]"
+def instance(device, finger, parameter):
+    return f"@m.x1.x{device.name.lower()}_{finger}.m{device.model}[{parameter}]"
 
 
 def deck(design, target, subcircuit):
@@ -41,9 +43,9 @@ def deck(design, target, subcircuit):
     prints = [f"print v({node})" for node in NODES] + ["print i(vdd)"]
     for name in MEASURED:
         device = design.device(name)
-        for unit in range(1, device.units + 1):
+        for finger in range(1, device.units * device.fingers + 1):
             for parameter in ("id", "gm", "vds", "vdsat"):
-                prints.append(f"print {instance(device, unit, parameter)}")
+                prints.append(f"print {instance(device, finger, parameter)}")
     return "\n".join([
         f"* {design.name} in unity gain at tt_27",
         f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
@@ -113,8 +115,8 @@ def voltage(point, node):
 
 def summed(point, device, parameter):
     # Sign of the drain current follows the model's kind.
-    return sum(abs(read(point, instance(device, unit, parameter)))
-               for unit in range(1, device.units + 1)) * 1e6
+    return sum(abs(read(point, instance(device, finger, parameter)))
+               for finger in range(1, device.units * device.fingers + 1)) * 1e6
 
 
 def compare(name, equation, simulated, tolerance):

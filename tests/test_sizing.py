@@ -26,10 +26,11 @@ def test_sizing_records_its_specification(path):
     assert design.spec_sha256 == target.sha256, f"{path} was sized for another {design.spec}"
 
 
-def test_committed_sizing_has_every_port():
+def test_committed_sizing_reads_whole():
     design = sizing.load(COMMITTED)
-    assert set(sizing.PORTS) <= set(design.nets())
-    assert design.device("MP").width == pytest.approx(40.0)
+    assert len(design.devices) == 58 and [c.name for c in design.capacitors] == ["CCA", "CCB"]
+    assert design.device("MP").width == pytest.approx(60.0)
+    assert design.device("MN").width == pytest.approx(40.0)
 
 
 # BROKEN SIZINGS
@@ -45,8 +46,13 @@ def test_garbled(tmp_path):
         sizing.load(path)
 
 
+def test_width_at_kit_minimum(tmp_path):
+    design = sizing.load(changed(tmp_path, "w = 1.0", "w = 0.42"))
+    assert design.device("M5a").w == pytest.approx(0.42)
+
+
 def test_width_just_under_kit_minimum(tmp_path):
-    path = changed(tmp_path, "w = 0.42", "w = 0.41")
+    path = changed(tmp_path, "w = 1.0", "w = 0.41")
     with pytest.raises(sizing.SizingError, match="minimum"):
         sizing.load(path)
 

@@ -14,7 +14,9 @@ CHOSEN = "fold_pair"
 
 
 def run(deck, process, temp, *settings, env=None):
-    command = [RUN, str(deck), process, temp, f"CANDIDATE={CHOSEN}", *settings]
+    netlist = f"study/topology/{CHOSEN}.spice"
+    command = [RUN, str(deck), process, temp, f"NETLIST={netlist}", f"CELL={CHOSEN}",
+               *study.finger_counts(ROOT, netlist), *settings]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env, stdin=subprocess.DEVNULL)
 
 
@@ -61,22 +63,27 @@ def test_run_fails_on_a_deck_without_expect_line(tmp_path):
     assert run(deck, "tt", "27").returncode != 0
 
 
-# CHOSEN CANDIDATE AT TT_27
-@pytest.fixture(scope="module")
-def chosen_at_typical():
-    names, values, failures = study.run_all(ROOT, [CHOSEN], ["tt_27"])
+# CHOSEN CANDIDATE AND DRAWN DESIGN AT TT_27
+# The design is the chosen candidate folded into units, which moves its figures a little.
+BUFFERS = {CHOSEN: f"study/topology/{CHOSEN}.spice", "buffer_50p": "designs/buffer_50p/buffer_50p.spice"}
+
+
+@pytest.fixture(scope="module", params=sorted(BUFFERS))
+def at_typical(request):
+    name = request.param
+    names, values, failures = study.run_all(ROOT, [name], ["tt_27"], netlists={name: BUFFERS[name]})
     assert not failures, failures
-    return names, values[CHOSEN]
+    return names, values[name]
 
 
-def test_chosen_candidate_runs_every_case(chosen_at_typical):
-    _, figures = chosen_at_typical
+def test_every_case_runs(at_typical):
+    _, figures = at_typical
     cases = {name.split(":")[0] for name in figures}
     assert cases == {f"{deck}@{start}" for deck, start in study.CASES}
 
 
-def test_chosen_candidate_meets_every_bound_at_tt_27(chosen_at_typical):
-    names, figures = chosen_at_typical
+def test_every_bound_is_met_at_tt_27(at_typical):
+    names, figures = at_typical
     rows = study.judge(names, figures, {"tt_27": 27}, study.expected_figures(ROOT))
     missed = [(name, worst and worst.value, lacking) for name, _, worst, lacking in rows
               if worst is None or not worst.met or lacking]

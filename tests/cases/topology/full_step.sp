@@ -1,5 +1,5 @@
 * Full steps 0.2 to 1.6 V at 20 us and back at 60 us, from OUT at @START@ V
-* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/full_step.sp PROCESS TEMP CANDIDATE=NAME START=V
+* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/full_step.sp PROCESS TEMP NETLIST=PATH CELL=NAME START=V
 * expect: err_start_mv rise_ns slew_rise err_high_mv ripple_high_mv iq_high_ua fall_ns slew_fall err_low_mv ripple_low_mv iq_low_ua
 .lib @KIT@ @CORNER@
 .include @ROOT@/tests/cases/topology/bench.sp

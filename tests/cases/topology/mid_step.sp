@@ -1,5 +1,5 @@
 * Step 0.2 to 0.7 V at 20 us, into the overlap of the pairs, from OUT at @START@ V
-* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/mid_step.sp PROCESS TEMP CANDIDATE=NAME START=V
+* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/mid_step.sp PROCESS TEMP NETLIST=PATH CELL=NAME START=V
 * expect: err_start_mv err_end_mv ripple_end_mv iq_end_ua
 .lib @KIT@ @CORNER@
 .include @ROOT@/tests/cases/topology/bench.sp

@@ -1,5 +1,5 @@
 * One mismatch sample of a candidate: follower error at three input levels and the supply current over the sweep
-* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/mismatch.sp PROCESS TEMP CANDIDATE=NAME SEED=N
+* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/mismatch.sp PROCESS TEMP NETLIST=PATH CELL=NAME SEED=N
 * The kit's mismatch section of the corner is read, so PROCESS tt reads tt_mm.
 * expect: err_020_mv err_090_mv err_160_mv iq_max_ua
 .lib @KIT@ @CORNER@_mm

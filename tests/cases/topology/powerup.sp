@@ -1,5 +1,5 @@
 * VDD ramps from 0 to 1.8 V in 10 us with IN at 0.7 V, every node starting at 0 V
-* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/powerup.sp PROCESS TEMP CANDIDATE=NAME
+* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/powerup.sp PROCESS TEMP NETLIST=PATH CELL=NAME
 * expect: err_end_mv ripple_end_mv iq_end_ua
 .lib @KIT@ @CORNER@
 .include @ROOT@/tests/cases/topology/bench.sp

@@ -1,5 +1,5 @@
 * Falling step 1.6 to 1.0 V at 20 us, where only the NMOS pair conducts, from OUT at @START@ V
-* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/small_fall.sp PROCESS TEMP CANDIDATE=NAME START=V
+* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/small_fall.sp PROCESS TEMP NETLIST=PATH CELL=NAME START=V
 * expect: err_start_mv fall_ns slew_fall err_end_mv ripple_end_mv iq_end_ua
 .lib @KIT@ @CORNER@
 .include @ROOT@/tests/cases/topology/bench.sp

@@ -1,5 +1,5 @@
 * Rising step 0.2 to 0.4 V at 20 us, where only the PMOS pair conducts, from OUT at @START@ V
-* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/small_rise.sp PROCESS TEMP CANDIDATE=NAME START=V
+* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/small_rise.sp PROCESS TEMP NETLIST=PATH CELL=NAME START=V
 * expect: err_start_mv rise_ns slew_rise err_end_mv ripple_end_mv iq_end_ua
 .lib @KIT@ @CORNER@
 .include @ROOT@/tests/cases/topology/bench.sp

@@ -1,5 +1,5 @@
 * Steps of 10 mV at IN = 0.2, 0.65 and 1.6 V, whose overshoot shows the phase margin
-* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/small_signal.sp PROCESS TEMP CANDIDATE=NAME
+* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/small_signal.sp PROCESS TEMP NETLIST=PATH CELL=NAME
 * A second-order loop overshoots 23 % at 45 degrees of phase margin and 9 % at 60 degrees.
 * expect: overshoot_020_pct overshoot_065_pct overshoot_160_pct
 .lib @KIT@ @CORNER@

@@ -1,5 +1,5 @@
 * Follower sweep of IN from 0.15 to 1.65 V and the supply current, at five bias settings
-* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/sweep.sp PROCESS TEMP CANDIDATE=NAME
+* Run from the project root with PDK_ROOT set: tests/cases/run tests/cases/topology/sweep.sp PROCESS TEMP NETLIST=PATH CELL=NAME
 * IBN and IBP at 0.78, 1 and 1.19 of their values, then IBN alone at 0.9 and 1.1 (review R14).
 * expect: err_low_s078 err_high_s078 err_max_s078 iq_max_s078 err_low_s100 err_high_s100 err_max_s100 iq_max_s100 err_low_s119 err_high_s119 err_max_s119 iq_max_s119 err_low_n090 err_high_n090 err_max_n090 iq_max_n090 err_low_n110 err_high_n110 err_max_n110 iq_max_n110
 .lib @KIT@ @CORNER@

@@ -2,7 +2,7 @@
 
 tahsize sizes, draws and signs off a rail-to-rail output buffer with dynamic current biasing on sky130, after the letter "Compact low-power high-slew-rate buffer for LCD driver applications". One specification file (load, supply, current budget, bias currents, input range) goes in. A sized SPICE subcircuit, a Magic layout script with its built layout, and a LEF view come out. The schematic, symbol, Verilog-A model and datasheet follow in later releases.
 
-The first design is buffer_50p, a 50 pF buffer at 1.8 V from a hand sizing.
+The first design is buffer_50p, a 50 pF buffer at 1.8 V. Its sizing is the hand sizing that the topology study chose, folded for the layout.
 
 ## On a fresh machine
 
@@ -38,7 +38,7 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | specs/NAME.toml | the specification that a sizing is made for |
 | designs/NAME/sizing.toml | the sizing, with the hash of its specification |
 | designs/NAME/NAME.spice | the block's subcircuit, written by `tahsize views`, the schematic for LVS |
-| designs/NAME/NAME.tcl | the Magic script of the layout, written by `tahsize views` |
+| designs/NAME/NAME.tcl | the Magic script of the layout, written by `tahsize views` from the floorplan in tahsize/placement.py |
 | designs/NAME/NAME.lef | the LEF from the built layout, compared with a fresh one by signoff |
 | build/NAME/ | the built .mag, GDS and LEF (not committed) |
 | signoff/NAME.toml | the signoff configuration, including the locked NAME.limits.toml |
@@ -48,7 +48,10 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | study/topology/results.md | the worst figure of each candidate over the corners, written by `tahsize study` |
 | tests/cases/run | runs one case deck at one corner and fails unless it prints every figure that the deck expects |
 | tests/cases/topology/ | schematic case decks of the topology study |
-| tests/cases/schematic/ | schematic case decks of the first hand sizing |
+| tests/cases/schematic/ | schematic case decks of buffer_50p, first written for the hand sizing of the first slice |
 | doc/topology_study.md | the topology study of revision 2 and the candidate it chooses |
+| doc/layout.md | the floorplan and routing of buffer_50p and its figures before and after extraction |
+| study/design/NAME/results.md | the topology study's cases on a design's subcircuit at every corner, written by `tahsize cases NAME` |
+| study/extraction/NAME.md | the full step on the schematic and on the extracted netlist, written by `tahsize compare` |
 
-The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing, run `make views`, build, and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout signs off clean.
+The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction, which takes about 6 minutes on 8 cores.

@@ -71,6 +71,6 @@ The load study and the stability study of the plan take these up. Until then eve
 
 ## Layout
 
-The layout is a stack of ten device rows, five of pfets in their own n-well strips and five of nfets. Each row has a tap strip under its devices, a band of gate tracks above and a band of source and drain tracks below, all on met2. A met3 spine for each net at the right joins its tracks, and the six ports are labelled on the top ends of their spines. Pairs and mirrors are interdigitated with a dummy at each group's end. The first `signoff run signoff/buffer_50p.toml` of this slice measures a bounding box of 65.7 by 105.7 um, 6946 um2.
+The layout of this slice was a stack of ten device rows, five of pfets in their own n-well strips and five of nfets. Each row had a tap strip under its devices, a band of gate tracks above and a band of source and drain tracks below, all on met2. A met3 spine for each net at the right joined its tracks. The first `signoff run signoff/buffer_50p.toml` of this slice measured a bounding box of 65.7 by 105.7 um, 6946 um2.
 
-The plan's floorplan of two mirrored halves with MP and MN at the output edge is not drawn yet.
+The revision 2 layout replaced it, as the note Layout of buffer_50p revision 2 describes.

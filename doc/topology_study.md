@@ -1,6 +1,6 @@
 # Topology study of revision 2
 
-This note settles the topology of the revision 2 buffer at schematic level. It compares four candidates that share the class-AB control, the Miller capacitors and the lower input pair, and differ in the split between A and GP, the rising path and the slew detectors. We choose fold_pair. The next issue carries it into designs/buffer_50p and its layout.
+This note settles the topology of the revision 2 buffer at schematic level. It compares four candidates that share the class-AB control, the Miller capacitors and the lower input pair, and differ in the split between A and GP, the rising path and the slew detectors. We choose fold_pair. designs/buffer_50p now carries it, folded into units, as the note Layout of buffer_50p revision 2 describes.
 
 Every figure below comes from one run of `tahsize study fold_pair fold_copy_pair fold_gate shift_gate` on the candidates committed with this note, at the 15 corners of signoff/buffer_50p.limits.toml. That run wrote study/topology/results.md, which gives the worst value of every figure with its corner, and study/topology/results.csv, which gives every value. The mismatch figures come from a separate run named in their section.
 
@@ -30,7 +30,7 @@ All four share the bias mirrors, the lower half, the class-AB control, the outpu
 
 ## Cases
 
-The decks are in tests/cases/topology/ and run with `tests/cases/run DECK PROCESS TEMP CANDIDATE=NAME START=V`. A case fails unless every figure that its deck names is printed as a number, and every crossing measure is bounded to its own step.
+The decks are in tests/cases/topology/ and run with `tests/cases/run DECK PROCESS TEMP NETLIST=PATH CELL=NAME START=V`, where PATH is a subcircuit file such as study/topology/fold_pair.spice. The study's runs were made when the decks took the candidate's name alone, as `CANDIDATE=NAME`, and included study/topology/NAME.spice. A case fails unless every figure that its deck names is printed as a number, and every crossing measure is bounded to its own step.
 
 | deck | what it runs | figures |
 |---|---|---|
