@@ -42,7 +42,7 @@ LABEL_HEIGHT = um(1.00)
 
 # FLOORPLAN
 # Rows run from the top edge down. The upper half sits on the n-well side at the top with MP,
-# the lower half mirrors it on the substrate side at the bottom with MN, and the class-AB
+# the lower half on the substrate side at the bottom with MN, and the class-AB
 # control and bias mirrors lie between. Each group is drawn left to right as written, and D is
 # a dummy of the size of the unit beside it, tied to the row's rail. MP and MN end their rows at
 # the output edge on the right, next to the spines.
