@@ -210,13 +210,13 @@ def _slots(sizing, groups):
     return slots
 
 
-def _levels(intervals):
-    # Left-edge packing: nets whose spans do not overlap share a level.
+def _pack(intervals, gap):
+    # Left-edge packing: nets whose spans lie at least gap apart share a level.
     ends = []
     level = {}
-    for net, start, end in sorted(intervals, key=lambda item: (item[1], item[2])):
+    for net, start, end in sorted(intervals, key=lambda item: (item[1], item[2], item[0])):
         for index, last in enumerate(ends):
-            if last + TRACK_GAP <= start:
+            if last + gap <= start:
                 ends[index] = end
                 level[net] = index
                 break
@@ -224,6 +224,10 @@ def _levels(intervals):
             level[net] = len(ends)
             ends.append(end)
     return level, len(ends)
+
+
+def _levels(intervals):
+    return _pack(intervals, TRACK_GAP)
 
 
 def _row(sizing, shapes, row, kind, groups, counters):
@@ -396,19 +400,8 @@ def _intervals(points, spine_nets, far):
 
 
 def _columns(spans):
-    # Left-edge packing of the spines by their vertical spans, from the top down.
-    ends = []
-    column = {}
-    for net, (bottom, top) in sorted(spans.items(), key=lambda item: (-item[1][1], item[0])):
-        for index, last in enumerate(ends):
-            if top + SPINE_GAP <= last:
-                ends[index] = bottom
-                column[net] = index
-                break
-        else:
-            column[net] = len(ends)
-            ends.append(bottom)
-    return column
+    # Spines are packed from the top down by their vertical spans.
+    return _pack([(net, -top, -bottom) for net, (bottom, top) in spans.items()], SPINE_GAP)[0]
 
 
 def _capacitors(sizing, capacitor_shapes, columns, layout, spine_left):

@@ -79,15 +79,15 @@ From `signoff run signoff/buffer_50p.toml` on the committed sizing, with `parasi
 
 | figure | corner | schematic | extracted |
 |---|---|---|---|
-| rise, 10 to 90 % | tt_27 | 425 ns, 2.64 V/us | 427 ns, 2.63 V/us |
-| rise, 10 to 90 % | sf_m40 | 455 ns, 2.46 V/us | 458 ns, 2.44 V/us |
-| fall, 90 to 10 % | tt_27 | 200 ns, 5.61 V/us | 244 ns, 4.60 V/us |
+| rise, 10 to 90 % | tt_27 | 425 ns, 2.64 V/us | 427 ns, 2.62 V/us |
+| rise, 10 to 90 % | sf_m40 | 455 ns, 2.46 V/us | 459 ns, 2.44 V/us |
+| fall, 90 to 10 % | tt_27 | 200 ns, 5.61 V/us | 244 ns, 4.59 V/us |
 | fall, 90 to 10 % | sf_m40 | 179 ns, 6.27 V/us | 280 ns, 4.00 V/us |
 | error at the end of the high hold | tt_27 | 1.04 mV | 1.02 mV |
 | error at the end of the low hold | tt_27 | -1.91 mV | -1.87 mV |
 | supply current at the end of the high hold | tt_27 | 5.95 uA | 5.94 uA |
 
-The figures are those of the step from OUT at 0 V. The rise moves by 2 to 4 ns. The fall slows by 44 ns at tt_27 and by 101 ns at sf_m40, and still slews at twice the 2 V/us of the specification. The errors and the supply currents at rest move by less than 0.35 mV and 0.3 uA. The schematic's fingers bin as the extracted transistors do, which is why the rise agrees so closely. The fall's loss is wiring, and we have not yet found which node carries it.
+The figures are those of the step from OUT at 0 V. The rise moves by 3 to 4 ns. The fall slows by 44 ns at tt_27 and by 101 ns at sf_m40, and still slews at twice the 2 V/us of the specification. The errors and the supply currents at rest move by less than 0.35 mV and 0.3 uA. The schematic's fingers bin as the extracted transistors do, which is why the rise agrees so closely. The fall's loss is wiring, and we have not yet found which node carries it.
 
 One extracted full step takes about 5 min 40 s of one core against 11 s for the schematic. The benches of the specification run on the extracted netlist at every corner, so their count of runs sets CI's time.
 
