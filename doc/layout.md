@@ -87,7 +87,7 @@ From `signoff run signoff/buffer_50p.toml` on the committed sizing, with `parasi
 | error at the end of the low hold | tt_27 | -1.91 mV | -1.87 mV |
 | supply current at the end of the high hold | tt_27 | 5.95 uA | 5.94 uA |
 
-The figures are those of the step from OUT at 0 V. The rise moves by 3 to 4 ns. The fall slows by 44 ns at tt_27 and by 101 ns at sf_m40, and still slews at twice the 2 V/us of the specification. The errors and the supply currents at rest move by less than 0.35 mV and 0.3 uA. The schematic's fingers bin as the extracted transistors do, which is why the rise agrees so closely. The fall's loss is wiring, and we have not yet found which node carries it.
+The figures are those of the step from OUT at 0 V. The rise moves by 2.7 to 4.0 ns. The fall slows by 44 ns at tt_27 and by 101 ns at sf_m40, and still slews at twice the 2 V/us of the specification. The errors and the supply currents at rest move by at most 0.35 mV and 0.33 uA. The schematic's fingers bin as the extracted transistors do, which is why the rise agrees so closely. The fall's loss is wiring, and we have not yet found which node carries it.
 
 One extracted full step takes about 5 min 40 s of one core against 11 s for the schematic. The benches of the specification run on the extracted netlist at every corner, so their count of runs sets CI's time.
 
