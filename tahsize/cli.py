@@ -36,7 +36,7 @@ def _views(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="tahsize", description=__doc__)
+    parser = argparse.ArgumentParser(prog="tahsize", description="Sizes, draws and checks the tahsize buffers.")
     commands = parser.add_subparsers(dest="command", required=True)
     views = commands.add_parser("views", help="write the netlist and layout script of each design, and build its layout")
     views.add_argument("designs", nargs="+", help="design names under designs/")

@@ -165,10 +165,10 @@ def script(sizing, layout, source):
         "",
         "# DEVICES",
     ]
-    for p in layout.units + layout.capacitors:
-        model, parameters = generator(p.unit)
-        lines.append(f"box {p.x} {p.y} {p.x} {p.y}")
-        lines.append(f"magic::gencell sky130::{model} {p.name} {parameters}")
+    for cell in layout.units + layout.capacitors:
+        model, parameters = generator(cell.unit)
+        lines.append(f"box {cell.x} {cell.y} {cell.x} {cell.y}")
+        lines.append(f"magic::gencell sky130::{model} {cell.name} {parameters}")
     lines += ["", "# WIRES, TAPS AND WELLS"]
     for layer, x1, y1, x2, y2 in layout.paint:
         lines.append(f"box {x1} {y1} {x2} {y2}")

@@ -59,12 +59,12 @@ def tail_currents(sizing, ibn_ua, ibp_ua):
     # The detector M8 and the output devices are left to the device tables.
     ibn_ua = _positive(ibn_ua, "ibn_ua")
     ibp_ua = _positive(ibp_ua, "ibp_ua")
-    mbn = aspect(sizing.device("MBN"))
-    mbp = aspect(sizing.device("MBP"))
+    reference_n = aspect(sizing.device("MBN"))
+    reference_p = aspect(sizing.device("MBP"))
     return TailCurrents(
-        i5a=mirror(ibn_ua, mbn, aspect(sizing.device("M5a"))),
-        i5b=mirror(ibp_ua, mbp, aspect(sizing.device("M5b"))),
-        i10a=mirror(ibn_ua, mbn, aspect(sizing.device("M10a"))),
+        i5a=mirror(ibn_ua, reference_n, aspect(sizing.device("M5a"))),
+        i5b=mirror(ibp_ua, reference_p, aspect(sizing.device("M5b"))),
+        i10a=mirror(ibn_ua, reference_n, aspect(sizing.device("M10a"))),
     )
 
 

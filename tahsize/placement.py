@@ -124,9 +124,9 @@ class Placed:
     nets: dict
 
     def offset(self, rect):
-        dx = self.x - self.shape.bbox[0]
-        dy = self.y - self.shape.bbox[1]
-        return (rect[0] + dx, rect[1] + dy, rect[2] + dx, rect[3] + dy)
+        right = self.x - self.shape.bbox[0]
+        up = self.y - self.shape.bbox[1]
+        return (rect[0] + right, rect[1] + up, rect[2] + right, rect[3] + up)
 
 
 @dataclass
@@ -154,8 +154,8 @@ class Layout:
         self.via(("metal3", "via3", "metal4"), VIA3, VIA3_PAD, x, y)
 
     def bbox(self):
-        rects = [p[1:] for p in self.paint]
-        rects += [p.offset(p.shape.bbox) for p in self.units + self.capacitors]
+        rects = [box[1:] for box in self.paint]
+        rects += [cell.offset(cell.shape.bbox) for cell in self.units + self.capacitors]
         return union(rects)
 
 
@@ -257,19 +257,19 @@ def _row(sizing, shapes, row, kind, groups, counters):
 def _points(placed, rail, tap_x):
     gates = []
     sides = []
-    for p in placed:
-        bar = union([p.offset(pad) for pad in p.shape.pads])
-        gates.append((p.nets["g"], (bar[0] + bar[2]) // 2, bar))
-        for index, strip in enumerate(p.shape.strips):
-            strip = p.offset(strip)
-            net = p.nets["s"] if index % 2 == 0 else p.nets["d"]
+    for cell in placed:
+        bar = union([cell.offset(pad) for pad in cell.shape.pads])
+        gates.append((cell.nets["g"], (bar[0] + bar[2]) // 2, bar))
+        for index, strip in enumerate(cell.shape.strips):
+            strip = cell.offset(strip)
+            net = cell.nets["s"] if index % 2 == 0 else cell.nets["d"]
             sides.append((net, (strip[0] + strip[2]) // 2, strip))
     sides.append((rail, tap_x, None))
     return gates, sides
 
 
-def _moved(rect, dy):
-    return None if rect is None else (rect[0], rect[1] + dy, rect[2], rect[3] + dy)
+def _moved(rect, up):
+    return None if rect is None else (rect[0], rect[1] + up, rect[2], rect[3] + up)
 
 
 def place(sizing, shapes, capacitor_shapes, floorplan=FLOORPLAN, columns=CAPACITOR_COLUMNS):
@@ -309,15 +309,15 @@ def place(sizing, shapes, capacitor_shapes, floorplan=FLOORPLAN, columns=CAPACIT
     for row, kind, placed, gates, sides in connected:
         gate_level, gate_count = _levels(_intervals(gates, spine_nets, spine_left))
         side_level, side_count = _levels(_intervals(sides, spine_nets, spine_left))
-        gate_top = max(p.offset(pad)[3] for p in placed for pad in p.shape.pads)
+        gate_top = max(cell.offset(pad)[3] for cell in placed for pad in cell.shape.pads)
         shift = y_top - BAND_GAP - gate_count * TRACK_PITCH - gate_top
-        for p in placed:
-            p.y += shift
+        for cell in placed:
+            cell.y += shift
         gate_top += shift
         gate_y = {net: gate_top + BAND_GAP + level * TRACK_PITCH + TRACK_PITCH // 2
                   for net, level in gate_level.items()}
         side_y = {net: shift - SIDE_START - level * TRACK_PITCH for net, level in side_level.items()}
-        lowest = min(min(p.offset(p.shape.bbox)[1] for p in placed),
+        lowest = min(min(cell.offset(cell.shape.bbox)[1] for cell in placed),
                      min(side_y.values()) - TRACK_PITCH // 2)
         tap_top = lowest - TAP_GAP
         tap_bottom = tap_top - TAP_HEIGHT
@@ -430,10 +430,10 @@ def _capacitors(sizing, capacitor_shapes, columns, layout, spine_left):
         tops = []
         for unit in range(capacitor.units):
             y = block_top - height - unit * (height + CAPACITOR_GAP)
-            p = Placed(f"{name}_{unit + 1}", name, CapacitorKind(capacitor.w, capacitor.l), shape, left, y, {})
-            layout.capacitors.append(p)
-            tops.append(p.offset(shape.top))
-            bottoms.append(p.offset(shape.bottom))
+            cell = Placed(f"{name}_{unit + 1}", name, CapacitorKind(capacitor.w, capacitor.l), shape, left, y, {})
+            layout.capacitors.append(cell)
+            tops.append(cell.offset(shape.top))
+            bottoms.append(cell.offset(shape.bottom))
         # TOP PLATES
         strap_x = (tops[0][0] + tops[0][2]) // 2
         if index == 0:

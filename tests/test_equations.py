@@ -171,7 +171,9 @@ def test_headroom_at_operating_point(point, target):
         vsg1b=voltage(point, "x1.tb") - voltage(point, "in"),
         vin_min=target.input_min_v, temp_c=TEMP_C)
     print(f"headroom margin upper {upper:.3f} V, lower {lower:.3f} V")
-    assert math.isfinite(upper) and math.isfinite(lower)
+    # The hand sizing at IN = 0.65 V and tt_27 gave 0.178 V and 0.525 V.
+    assert upper == pytest.approx(0.178, abs=0.01)
+    assert lower == pytest.approx(0.525, abs=0.01)
 
 
 def test_headroom_by_hand():
@@ -207,6 +209,13 @@ def test_mirror_unequal_sizes():
     assert equations.mirror(0.5, 4.0, 1.0) == pytest.approx(0.125)
 
 
+def test_tail_currents_keep_each_half_on_its_own_bias(design):
+    # IBN and IBP differ, and so do MBN (W/L 1) and MBP (W/L 2), so swapped halves fail.
+    tails = equations.tail_currents(design, 0.4, 0.7)
+    assert tails == pytest.approx((0.4 * 2.0 / 1.0, 0.7 * 4.0 / 2.0, 0.4 * 0.5 / 1.0))
+    assert tails == pytest.approx((0.8, 1.4, 0.2))
+
+
 def test_tail_currents_of_sizing(design, target):
     tails = equations.tail_currents(design, target.ibn_ua, target.ibp_ua)
     assert tails == pytest.approx((1.0, 1.0, 0.25))
@@ -232,6 +241,28 @@ def test_mirror_rejects_nan(where):
     values[where] = math.nan
     with pytest.raises(ValueError):
         equations.mirror(*values)
+
+
+def test_slope_factor_at_one_and_just_below():
+    ut = equations.thermal_voltage(27.0)
+    assert equations.weak_inversion_gm(0.5, 1.0, 27.0) == pytest.approx(0.5 / ut)
+    with pytest.raises(ValueError, match="slope factor"):
+        equations.weak_inversion_gm(0.5, 0.999, 27.0)
+
+
+def test_temperature_just_above_absolute_zero():
+    assert equations.thermal_voltage(-273.14) == pytest.approx(1.380649e-23 * 0.01 / 1.602176634e-19)
+    with pytest.raises(ValueError, match="absolute zero"):
+        equations.thermal_voltage(-273.15)
+
+
+def test_input_range_ends_below_ground():
+    assert math.isfinite(equations.headroom_margin_upper(0.4, 0.6, 0.0, 1.8, 27.0))
+    assert math.isfinite(equations.headroom_margin_lower(0.45, 0.9, 0.0, 27.0))
+    with pytest.raises(ValueError, match="vin_max"):
+        equations.headroom_margin_upper(0.4, 0.6, -0.01, 1.8, 27.0)
+    with pytest.raises(ValueError, match="vin_min"):
+        equations.headroom_margin_lower(0.45, 0.9, -0.01, 27.0)
 
 
 def test_weak_inversion_gm():

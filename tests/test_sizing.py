@@ -57,6 +57,46 @@ def test_width_just_under_kit_minimum(tmp_path):
         sizing.load(path)
 
 
+def test_length_at_kit_minimum(tmp_path):
+    design = sizing.load(changed(tmp_path, "l = 0.5", "l = 0.15"))
+    assert design.device("MRN").l == pytest.approx(0.15)
+
+
+def test_length_just_under_kit_minimum(tmp_path):
+    with pytest.raises(sizing.SizingError, match="minimum"):
+        sizing.load(changed(tmp_path, "l = 0.5", "l = 0.149"))
+
+
+@pytest.mark.parametrize("value", ["0", "true", "1.5", '"2"'])
+def test_fingers_not_a_whole_number(tmp_path, value):
+    with pytest.raises(sizing.SizingError, match="fingers"):
+        sizing.load(changed(tmp_path, "fingers = 4", f"fingers = {value}"))
+
+
+def test_one_finger_loads(tmp_path):
+    design = sizing.load(changed(tmp_path, "fingers = 4", "fingers = 1"))
+    assert design.device("MRN").fingers == 1
+
+
+def test_missing_design_table(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text(COMMITTED.read_text().replace("[design]\n", "[about]\n", 1))
+    with pytest.raises(sizing.SizingError, match="about"):
+        sizing.load(path)
+    path.write_text("[[device]]" + COMMITTED.read_text().split("[[device]]", 1)[1])
+    with pytest.raises(sizing.SizingError, match=r"no \[design\] table"):
+        sizing.load(path)
+
+
+def test_missing_hash(tmp_path):
+    with pytest.raises(sizing.SizingError, match="spec_sha256"):
+        sizing.load(changed(tmp_path, 'spec_sha256 = "', 'spec_sha256_old = "'))
+    text = COMMITTED.read_text()
+    digest = text.split('spec_sha256 = "', 1)[1].split('"', 1)[0]
+    with pytest.raises(sizing.SizingError, match="spec_sha256"):
+        sizing.load(changed(tmp_path, f'spec_sha256 = "{digest}"', 'spec_sha256 = ""'))
+
+
 def test_negative_length(tmp_path):
     with pytest.raises(sizing.SizingError, match="positive"):
         sizing.load(changed(tmp_path, "l = 0.5", "l = -0.5"))

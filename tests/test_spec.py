@@ -1,3 +1,4 @@
+import hashlib
 import tomllib
 from pathlib import Path
 
@@ -32,12 +33,14 @@ def test_committed():
     assert (loaded.input_min_v, loaded.input_max_v) == (0.15, 1.65)
     assert (loaded.bias_scale_min, loaded.bias_scale_max) == (0.78, 1.19)
     assert loaded.path == COMMITTED
-    assert len(loaded.sha256) == 64 and int(loaded.sha256, 16) >= 0
 
 
-def test_frozen():
-    with pytest.raises(AttributeError):
-        spec.load(COMMITTED).vdd_v = 3.3
+def test_hash_is_of_the_file_bytes(tmp_path):
+    # A comment changes the bytes and the hash, though no value changes.
+    loaded = spec.load(COMMITTED)
+    assert loaded.sha256 == hashlib.sha256(COMMITTED.read_bytes()).hexdigest()
+    path = write(tmp_path, 'name = "buffer_50p"', 'name = "buffer_50p"  # same values')
+    assert spec.load(path).sha256 != loaded.sha256
 
 
 # FILE AND SYNTAX
@@ -95,8 +98,60 @@ def test_input_empty(tmp_path):
     fails(write(tmp_path, "max_v = 1.65", "max_v = 0.15"), "input.max_v")
 
 
+def test_input_just_apart(tmp_path):
+    path = write(tmp_path, "max_v = 1.65", "max_v = 0.150001")
+    assert spec.load(path).input_max_v == 0.150001
+
+
 def test_input_above_supply(tmp_path):
     fails(write(tmp_path, "max_v = 1.65", "max_v = 1.85"), "input.max_v")
+    fails(write(tmp_path, "max_v = 1.65", "max_v = 1.800001"), "input.max_v")
+
+
+def test_input_at_supply(tmp_path):
+    assert spec.load(write(tmp_path, "max_v = 1.65", "max_v = 1.8")).input_max_v == 1.8
+
+
+def test_input_below_ground(tmp_path):
+    fails(write(tmp_path, "min_v = 0.15", "min_v = -0.001"), "input.min_v")
+    assert spec.load(write(tmp_path, "min_v = 0.15", "min_v = 0")).input_min_v == 0
+
+
+@pytest.mark.parametrize("old, new, where", [
+    ("vdd_v = 1.8", "vdd_v = 0", "supply.vdd_v"),
+    ("vdd_v = 1.8", "vdd_v = -1.8", "supply.vdd_v"),
+    ("quiescent_max_ua = 10", "quiescent_max_ua = 0", "current.quiescent_max_ua"),
+    ("quiescent_max_ua = 10", "quiescent_max_ua = -10", "current.quiescent_max_ua"),
+    ("ibn_ua = 0.5", "ibn_ua = 0", "current.ibn_ua"),
+    ("ibp_ua = 0.5", "ibp_ua = -0.5", "current.ibp_ua"),
+    ("scale_min = 0.78", "scale_min = 0", "bias_range.scale_min"),
+    ("scale_min = 0.78", "scale_min = -0.78", "bias_range.scale_min"),
+])
+def test_not_positive(tmp_path, old, new, where):
+    fails(write(tmp_path, old, new), where)
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ("vdd_v = 1.8", "vdd_v = 1.650001", "vdd_v"),
+    ("ibn_ua = 0.5", "ibn_ua = 1e-6", "ibn_ua"),
+    ("ibp_ua = 0.5", "ibp_ua = 1e-6", "ibp_ua"),
+    ("scale_min = 0.78", "scale_min = 1e-6", "bias_scale_min"),
+])
+def test_just_positive(tmp_path, old, new, field):
+    value = float(new.split(" = ")[1])
+    assert getattr(spec.load(write(tmp_path, old, new)), field) == value
+
+
+def test_section_that_is_not_a_table(tmp_path):
+    path = tmp_path / "case.toml"
+    path.write_text(COMMITTED.read_text().replace("[supply]\nvdd_v = 1.8\n", "").replace(
+        'kit = "sky130"', 'kit = "sky130"\nsupply = 1.8'))
+    fails(path, "supply must be a table")
+
+
+@pytest.mark.parametrize("value", ["5", '""', "true"])
+def test_name_that_is_not_a_string(tmp_path, value):
+    fails(write(tmp_path, 'name = "buffer_50p"', f"name = {value}"), "name")
 
 
 def test_bias_at_budget(tmp_path):

@@ -12,20 +12,20 @@ Build buffer_50p from its committed sizing and sign it off:
 make views signoff
 ```
 
-Run the tests, which also build every view from source and sign every design off:
+Run the tests. They run pytest, build every view from source, run `signoff run` on each design and print signoff/pending:
 
 ```
 make test
 ```
 
-`.ci/run` installs what these need and runs `make test`.
+`.ci/run` installs make from Debian's packages, checks that python3, ngspice, magic, netgen, klayout and signoff are on PATH and that PDK_ROOT holds sky130A, and runs `make test`, whose `make setup` installs the Python packages into .venv. It passes while `signoff run` ends in SIGNOFF OPEN, which is not signed off. Only SIGNOFF PASS signs a design off.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | Python 3.11 | the tahsize package, installed into .venv by `make setup` |
-| ngspice | the equation tests |
+| ngspice | the equation tests, the case decks and the topology study |
 | Magic with the sky130A kit under PDK_ROOT | the device generators and the layout build |
 | signoff, with Netgen and KLayout | the project's sign-off: DRC, LVS, extraction, LEF and the specification table |
 
