@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 DESIGNS := buffer_50p
 
-.PHONY: setup views signoff cases compare test
+.PHONY: setup views signoff cases compare devices test
 
 # PYTHON PACKAGES
 setup: $(VENV)/installed
@@ -17,6 +17,7 @@ $(VENV)/installed: pyproject.toml
 # NETLISTS AND LAYOUTS
 views: setup
 	$(BIN)/tahsize views $(DESIGNS)
+	@for design in $(DESIGNS); do $(BIN)/tahsize start specs/$$design.toml --folder build/$$design || exit 1; done
 
 # SIGN-OFF
 signoff: views
@@ -31,6 +32,11 @@ compare: views
 	@for design in $(DESIGNS); do \
 	  signoff extract signoff/$$design.toml && $(BIN)/tahsize compare $$design tt_27 sf_m40 || exit 1; \
 	done
+
+# DEVICE TABLES
+# The kit's nfet and pfet at every corner, written to data/devices/CORNER.csv.
+devices: setup
+	$(BIN)/tahsize devices
 
 # TESTS
 test: setup

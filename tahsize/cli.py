@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tahsize import corners, drawing, extraction, netlist, placement, sizing, spec, study
+from tahsize import corners, devices, drawing, equations, extraction, netlist, placement, sizing, spec, start, study
 
 
 def _design(name):
@@ -49,6 +49,11 @@ def main(argv=None):
     compare = commands.add_parser("compare", help="run the full step on a design's schematic and extracted netlists")
     compare.add_argument("design", help="design name under designs/, with build/extracted/NAME.spice made")
     compare.add_argument("corners", nargs="+", help="corner names of the specification, such as tt_27")
+    tables = commands.add_parser("devices", help="sweep the kit's nfet and pfet at each corner and write data/devices/CORNER.csv")
+    tables.add_argument("corners", nargs="*", help="corner names of the specification, every corner when none is given")
+    starting = commands.add_parser("start", help="write the start sizing of a specification from the hand equations")
+    starting.add_argument("spec", help="specification file, such as specs/buffer_50p.toml")
+    starting.add_argument("--folder", help="folder of start.toml, designs/NAME/ when not given")
     check = commands.add_parser("spec", help="read and check a specification file")
     check.add_argument("path")
     arguments = parser.parse_args(argv)
@@ -81,11 +86,23 @@ def main(argv=None):
             table = extraction.rows(values, arguments.corners)
             command = " ".join(["tahsize compare", arguments.design, *arguments.corners])
             print(f"wrote {extraction.write('.', arguments.design, table, command)}")
+        elif arguments.command == "devices":
+            for corner, (process, temp, rows) in devices.run_all(".", arguments.corners).items():
+                print(f"wrote {devices.write('.', corner, process, temp, rows)}")
+        elif arguments.command == "start":
+            path, worst, missed = start.write(".", arguments.spec, arguments.folder)
+            print(f"wrote {path}")
+            for key, (value, corner) in worst.items():
+                print(f"{key} {value:.4g} at {corner}")
+            if missed:
+                print(f"tahsize: {path} misses {', '.join(missed)}", file=sys.stderr)
+                return 1
         elif arguments.command == "spec":
             target = spec.load(arguments.path)
             print(f"{target.name}: {target.load_pf:g} pF at {target.vdd_v:g} V, "
                   f"{target.quiescent_max_ua:g} uA, sha256 {target.sha256}")
-    except (spec.SpecError, sizing.SizingError, drawing.LayoutError, placement.PlacementError, study.StudyError, corners.CornerError) as error:
+    except (spec.SpecError, sizing.SizingError, drawing.LayoutError, placement.PlacementError, study.StudyError, corners.CornerError, devices.DeviceError,
+            equations.EquationError, start.StartError) as error:
         print(f"tahsize: {error}", file=sys.stderr)
         return 1
     return 0

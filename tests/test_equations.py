@@ -1,282 +1,238 @@
+import csv
 import math
 import os
 import re
-import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from tahsize import equations, netlist, sizing, spec
+from tahsize import devices, equations, sizing, spec, study
 
 ROOT = Path(__file__).resolve().parent.parent
-# The equations describe the first slice, so they are checked against its hand sizing
-# until the equations of revision 2 replace them.
-SIZING = "tests/cases/hand_sizing.toml"
-SPEC = "specs/buffer_50p.toml"
-TEMP_C = 27.0
-# Both pairs conduct only between about 0.62 and 0.72 V at tt_27, so the tails are
-# compared inside that overlap. At 0.9 V the PMOS pair is starved and M5b sits in triode.
-INPUT_V = 0.65
-
-# At tt_27 the tails land at 0.90 (M5a), 0.96 (M5b) and 1.02 (M10a) of their W/L ratios.
-# 25 % still catches a factor of 2 and leaves room for the Vds mismatch of the mirrors.
-CURRENT_TOLERANCE = 0.25
-# M1a sits at the edge of moderate inversion, where gm/Id falls about 23 % below
-# 1 / (n Ut) with n = 1.3. A factor of 2 still fails at 35 %.
-GM_TOLERANCE = 0.35
-
-NODES = ("vdd", "in", "out", "x1.a", "x1.c", "x1.g", "x1.ta", "x1.da",
-         "x1.b", "x1.d", "x1.tb", "x1.db", "ibn", "ibp")
-MEASURED = ("M5a", "M5b", "M10a", "M1a", "MP", "MN", "M8a", "M8b", "M7a", "M7b")
-LINE = re.compile(r"^(\S+) = (\S+)$")
-
-
-# OPERATING POINT
-def instance(device, finger, parameter):
-    return f"@m.x1.x{device.name.lower()}_{finger}.m{device.model}[{parameter}]"
-
-
-def deck(design, target, subcircuit):
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    prints = [f"print v({node})" for node in NODES] + ["print i(vdd)"]
-    for name in MEASURED:
-        device = design.device(name)
-        for finger in range(1, device.units * device.fingers + 1):
-            for parameter in ("id", "gm", "vds", "vdsat"):
-                prints.append(f"print {instance(device, finger, parameter)}")
-    return "\n".join([
-        f"* {design.name} in unity gain at tt_27",
-        f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        f".include {subcircuit}",
-        f".temp {TEMP_C:g}",
-        f"VDD vdd 0 {target.vdd_v:g}",
-        f"VIN in 0 {INPUT_V:g}",
-        f"IBN vdd ibn {target.ibn_ua:g}u",
-        f"IBP ibp 0 {target.ibp_ua:g}u",
-        f"CL out 0 {target.load_pf:g}p",
-        f"X1 vdd 0 in out ibn ibp {design.name}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        *prints,
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-@pytest.fixture(scope="module")
-def target():
-    return spec.load(ROOT / SPEC)
+NETLIST = "designs/buffer_50p/buffer_50p.spice"
+DECK = "tests/cases/topology/operating_point.sp"
+RESULTS = ROOT / "study/design/buffer_50p/results.csv"
+# The typical corner and one extreme, each simulated once.
+CORNERS = {"tt_27": ("tt", 27), "ff_85": ("ff", 85)}
+LEVELS = (equations.UPPER_REST_V, equations.LOWER_REST_V, 1.65, 0.15)
+LINE = re.compile(r"^(\w+) = (\S+)")
 
 
 @pytest.fixture(scope="module")
 def design():
-    return sizing.load(ROOT / SIZING)
+    return sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
 
 
 @pytest.fixture(scope="module")
-def point(design, target, tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder = tmp_path_factory.mktemp("operating_point")
-    subcircuit = netlist.write(design, SIZING, folder)
-    path = folder / "point.spice"
-    path.write_text(deck(design, target, subcircuit))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                         text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    values = {}
-    for line in run.stdout.splitlines():
-        found = LINE.match(line.strip())
-        if found:
-            try:
-                values[found.group(1).lower()] = float(found.group(2))
-            except ValueError:
-                pass
-    if run.returncode != 0 or not values:
-        pytest.fail(f"ngspice gave return code {run.returncode} and {len(values)} values\n"
-                    f"{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
-    return values
+def target():
+    return spec.load(ROOT / "specs/buffer_50p.toml")
 
 
-def read(point, key):
-    if key not in point:
-        pytest.fail(f"ngspice printed no value for {key}")
-    value = point[key]
-    if not math.isfinite(value):
-        pytest.fail(f"ngspice printed {value} for {key}")
-    return value
+@pytest.fixture(scope="module", params=sorted(CORNERS))
+def corner(request):
+    return request.param
 
 
-def voltage(point, node):
-    return read(point, f"v({node})")
+@pytest.fixture(scope="module")
+def table(corner):
+    return devices.load(ROOT, corner)
 
 
-def summed(point, device, parameter):
-    # Sign of the drain current follows the model's kind.
-    return sum(abs(read(point, instance(device, finger, parameter)))
-               for finger in range(1, device.units * device.fingers + 1)) * 1e6
+# SIMULATIONS
+def _operating_point(job):
+    corner, vin = job
+    process, temp = CORNERS[corner]
+    command = ["tests/cases/run", DECK, process, str(temp), f"NETLIST={NETLIST}", "CELL=buffer_50p",
+               f"VIN={vin:g}", "SCALE=1"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        pytest.fail(f"{' '.join(command)} failed:\n{done.stderr[-2000:]}")
+    return job, {m.group(1): float(m.group(2)) for m in map(LINE.match, done.stdout.splitlines()) if m}
 
 
-def compare(name, equation, simulated, tolerance):
-    ratio = simulated / equation
-    print(f"{name:<22} {equation:>10.4g} {simulated:>10.4g} {ratio:>7.3f}")
-    assert abs(ratio - 1) <= tolerance, (
-        f"{name}: equation {equation:.4g}, simulation {simulated:.4g}, ratio {ratio:.3f}")
+@pytest.fixture(scope="module")
+def simulated():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    jobs = [(corner, vin) for corner in CORNERS for vin in LEVELS]
+    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+        return dict(pool.map(_operating_point, jobs))
 
 
-# TAIL AND LEVEL SHIFT CURRENTS
-@pytest.mark.parametrize("name, field", [("M5a", "i5a"), ("M5b", "i5b"), ("M10a", "i10a")])
-def test_tail_current(point, design, target, name, field):
-    tails = equations.tail_currents(design, target.ibn_ua, target.ibp_ua)
+@pytest.fixture(scope="module")
+def cases():
+    """Figures of `tahsize cases buffer_50p`, by figure and corner."""
+    with RESULTS.open() as handle:
+        return {row["figure"]: {k: float(v) for k, v in row.items() if k not in ("candidate", "figure")}
+                for row in csv.DictReader(handle)}
+
+
+def fingers(design, name):
     device = design.device(name)
-    simulated = summed(point, device, "id")
-    vds = abs(read(point, instance(device, 1, "vds")))
-    vdsat = abs(read(point, instance(device, 1, "vdsat")))
-    print(f"{name} vds {vds:.3f} V, vdsat {vdsat:.3f} V")
-    compare(f"I({name}) uA", getattr(tails, field), simulated, CURRENT_TOLERANCE)
+    return device.units * device.fingers
 
 
-# SUPPLY CURRENT
-def test_supply_current(point, design, target):
-    # IBN hangs from VDD and MBP sources IBP from VDD, so both sit inside VDD's current.
-    # The detector tails M7a and M7b carry four times the M8 currents, also from VDD.
-    static = equations.static_supply_current(design, target.ibn_ua, target.ibp_ua)
-    rest = {name: summed(point, design.device(name), "id")
-            for name in ("MP", "M8a", "M8b", "M7a", "M7b")}
-    for name, current in rest.items():
-        print(f"I({name}) = {current:.4g} uA")
-    simulated = -read(point, "i(vdd)") * 1e6
-    compare("I(VDD) uA", static + sum(rest.values()), simulated, CURRENT_TOLERANCE)
+def compare(name, equation, simulation, tolerance):
+    ratio = equation / simulation
+    print(f"{name:<28} equation {equation:.4g} simulation {simulation:.4g} ratio {ratio:.3f}")
+    assert abs(ratio - 1) <= tolerance, f"{name}: equation {equation:.4g}, simulation {simulation:.4g}"
 
 
-# INPUT PAIR TRANSCONDUCTANCE
-def test_input_pair_gm(point, design, target):
-    tails = equations.tail_currents(design, target.ibn_ua, target.ibp_ua)
-    equation = equations.weak_inversion_gm(tails.i5a / 2, equations.N_WEAK, TEMP_C)
-    simulated = summed(point, design.device("M1a"), "gm")
-    compare("gm(M1a) uS", equation, simulated, GM_TOLERANCE)
+# TAILS AND DETECTORS
+def test_rest_tails(design, target, table, corner, simulated):
+    upper, lower = equations.tails(table, design, target)
+    compare(f"{corner} I(M5a)", upper, simulated[corner, equations.UPPER_REST_V]["id_m5a"], 0.10)
+    compare(f"{corner} I(M5b)", lower, simulated[corner, equations.LOWER_REST_V]["id_m5b"], 0.10)
+
+
+def test_detector_ratio_bounds_the_simulated_one(design, target, table, corner, simulated):
+    # At rest the boost devices sit far below the tables, so the equation gives an upper bound.
+    upper_k, lower_k = equations.detector_ratio(table, design, target)
+    at_upper = simulated[corner, equations.UPPER_REST_V]
+    at_lower = simulated[corner, equations.LOWER_REST_V]
+    simulated_upper = (at_upper["id_m7ar"] * fingers(design, "M7ar") + at_upper["id_m7af"] * fingers(design, "M7af")) \
+        / (at_upper["id_m4a"] * fingers(design, "M4a"))
+    simulated_lower = (at_lower["id_m7br"] * fingers(design, "M7br") + at_lower["id_m7bf"] * fingers(design, "M7bf")) \
+        / (at_lower["id_m4b"] * fingers(design, "M4b"))
+    print(f"{corner} k upper {upper_k:.3g} over {simulated_upper:.3g}, lower {lower_k:.3g} over {simulated_lower:.3g}")
+    assert simulated_upper <= upper_k < 0.01
+    assert simulated_lower <= lower_k < 0.01
+
+
+def test_k_of_two_fails():
+    at_rest = equations.Rest(1.2, 1.0, {}, {"M5a": 1e-7, "M5b": 1e-7}, True, True)
+    assert at_rest.currents["M5a"] / (1 - 1.999 / 2) > 0
+    with pytest.raises(equations.EquationError, match="not below 2"):
+        equations.tails_from(at_rest, at_rest, 2.0, 0.5)
+    with pytest.raises(equations.EquationError, match="not below 2"):
+        equations.tails_from(at_rest, at_rest, 0.5, 2.0)
+    assert equations.tails_from(at_rest, at_rest, 1.0, 0.0) == pytest.approx((2e-7, 1e-7))
+    assert equations.tails_from(at_rest, at_rest, 0.0, 1.0) == pytest.approx((1e-7, 2e-7))
 
 
 # HEADROOM
-def test_headroom_at_operating_point(point, target):
-    vdd = voltage(point, "vdd")
-    upper = equations.headroom_margin_upper(
-        vsd4a=vdd - voltage(point, "x1.c"),
-        vgs1a=voltage(point, "in") - voltage(point, "x1.ta"),
-        vin_max=target.input_max_v, vdd=vdd, temp_c=TEMP_C)
-    lower = equations.headroom_margin_lower(
-        vds4b=voltage(point, "x1.d"),
-        vsg1b=voltage(point, "x1.tb") - voltage(point, "in"),
-        vin_min=target.input_min_v, temp_c=TEMP_C)
-    print(f"headroom margin upper {upper:.3f} V, lower {lower:.3f} V")
-    # The hand sizing at IN = 0.65 V and tt_27 gave 0.178 V and 0.525 V.
-    assert upper == pytest.approx(0.178, abs=0.01)
-    assert lower == pytest.approx(0.525, abs=0.01)
+def test_headroom(design, target, table, corner, simulated, cases):
+    margins = equations.headroom(table, design, target)
+    ut4 = 4 * equations.thermal_voltage(table.temp)
+    top = simulated[corner, 1.65]
+    bottom = simulated[corner, 0.15]
+    found = {
+        "upper pair at 1.65 V": (margins.upper_pair, top["v_a"] - top["v_ta"] - ut4),
+        "lower pair at 0.15 V": (margins.lower_pair, bottom["v_tb"] - bottom["v_e"] - ut4),
+        "upper loads at 1.65 V": (margins.loads, target.vdd_v - top["v_a"] - ut4),
+        "MCN over the sweep": (margins.control, cases["rest@0:mcn_vds_min_mv"][corner] / 1000 - ut4),
+    }
+    for name, (equation, simulation) in found.items():
+        print(f"{corner} {name}: equation {equation * 1000:.1f} mV, simulation {simulation * 1000:.1f} mV")
+        assert abs(equation - simulation) <= 0.02, name
 
 
-def test_headroom_by_hand():
-    # 4 Ut at 27 C is 103.46 mV.
-    upper = equations.headroom_margin_upper(0.4, 0.6, 1.65, 1.8, 27.0)
-    lower = equations.headroom_margin_lower(0.45, 0.9, 0.15, 27.0)
-    assert upper == pytest.approx(1.8 - 0.4 - (1.65 - 0.6 + 0.10346), abs=1e-5)
-    assert lower == pytest.approx(0.9 + 0.15 - 0.45 - 0.10346, abs=1e-5)
-    assert upper == pytest.approx(0.24654, abs=1e-5)
-    assert lower == pytest.approx(0.49654, abs=1e-5)
+# OUTPUT STAGE
+def test_output_rest_current(design, target, table, corner, simulated):
+    at_rest = equations.rest(table, design, target, equations.UPPER_REST_V, both=False)
+    simulation = simulated[corner, equations.UPPER_REST_V]["id_mn"] * fingers(design, "MN")
+    compare(f"{corner} I(MN)", at_rest.currents["MN"], simulation, 0.10)
 
 
-def test_headroom_rejects():
-    with pytest.raises(ValueError):
-        equations.headroom_margin_upper(math.nan, 0.6, 1.65, 1.8, 27.0)
-    with pytest.raises(ValueError):
-        equations.headroom_margin_upper(0.4, 0.6, 1.65, 0.0, 27.0)
-    with pytest.raises(ValueError):
-        equations.headroom_margin_lower(0.45, -0.9, 0.15, 27.0)
+def test_imbalance_into_gp_lowers_the_output_current(design, target, table):
+    at_rest = equations.rest(table, design, target, equations.UPPER_REST_V, both=False)
+    more = equations.output_shift(table, design, target, equations.UPPER_REST_V, 0.1 * at_rest.currents["MSA"])
+    less = equations.output_shift(table, design, target, equations.UPPER_REST_V, -0.1 * at_rest.currents["MSA"])
+    # More current in MCN lowers B and with it MN's current.
+    assert more < 0 < less
+    assert equations.output_shift(table, design, target, equations.UPPER_REST_V, 0.0) == pytest.approx(0, abs=1e-6)
+
+
+# SLEW AND QUIESCENT CURRENT
+def test_rising_slew(design, target, table, corner, cases):
+    compare(f"{corner} rising slew V/us", equations.slew(table, design, target).rise,
+            cases["full_step@0:slew_rise"][corner], 0.25)
+
+
+def test_quiescent_current_at_the_ends_of_the_bias_range(design, target, table, corner, cases):
+    for scale, name in ((target.bias_scale_min, "s078"), (1.0, "s100"), (target.bias_scale_max, "s119")):
+        compare(f"{corner} supply uA at {scale:g}", equations.quiescent(table, design, target, scale),
+                cases[f"sweep@0:iq_max_{name}"][corner], 0.10)
+
+
+# LISTED MISSES
+# These equations are off from simulation by more than a factor that a test could gate. Each
+# case asserts the miss as it stands, so an equation that is mended fails here and moves up.
+def phase_margin_of_overshoot(overshoot_pct):
+    # A second-order loop's damping from its step overshoot, and the phase margin of that damping.
+    logarithm = math.log(overshoot_pct / 100)
+    damping = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+
+
+def test_listed_miss_falling_slew(design, target, table, corner, cases):
+    # The equation charges CCB with the whole boosted lower tail, and the simulated edge is slower.
+    ratio = equations.slew(table, design, target).fall / cases["full_step@0:slew_fall"][corner]
+    print(f"{corner} falling slew, equation over simulation {ratio:.2f}")
+    assert ratio > 1.4
+
+
+def test_listed_miss_rising_path_at_rest(design, target, table, corner, simulated):
+    # The table's drain voltages are too coarse for the copy error of MRP1 against MRP2.
+    at = simulated[corner, equations.UPPER_REST_V]
+    share = 100 * abs(at["id_mrp1"] * fingers(design, "MRP1") - at["id_mrp2"] * fingers(design, "MRP2")) / (
+        at["id_mcn"] * fingers(design, "MCN"))
+    ratio = equations.rising_share(table, design, target) / share
+    print(f"{corner} rising path at rest, equation over simulation {ratio:.2f}")
+    assert ratio < 0.5
+
+
+def test_listed_miss_phase_margin(design, target, table, corner, cases):
+    # The equation has the two poles and the zero of the plan, not the fold's mirror poles.
+    equation = equations.loop(table, design, target, 0.65).phase_margin
+    simulation = phase_margin_of_overshoot(cases["small_signal@0:overshoot_065_pct"][corner])
+    print(f"{corner} phase margin at 0.65 V, equation {equation:.1f}, from the overshoot {simulation:.1f}")
+    assert equation - simulation > 10
 
 
 # SHORT CASES
 def test_thermal_voltage():
     assert equations.thermal_voltage(27.0) == pytest.approx(0.025865, abs=1e-6)
-    with pytest.raises(ValueError):
-        equations.thermal_voltage(-273.15)
-    with pytest.raises(ValueError):
-        equations.thermal_voltage(math.inf)
-
-
-def test_mirror_unequal_sizes():
-    assert equations.mirror(0.5, 2.0 / 2.0, 4.0 / 2.0) == pytest.approx(1.0)
-    assert equations.mirror(0.5, 4.0, 1.0) == pytest.approx(0.125)
-
-
-def test_tail_currents_keep_each_half_on_its_own_bias(design):
-    # IBN and IBP differ, and so do MBN (W/L 1) and MBP (W/L 2), so swapped halves fail.
-    tails = equations.tail_currents(design, 0.4, 0.7)
-    assert tails == pytest.approx((0.4 * 2.0 / 1.0, 0.7 * 4.0 / 2.0, 0.4 * 0.5 / 1.0))
-    assert tails == pytest.approx((0.8, 1.4, 0.2))
-
-
-def test_tail_currents_of_sizing(design, target):
-    tails = equations.tail_currents(design, target.ibn_ua, target.ibp_ua)
-    assert tails == pytest.approx((1.0, 1.0, 0.25))
-    total = equations.static_supply_current(design, target.ibn_ua, target.ibp_ua)
-    assert total == pytest.approx(3.25)
-
-
-@pytest.mark.parametrize("current", [0.0, -1e-12])
-def test_mirror_rejects_no_current(current):
-    with pytest.raises(ValueError):
-        equations.mirror(current, 1.0, 2.0)
-    with pytest.raises(ValueError):
-        equations.weak_inversion_gm(current, equations.N_WEAK, 27.0)
-
-
-def test_just_past_zero_is_taken():
-    assert equations.mirror(1e-12, 1.0, 2.0) == pytest.approx(2e-12)
-
-
-@pytest.mark.parametrize("where", range(3))
-def test_mirror_rejects_nan(where):
-    values = [0.5, 1.0, 2.0]
-    values[where] = math.nan
-    with pytest.raises(ValueError):
-        equations.mirror(*values)
-
-
-def test_slope_factor_at_one_and_just_below():
-    ut = equations.thermal_voltage(27.0)
-    assert equations.weak_inversion_gm(0.5, 1.0, 27.0) == pytest.approx(0.5 / ut)
-    with pytest.raises(ValueError, match="slope factor"):
-        equations.weak_inversion_gm(0.5, 0.999, 27.0)
-
-
-def test_temperature_just_above_absolute_zero():
     assert equations.thermal_voltage(-273.14) == pytest.approx(1.380649e-23 * 0.01 / 1.602176634e-19)
-    with pytest.raises(ValueError, match="absolute zero"):
-        equations.thermal_voltage(-273.15)
+    for value in (-273.15, math.inf, math.nan, True):
+        with pytest.raises(equations.EquationError):
+            equations.thermal_voltage(value)
 
 
-def test_input_range_ends_below_ground():
-    assert math.isfinite(equations.headroom_margin_upper(0.4, 0.6, 0.0, 1.8, 27.0))
-    assert math.isfinite(equations.headroom_margin_lower(0.45, 0.9, 0.0, 27.0))
-    with pytest.raises(ValueError, match="vin_max"):
-        equations.headroom_margin_upper(0.4, 0.6, -0.01, 1.8, 27.0)
-    with pytest.raises(ValueError, match="vin_min"):
-        equations.headroom_margin_lower(0.45, 0.9, -0.01, 27.0)
+def test_overshoot_to_phase_margin():
+    # 16 % overshoot is a damping of 0.50 and about 52 degrees.
+    assert phase_margin_of_overshoot(16.3) == pytest.approx(51.8, abs=0.3)
+    assert phase_margin_of_overshoot(5) > phase_margin_of_overshoot(20)
 
 
-def test_weak_inversion_gm():
-    ut = equations.thermal_voltage(27.0)
-    assert equations.weak_inversion_gm(0.5, 1.3, 27.0) == pytest.approx(0.5 / (1.3 * ut))
-    assert equations.weak_inversion_gm(0.5, 1.3, 27.0) == pytest.approx(14.87, abs=0.01)
-    with pytest.raises(ValueError):
-        equations.weak_inversion_gm(math.nan, 1.3, 27.0)
-    with pytest.raises(ValueError):
-        equations.weak_inversion_gm(0.5, 0.0, 27.0)
+def test_capacitors_by_name(design):
+    assert equations.compensation(design, "CCA") == pytest.approx(2 * 22.2 ** 2 * 2e-15)
+    assert equations.compensation(design) == pytest.approx(2 * equations.compensation(design, "CCB"))
+    with pytest.raises(equations.EquationError, match="CCX"):
+        equations.compensation(design, "CCX")
 
 
-def test_tail_currents_reject(design):
-    with pytest.raises(ValueError):
-        equations.tail_currents(design, 0.0, 0.5)
-    with pytest.raises(ValueError):
-        equations.tail_currents(design, 0.5, math.nan)
+def test_pair_starved_at_its_end_fails(design, target, table):
+    with pytest.raises(equations.EquationError, match="PMOS pair is starved"):
+        equations.rest(table, design, target, 1.65)
+    with pytest.raises(equations.EquationError, match="NMOS pair is starved"):
+        equations.rest(table, design, target, 0.15)
+    assert not equations.rest(table, design, target, 1.65, both=False).lower
+
+
+def test_missing_corner_fails():
+    with pytest.raises(devices.DeviceError, match="nocorner"):
+        devices.load(ROOT, "nocorner")
+    assert set(study.spec_corners(ROOT)) == {p.stem for p in (ROOT / "data/devices").glob("*.csv")}
+
+
+def test_comparator_thresholds(design, target, table):
+    # By W/L the upper comparators hold at a ratio of 4 and the lower at 2, so each trips between
+    # n Ut ln 1.5 and n Ut ln 8 with n from 1 to 2. A swapped pair of copies gives a ratio below 1.
+    ut = equations.thermal_voltage(table.temp)
+    found = equations.thresholds(table, design, target)
+    assert set(found) == {"M7ar", "M7af", "M7br", "M7bf"}
+    for name, value in found.items():
+        assert 1.0 * ut * math.log(1.5) < value < 2.0 * ut * math.log(8), name

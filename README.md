@@ -53,5 +53,9 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | doc/layout.md | the floorplan and routing of buffer_50p and its figures before and after extraction |
 | study/design/NAME/results.md | the topology study's cases on a design's subcircuit at every corner, written by `tahsize cases NAME` |
 | study/extraction/NAME.md | the full step on the schematic and on the extracted netlist, written by `tahsize compare` |
+| specs/buffer_20p.toml, specs/buffer_200p.toml | the 20 pF and 200 pF specifications, which have start points and no design yet |
+| designs/NAME/start.toml | the start sizing of a specification from the hand equations, written by `tahsize start specs/NAME.toml` |
+| doc/equations.md | the hand equations of revision 2, compared with simulation, and the start points |
+| data/devices/CORNER.csv | the kit's nfet and pfet at one corner, with VGS, gm/Id, gds/Id, Vth and n on a grid of drain current over W/L, written by `tahsize devices` (`make devices`) |
 
 The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction, which takes about 6 minutes on 8 cores.

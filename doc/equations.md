@@ -1,0 +1,90 @@
+# Hand equations of revision 2
+
+This note describes tahsize/equations.py, the hand analysis of the buffer that the topology study chose, and the start points that `tahsize start` draws from it. The equations read the device tables of one corner and give the figures that the plan's sections "Steady state", "Output-stage control and quiescent current", "Headroom" and "Stability" ask for.
+
+## Device tables
+
+`tahsize devices` sweeps nfet_01v8 and pfet_01v8 at the 15 corners of the specification and writes data/devices/CORNER.csv. Each row holds VGS, gm/Id, gds/Id, Vth and the slope factor n at one current density (drain current over W/L) for one finger width, length, drain voltage and source-bulk voltage.
+
+- The widths and lengths are every finger of designs/*/sizing.toml, and w = 4 um at every length from 0.15 to 20 um. The kit's models are binned by each instance's width, so a table answers only for the finger widths it holds.
+- The grid is 13 densities from 1e-11 to 1e-5 A at half decades, drain voltages of 0.03, 0.1, 0.3, 0.9 and 1.8 V and source-bulk voltages of 0, 0.6 and 1.2 V. The reader interpolates in log density and linearly in both voltages, and refuses anything outside the grid.
+- One run takes about 25 s on 8 cores, and the 15 tables come to 4.6 MB.
+
+## What the equations give
+
+Every voltage is solved at rest with OUT = IN by fixed-point passes over the nodes. A pair whose tail would have less than 0.1 V across it is starved. At ss_m40 and sf_m40 the equations find the PMOS pair starved already at IN = 0.7 V, so no one level serves both halves. The upper half's rest figures are taken at IN = 1.2 V and the lower half's at 0.4 V.
+
+| function | figure |
+|---|---|
+| `rest` | every node voltage and device current at one input level and bias scale |
+| `tails` | I5 / (1 - k / 2) of both halves, which fails unless k < 2 |
+| `detector_ratio` | k = I7 / I4 of each half, an upper bound where the boost lies below the tables |
+| `thresholds` | the input-output difference at which each comparator trips, n Ut ln R |
+| `headroom` | the NMOS pair at 1.65 V on node A, the PMOS pair at 0.15 V on node E, the room of the upper loads from VDD and MCN's drain-source voltage, each less 4 Ut |
+| `output_shift` | the change of the output rest current when the upper half puts an imbalance current into GP |
+| `rising_share` | the rising path's net rest current into B in % of MCN's |
+| `slew` | each edge's slew rate with and without the boost, and the output devices' drive over CL times it |
+| `loop` | gm1, gm_out, the second pole, the unity-gain frequency, the right-half-plane zero and the phase margin at one input level |
+| `quiescent` | the largest supply current at rest over nine input levels, at one bias scale |
+
+Two departures from the plan's formulas follow from the chosen circuit.
+
+- Each edge charges only its own node's capacitor. The rising edge's boosted upper tail pulls GP through CCA, and the falling edge's lower tail pushes B through CCB. The slew rate is therefore the boosted tail over one capacitor, not over CCA + CCB.
+- The detectors are current comparators. At rest the holding copy outweighs the firing copy by a ratio R, and the comparator's node sits Ut ln(R / (R - 1)) from its rail. The plan's turn-on threshold, M8 at ten times its rest current, becomes the input difference at which the firing copy overtakes the holding one.
+
+The comparators' holding ratios at rest differ from their W/L ratios, because the copies and the devices they copy differ in length and width. At tt_27 the upper comparators hold at 3.01 against 4 by W/L and the lower ones at 3.24 against 2, so they trip at 37.1 and 37.5 mV of input difference. At ff_85 the ratios are 3.30 and 2.92, and the trips 47.7 and 40.2 mV. The small rising step, which misses its row, leans on the lower comparators, so their ratio may be part of that miss. No run has tested it yet.
+
+## Against simulation
+
+`pytest -s tests/test_equations.py` compares each figure at tt_27 and ff_85 with tests/cases/topology/operating_point.sp on designs/buffer_50p at IN = 1.2, 0.4, 1.65 and 0.15 V, and with study/design/buffer_50p/results.md. The run at the commit of this note printed these figures.
+
+| figure | corner | equation | simulation |
+|---|---|---|---|
+| tail M5a at 1.2 V | tt_27 | 127.1 nA | 127.1 nA |
+| tail M5a at 1.2 V | ff_85 | 127.8 nA | 127.9 nA |
+| tail M5b at 0.4 V | tt_27 | 155.4 nA | 155.9 nA |
+| tail M5b at 0.4 V | ff_85 | 152.8 nA | 153.3 nA |
+| k of the upper half | tt_27 | below 3.2e-3 | 1.8e-5 |
+| k of the upper half | ff_85 | below 3.1e-3 | 7.9e-4 |
+| NMOS pair margin at 1.65 V | tt_27 | 413.6 mV | 419.7 mV |
+| NMOS pair margin at 1.65 V | ff_85 | 409.5 mV | 415.6 mV |
+| PMOS pair margin at 0.15 V | tt_27 | 523.9 mV | 524.6 mV |
+| PMOS pair margin at 0.15 V | ff_85 | 465.3 mV | 466.7 mV |
+| room of the upper loads at 1.65 V, less 4 Ut | tt_27 | 144.4 mV | 139.5 mV |
+| room of the upper loads at 1.65 V, less 4 Ut | ff_85 | 43.0 mV | 37.3 mV |
+| MCN's drain-source voltage, least, less 4 Ut | tt_27 | 290.1 mV | 290.8 mV |
+| MCN's drain-source voltage, least, less 4 Ut | ff_85 | 476.8 mV | 479.3 mV |
+| output rest current at 1.2 V | tt_27 | 2.866 uA | 2.874 uA |
+| output rest current at 1.2 V | ff_85 | 2.985 uA | 2.973 uA |
+| rising slew of the full step | tt_27 | 2.82 V/us | 2.64 V/us |
+| rising slew of the full step | ff_85 | 2.85 V/us | 2.62 V/us |
+| supply current at rest, scale 0.78, 1 and 1.19 | tt_27 | 4.74, 5.92, 6.99 uA | 4.91, 6.10, 7.11 uA |
+| supply current at rest, scale 0.78, 1 and 1.19 | ff_85 | 4.86, 6.10, 7.20 uA | 5.00, 6.23, 7.26 uA |
+
+The k of the simulation is the boost devices' current over M4's at rest. The test asserts that the equation's bound lies above it and below 0.01. The supply current of the simulation is the largest over the follower sweep.
+
+## Where the equations miss
+
+Three figures are off by more than a test could gate. Each stands in tests/test_equations.py as a case that asserts the miss as it is, so a mended equation fails there, and in signoff/pending as tahsize:tool:equations.
+
+- **Falling slew.** The equation gives 1.50 times the simulated full step at tt_27 and 1.74 times at ff_85. The boosted lower tail does not all reach B.
+- **Rising path at rest.** The equation gives 0.17 and 0.14 times the simulated share. The copy error of MRP1 against MRP2 comes from drain-induced barrier lowering between 0.3 and 1.3 V, which the tables' five drain voltages resolve too coarsely.
+- **Phase margin at 0.65 V.** The equation gives 68.7 degrees at tt_27 and 68.5 at ff_85, against 52.3 and 52.4 degrees that the 10 mV step's overshoot gives through a second-order loop. The equation holds the plan's two poles and zero and leaves out the poles of the fold's mirrors.
+
+The offset sigma from the kit's mismatch constants, a simulated check of the comparators' thresholds and the cases at L = 0.15 um and ff_85 of review R1 are not written yet.
+
+## Start points
+
+`tahsize start specs/NAME.toml` writes designs/NAME/start.toml from designs/buffer_50p/sizing.toml, the drawn topology, in three steps.
+
+- **Level shift.** It lengthens M10a and M10c and widens M9a and M9c in turn until the room of the upper loads is 4 Ut or more at all 15 corners. All three start points take L = 20 um and twice the followers' fingers.
+- **Compensation.** CCA + CCB = 2.2 CL gm1 / gm_out at tt_27, with gm1 / gm_out taken at its largest over the five input levels of the plan.
+- **Boost caps.** MLA and MLB get the fingers that pass 3 V/us times one capacitor at tt_27.
+
+| specification | CCA + CCB | MLA, MLB fingers | least margin over the 15 corners | largest k |
+|---|---|---|---|---|
+| buffer_20p | 1.25 pF, two units of 17.7 um | 2, 1 | 4.9 mV, the upper loads at fs_85 | 5.3e-3 at sf_85 |
+| buffer_50p | 3.11 pF, two units of 27.9 um | 4, 2 | 4.9 mV, the upper loads at fs_85 | 5.3e-3 at sf_85 |
+| buffer_200p | 12.45 pF, eight units of 27.9 um | 14, 7 | 4.9 mV, the upper loads at fs_85 | 5.3e-3 at sf_85 |
+
+The rest point does not depend on the load, so the margins and k are the same for all three. Every start point meets the headroom and k bounds at every corner. The start of buffer_50p has less compensation than the drawn design's 3.94 pF, because the equation's phase margin is high. A [[rebuilt]] entry in signoff/buffer_50p.toml compares its committed start with the one that `make views` writes, and a test does the same for all three.
