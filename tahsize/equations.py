@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 from typing import NamedTuple
 
 from tahsize import devices
@@ -430,3 +432,63 @@ def quiescent(table, sizing, target, scale=1.0):
         total += sum(c.firing for c in comparators(table, sizing, target, at))
         found.append(total * 1e6)
     return max(found)
+
+
+# OFFSET
+# Threshold mismatch of the kit, vth0_slope / sqrt(W L) for W and L in um. Only vth0 is taken,
+# though voff and nfactor also vary in the kit's mismatch sections.
+MISMATCH_FILE = "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__{kind}_01v8__mismatch.corner.spice"
+# The devices in each half's signal path, whose threshold errors reach GP or B one to one.
+UPPER_PATH = ("M1a", "M2a", "M3a", "M4a", "MFA", "MFC", "MFY", "MFX")
+LOWER_PATH = ("M1b", "M2b", "M3b", "M4b", "MNE", "MPF", "MPB", "MND")
+# The floating control's own sources, whose difference the loop takes as input offset (R14).
+CONTROL_PATH = ("MSA", "MSP", "MSN", "MSB")
+
+
+def mismatch_slopes(pdk_root):
+    """vth0_slope of nfet_01v8 and pfet_01v8 in V um, read from the kit's mismatch sections."""
+    found = {}
+    for kind in ("nfet", "pfet"):
+        path = Path(pdk_root) / MISMATCH_FILE.format(kind=kind)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise EquationError(f"cannot read the kit's mismatch section {path}: {error}") from None
+        match = re.search(rf"^\.param sky130_fd_pr__{kind}_01v8__vth0_slope\s*=\s*(\S+)\s*$", text, re.M)
+        if not match:
+            raise EquationError(f"{path}: no vth0_slope")
+        try:
+            found[kind] = float(match.group(1))
+        except ValueError:
+            raise EquationError(f"{path}: vth0_slope {match.group(1)!r} is not a number") from None
+        if not math.isfinite(found[kind]) or found[kind] <= 0:
+            raise EquationError(f"{path}: vth0_slope {found[kind]!r} is not positive")
+    return found
+
+
+def threshold_sigma(device, slopes):
+    return slopes[device.kind] / math.sqrt(device.w * device.fingers * device.units * device.l)
+
+
+def offset_sigma(table, sizing, target, vin, slopes):
+    """Input offset sigma in V at one input level, from the threshold mismatch of every device
+    in the conducting halves' signal paths and of the floating control's sources."""
+    at = rest(table, sizing, target, vin, both=False)
+    d = sizing.device
+    known = {device.name for device in sizing.devices}
+    # Each device's gm at its rest current, taken in saturation at 0.9 V.
+    gm = {name: point(table, d(name), amps, 0.9).gm_id * amps
+          for name, amps in at.currents.items() if name in known and amps > 0}
+    paths = []
+    if at.upper:
+        paths.append(UPPER_PATH)
+    if at.lower:
+        paths.append(LOWER_PATH)
+    if not paths:
+        raise EquationError(f"no pair conducts at IN = {vin:g} V")
+    gm1 = sum(gm[path[0]] for path in paths)
+    total = 0.0
+    for path in paths + [CONTROL_PATH]:
+        for name in path:
+            total += (gm[name] * threshold_sigma(d(name), slopes) / gm1) ** 2
+    return math.sqrt(total)

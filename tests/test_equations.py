@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import math
 import os
 import re
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from tahsize import devices, equations, sizing, spec, study
+from tahsize import devices, equations, netlist, sizing, spec, study
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = "designs/buffer_50p/buffer_50p.spice"
@@ -236,3 +237,85 @@ def test_comparator_thresholds(design, target, table):
     assert set(found) == {"M7ar", "M7af", "M7br", "M7bf"}
     for name, value in found.items():
         assert 1.0 * ut * math.log(1.5) < value < 2.0 * ut * math.log(8), name
+
+
+# OFFSET
+SEEDS = range(1, 25)
+MISMATCH_DECK = "tests/cases/topology/mismatch.sp"
+
+
+def _sample(seed):
+    command = ["tests/cases/run", MISMATCH_DECK, "tt", "27", f"NETLIST={NETLIST}", "CELL=buffer_50p", f"SEED={seed}"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        pytest.fail(f"{' '.join(command)} failed:\n{done.stderr[-2000:]}")
+    return {m.group(1): float(m.group(2)) for m in map(LINE.match, done.stdout.splitlines()) if m}
+
+
+@pytest.fixture(scope="module")
+def samples():
+    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+        return list(pool.map(_sample, SEEDS))
+
+
+def test_offset_sigma_against_monte_carlo(design, target, samples):
+    table = devices.load(ROOT, "tt_27")
+    slopes = equations.mismatch_slopes(os.environ["PDK_ROOT"])
+    for vin, figure in ((0.2, "err_020_mv"), (0.9, "err_090_mv"), (1.6, "err_160_mv")):
+        values = [sample[figure] for sample in samples]
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)) / 1000
+        compare(f"tt_27 offset sigma at {vin:g} V", equations.offset_sigma(table, design, target, vin, slopes),
+                sigma, 0.30)
+
+
+def test_mismatch_slopes_of_the_kit_and_a_garbled_one(tmp_path):
+    slopes = equations.mismatch_slopes(os.environ["PDK_ROOT"])
+    assert slopes == {"nfet": pytest.approx(3.356e-3), "pfet": pytest.approx(5.856e-3)}
+    folder = tmp_path / "sky130A/libs.ref/sky130_fd_pr/spice"
+    folder.mkdir(parents=True)
+    for kind, value in (("nfet", "3.356e-03"), ("pfet", "abc")):
+        (folder / f"sky130_fd_pr__{kind}_01v8__mismatch.corner.spice").write_text(
+            f".param sky130_fd_pr__{kind}_01v8__vth0_slope={value}\n")
+    with pytest.raises(equations.EquationError, match="not a number"):
+        equations.mismatch_slopes(tmp_path)
+    (folder / "sky130_fd_pr__pfet_01v8__mismatch.corner.spice").unlink()
+    with pytest.raises(equations.EquationError, match="cannot read"):
+        equations.mismatch_slopes(tmp_path / "nokit")
+
+
+def test_threshold_sigma_by_hand(design):
+    # M1a is four fingers of 4 by 1 um, 16 um2, so 3.356 mV um over 4 um.
+    assert equations.threshold_sigma(design.device("M1a"), {"nfet": 3.356e-3}) == pytest.approx(0.839e-3)
+
+
+# SHORT DEVICES (REVIEW R1)
+def test_short_copy_at_its_own_drain_voltage(design, corner, table):
+    # A pfet copy of L = 0.15 um at 1.35 V from a diode at its own VSG, where W/L says 100 nA.
+    process, temp = CORNERS[corner]
+    done = subprocess.run(["tests/cases/run", "tests/cases/models/short_copy.sp", process, str(temp)], cwd=ROOT,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stderr[-2000:]
+    simulated = {m.group(1): float(m.group(2)) for m in map(LINE.match, done.stdout.splitlines()) if m}
+    short = dataclasses.replace(design.device("M8ar"), w=4.0, l=0.15, fingers=1, units=1)
+    vsg = equations.diode(table, short, 100e-9)
+    assert vsg == pytest.approx(simulated["diode_vsg"], abs=0.005)
+    compare(f"{corner} short copy nA", equations.current(table, short, vsg, 1.35) * 1e9, simulated["copy_na"], 0.10)
+    assert simulated["copy_na"] > 3 * 100
+
+
+def test_output_rest_current_at_short_lengths(design, target):
+    # MN, MCN and the replicas MRC and MRN at L = 0.15 um, at ff_85.
+    changed = {name: {"w": 4.0, "l": 0.15} for name in ("MN", "MCN", "MRC", "MRN")}
+    variant = dataclasses.replace(design, devices=tuple(
+        dataclasses.replace(d, **changed[d.name]) if d.name in changed else d for d in design.devices))
+    path = ROOT / "build/cases/short_output.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist.subcircuit(variant, "tests/test_equations.py"))
+    command = ["tests/cases/run", DECK, "ff", "85", "NETLIST=build/cases/short_output.spice", "CELL=buffer_50p",
+               f"VIN={equations.UPPER_REST_V:g}", "SCALE=1"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stderr[-2000:]
+    simulated = {m.group(1): float(m.group(2)) for m in map(LINE.match, done.stdout.splitlines()) if m}
+    at_rest = equations.rest(devices.load(ROOT, "ff_85"), variant, target, equations.UPPER_REST_V, both=False)
+    compare("ff_85 I(MN) at L = 0.15 um", at_rest.currents["MN"], simulated["id_mn"] * fingers(variant, "MN"), 0.15)

@@ -26,6 +26,7 @@ Every voltage is solved at rest with OUT = IN by fixed-point passes over the nod
 | `slew` | each edge's slew rate with and without the boost, and the output devices' drive over CL times it |
 | `loop` | gm1, gm_out, the second pole, the unity-gain frequency, the right-half-plane zero and the phase margin at one input level |
 | `quiescent` | the largest supply current at rest over nine input levels, at one bias scale |
+| `offset_sigma` | the input offset sigma at one input level, from the kit's vth0 mismatch of every device in the conducting halves' signal paths and in the floating control's sources |
 
 Two departures from the plan's formulas follow from the chosen circuit.
 
@@ -61,7 +62,12 @@ The comparators' holding ratios at rest differ from their W/L ratios, because th
 | supply current at rest, scale 0.78, 1 and 1.19 | tt_27 | 4.74, 5.92, 6.99 uA | 4.91, 6.10, 7.11 uA |
 | supply current at rest, scale 0.78, 1 and 1.19 | ff_85 | 4.86, 6.10, 7.20 uA | 5.00, 6.23, 7.26 uA |
 
-The k of the simulation is the boost devices' current over M4's at rest. The test asserts that the equation's bound lies above it and below 0.01. The supply current of the simulation is the largest over the follower sweep.
+| offset sigma at 0.2, 0.9 and 1.6 V | tt_27 | 3.44, 2.77, 2.76 mV | 3.39, 2.24, 2.49 mV |
+| pfet copy of L = 0.15 um at 1.35 V from a 100 nA diode | tt_27 | 439.5 nA | 436.1 nA |
+| pfet copy of L = 0.15 um at 1.35 V from a 100 nA diode | ff_85 | 1022 nA | 1022 nA |
+| output rest current with MN, MCN, MRC and MRN at L = 0.15 um | ff_85 | 8.01 uA | 8.07 uA |
+
+The k of the simulation is the boost devices' current over M4's at rest. The test asserts that the equation's bound lies above it and below 0.01. The supply current of the simulation is the largest over the follower sweep. The offset sigma of the simulation is that of tests/cases/topology/mismatch.sp with seeds 1 to 24 at tt_27, and the equation takes vth0 alone. The short copy comes from tests/cases/models/short_copy.sp, where a plain W/L ratio would give 100 nA, 4.4 and 10.2 times too little (review R1). The variant with short output devices is the design with those four devices at w = 4 um and L = 0.15 um.
 
 ## Where the equations miss
 
@@ -71,7 +77,7 @@ Three figures are off by more than a test could gate. Each stands in tests/test_
 - **Rising path at rest.** The equation gives 0.17 and 0.14 times the simulated share. The copy error of MRP1 against MRP2 comes from drain-induced barrier lowering between 0.3 and 1.3 V, which the tables' five drain voltages resolve too coarsely.
 - **Phase margin at 0.65 V.** The equation gives 68.7 degrees at tt_27 and 68.5 at ff_85, against 52.3 and 52.4 degrees that the 10 mV step's overshoot gives through a second-order loop. The equation holds the plan's two poles and zero and leaves out the poles of the fold's mirrors.
 
-The offset sigma from the kit's mismatch constants, a simulated check of the comparators' thresholds and the cases at L = 0.15 um and ff_85 of review R1 are not written yet.
+The comparators' trip thresholds have no simulation to compare with yet, and the offset sigma is compared at tt_27 only.
 
 ## Start points
 
