@@ -1,0 +1,53 @@
+* Full step of the buffer from 0.2 to 1.6 V at 20 us, back at 50 us and up to 0.7 V at 80 us, into the load
+* The block's VDD and VSS pins have their own sources. IBN hangs from a separate supply and
+* IBP sinks to ground, so the pins carry the block's own currents and the load's only through MP or MN.
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VBIAS bias 0 {vdd}
+VIN in 0 PWL(0 0.2 20u 0.2 20.01u 1.6 50u 1.6 50.01u 0.2 80u 0.2 80.01u 0.7 110u 0.7)
+IBN bias ibn 0.5u
+IBP ibp 0 0.5u
+X1 vdd vss in out ibn ibp buffer_50p
+VLOAD out load 0
+CL load 0 {cload}
+.control
+set num_threads=1
+tran 20n 110u
+let vdd_ua = -1e6*i(vdd)
+let vss_ua = 1e6*i(vss)
+let load_ua = 1e6*i(vload)
+let error_high = abs(v(out)-1.6)
+let error_low = abs(v(out)-0.2)
+* SLEW, 10 TO 90 % OF THE 1.4 V SWING
+meas tran rise10 when v(out)=0.34 rise=1 from=20u to=50u
+meas tran rise90 when v(out)=1.46 rise=1 from=20u to=50u
+meas tran fall90 when v(out)=1.46 fall=1 from=50u to=80u
+meas tran fall10 when v(out)=0.34 fall=1 from=50u to=80u
+let slew_rise = 1.12e-6/(rise90-rise10)
+let slew_fall = 1.12e-6/(fall10-fall90)
+* LOAD CURRENT HALFWAY UP AND DOWN
+meas tran rise50 when v(out)=0.9 rise=1 from=20u to=50u
+meas tran fall50 when v(out)=0.9 fall=1 from=50u to=80u
+meas tran load_rise_ua find load_ua at=rise50
+meas tran load_fall_ua find load_ua at=fall50
+* SETTLING TO 0.2 % OF THE STEP
+meas tran settled_high when error_high=2.8m cross=last from=20u to=50u
+meas tran settled_low when error_low=2.8m cross=last from=50u to=80u
+let settle_rise = 1e6*(settled_high-20u)
+let settle_fall = 1e6*(settled_low-50u)
+* BOOST OF EACH EDGE OVER ITS REST CURRENT
+meas tran vss_rest find vss_ua at=19.9u
+meas tran vss_peak max vss_ua from=20u to=50u
+meas tran vdd_rest find vdd_ua at=49.9u
+meas tran vdd_peak max vdd_ua from=50u to=80u
+let boost_rise = vss_peak/vss_rest
+let boost_fall = vdd_peak/vdd_rest
+* ERROR AT THE END OF EACH HOLD, THE STEP TO 0.7 V INCLUDED
+meas tran end_high find v(out) at=49.9u
+meas tran end_low find v(out) at=79.9u
+meas tran end_mid find v(out) at=109.9u
+compose ends values abs(end_high-1.6) abs(end_low-0.2) abs(end_mid-0.7)
+let final_error_mv = 1000*vecmax(ends)
+print slew_rise slew_fall settle_rise settle_fall boost_rise boost_fall load_rise_ua load_fall_ua final_error_mv
+.endc
+.end

@@ -1,0 +1,64 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from tahsize import devices, equations, sizing, spec
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/buffer_50p.toml"
+BENCHES = ("benches/quiescent.sp", "benches/step.sp")
+LOAD_F = 50e-12
+
+
+def simulate(bench, corner="tt_27"):
+    """Figures of one bench at one corner on the schematic, as signoff sim prints them."""
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "--samples", "0"],
+                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    line = next((x for x in done.stdout.splitlines() if x.startswith(f"{bench} {corner}: ")), None)
+    assert line, f"signoff sim printed no figures of {bench} at {corner}:\n{done.stdout[-2000:]}"
+    return {name: float(value) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(": ", 1)[1])}
+
+
+# THE CELL IN EVERY BENCH
+def test_benches_instantiate_the_cell_with_its_ports():
+    # signoff takes no bench that reaches the cell through a wrapper, so each names the cell.
+    top = tomllib.loads((ROOT / CONFIG).read_text())["vars"]["top"]
+    for bench in BENCHES:
+        lines = [x.split() for x in (ROOT / bench).read_text().splitlines() if x.upper().startswith("X")]
+        assert [x[-1] for x in lines] == [top], bench
+        assert len(lines[0]) == 1 + len(sizing.PORTS) + 1, bench
+
+
+# STEP AGAINST ITS OWN LOAD CURRENT
+@pytest.fixture(scope="module")
+def step():
+    return simulate("step")
+
+
+def test_slew_against_the_load_current_halfway(step):
+    # Halfway up the edge the load draws CL dV/dt, positive into it on the rise and out of it on the fall.
+    assert step["load_rise_ua"] * 1e-6 == pytest.approx(LOAD_F * step["slew_rise"] * 1e6, rel=0.10)
+    assert -step["load_fall_ua"] * 1e-6 == pytest.approx(LOAD_F * step["slew_fall"] * 1e6, rel=0.10)
+
+
+def test_edges_are_in_their_order(step):
+    assert step["rise10"] < step["rise50"] < step["rise90"] < step["fall90"] < step["fall50"] < step["fall10"]
+    # signoff sim prints five digits.
+    assert step["slew_rise"] == pytest.approx(1.12e-6 / (step["rise90"] - step["rise10"]), rel=1e-3)
+
+
+# QUIESCENT CURRENT AGAINST THE EQUATIONS
+def test_quiescent_against_the_equations():
+    design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
+    target = spec.load(ROOT / "specs/buffer_50p.toml")
+    equation = equations.quiescent(devices.load(ROOT, "tt_27"), design, target)
+    bench = simulate("quiescent")["iq_ua"]
+    print(f"quiescent at tt_27: equation {equation:.3f} uA, bench {bench:.3f} uA")
+    assert equation == pytest.approx(bench, rel=0.10)

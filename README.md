@@ -42,6 +42,7 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | designs/NAME/NAME.lef | the LEF from the built layout, compared with a fresh one by signoff |
 | build/NAME/ | the built .mag, GDS and LEF (not committed) |
 | signoff/NAME.toml | the signoff configuration, including the locked NAME.limits.toml |
+| benches/quiescent.sp, benches/step.sp | the specification's quiescent and step benches, which signoff runs on the extracted netlist at every corner |
 | signoff/pending | every row, design and fault not met or not built yet |
 | doc/ | the note on the hand sizing and the project's table of the design review |
 | study/topology/NAME.toml | a candidate of the topology study, with its subcircuit NAME.spice written by `tahsize netlist` |

@@ -89,7 +89,7 @@ From `signoff run signoff/buffer_50p.toml` on the committed sizing, with `parasi
 
 The figures are those of the step from OUT at 0 V. The rise moves by 2.7 to 4.0 ns. The fall slows by 44 ns at tt_27 and by 101 ns at sf_m40, and still slews at twice the 2 V/us of the specification. The errors and the supply currents at rest move by at most 0.35 mV and 0.33 uA. The schematic's fingers bin as the extracted transistors do, which is why the rise agrees so closely. The fall's loss is wiring, and we have not yet found which node carries it.
 
-One extracted full step takes about 5 min 40 s of one core against 11 s for the schematic. The benches of the specification run on the extracted netlist at every corner, so their count of runs sets CI's time.
+One extracted full step of tests/cases/run, with ngspice's default solver, takes about 5 min 40 s of one core against 11 s for the schematic. signoff's step bench runs the same netlist with KLU in about 22 s, as the note Quiescent and step benches says.
 
 ## Not done
 

@@ -1,0 +1,50 @@
+# Quiescent and step benches
+
+This note describes the first two benches of the specification, which `signoff run signoff/buffer_50p.toml` runs on the RC-extracted netlist of buffer_50p at all 15 corners.
+
+## The benches
+
+| bench | deck | prints |
+|---|---|---|
+| quiescent | benches/quiescent.sp | iq_ua, the largest total supply current over a DC sweep of IN from 0.15 to 1.65 V in 50 mV steps, with the load in place |
+| step | benches/step.sp | slew_rise and slew_fall (10 to 90 % of the 1.4 V swing), settle_rise and settle_fall (to within 0.2 % of the step), boost_rise and boost_fall, final_error_mv, and the load current halfway up and down each edge |
+
+- The quiescent bench feeds IBN from VDD and sinks IBP to ground with ideal sources, so the supply current counts both. It takes the parameter ibscale, which the row iq_bias_range sets to the ends of the bias range.
+- The step bench steps IN from 0.2 to 1.6 V at 20 us, back at 50 us and up to 0.7 V at 80 us. The block's VDD and VSS pins have their own sources and IBN hangs from a separate supply, so boost_rise is the peak current in the VSS pin over its rest value and boost_fall the same in the VDD pin. The load's own current passes neither pin directly. final_error_mv is the largest error at the end of the three holds.
+- The configuration adds the plan's two binding rows, boost_rise and boost_fall, each at 10 or more.
+
+## A wrapper that signoff does not take
+
+Review R9 asks for the benches to reach the cell through a one-line wrapper, dut. signoff refuses such a bench. With the wrapper in `[spice] include`, `signoff sim` stopped with "bench quiescent instantiates none of the cells buffer_50p". With `cell = "buffer_50p"` on the bench it stopped with "the deck of bench quiescent does not instantiate buffer_50p". The benches therefore instantiate buffer_50p by name. tests/test_benches.py checks that each bench names the configuration's cell with its six ports, and the row tahsize:wrapper:dut in signoff/pending carries the tool's limit.
+
+## The solver
+
+signoff runs ngspice in its HSPICE mode. In that mode the DC sweep of the extracted netlist falls back to gmin stepping at nearly every point. One sweep at tt_27 took more than 4 minutes with the default solver and 52 s with KLU. The configuration sets `options = "klu"` under [spice]. The extracted step at tt_27 then takes about 22 s.
+
+## Results
+
+From one `signoff run signoff/buffer_50p.toml` after these benches went in, on the extracted netlist with rc parasitics.
+
+| row | worst | corner | limit | spread over the runs |
+|---|---|---|---|---|
+| iq | 6.35 uA | ff_m40 | at most 10 uA | 5.92 to 6.35 uA, 15 corners |
+| iq_mismatch | 6.67 uA | tt_m40, sample 17 | at most 10 uA | 5.70 to 6.67 uA, 40 samples |
+| iq_bias_range | 7.36 uA | ff_m40, ibscale 1.19 | at most 10 uA | 4.76 to 7.36 uA, 30 runs |
+| slew_rise | 2.41 V/us | ss_m40 | at least 2 V/us | 2.41 to 2.67 V/us |
+| slew_fall | 3.99 V/us | sf_m40 | at least 2 V/us | 3.99 to 4.95 V/us |
+| boost_rise | 24.2 | fs_m40 | at least 10 | 24.2 to 39.1 |
+| boost_fall | 73.9 | ss_m40 | at least 10 | 73.9 to 301 |
+| step_final_error | 2.01 mV | ff_85 | at most 5 mV | 0.43 to 2.01 mV |
+| settle_rise, stretch | 12.6 us | sf_85 | at most 2 us | 4.2 to 12.6 us, missed at every corner |
+| settle_fall, stretch | 21.1 us | fs_85 | at most 2 us | 9.9 to 21.1 us, missed at every corner |
+
+Every binding row that these benches measure is met at every corner and sample. The output settles slowly after slewing, so both stretch rows miss by 2 to 10 times.
+
+The run started ngspice 100 times, 85 for the quiescent bench (15 corners, 30 runs at the two bias ends and 40 mismatch samples) and 15 for the step, and took 4 min 49 s of wall time on 8 cores.
+
+## Checks of the figures
+
+- Each slew rate against the load current halfway along the same edge, C dV/dt, within 10 %. On the schematic at tt_27 the load drew 128.9 uA rising and -274.9 uA falling, against 132 and 277 uA from 50 pF times the slew rates. A swapped edge or sign fails.
+- The quiescent current against the equations at tt_27, within 10 %. The bench gave 6.10 uA on the schematic and the equations 5.92 uA.
+
+tests/test_benches.py runs both on the schematic through `signoff sim`.
