@@ -10,7 +10,7 @@ from tahsize import devices, equations, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/buffer_50p.toml"
-BENCHES = ("benches/quiescent.sp", "benches/step.sp")
+BENCHES = sorted(p.relative_to(ROOT).as_posix() for p in (ROOT / "benches").glob("*.sp"))
 LOAD_F = 50e-12
 
 
@@ -29,7 +29,9 @@ def simulate(bench, corner="tt_27"):
 # THE CELL IN EVERY BENCH
 def test_benches_instantiate_the_cell_with_its_ports():
     # signoff takes no bench that reaches the cell through a wrapper, so each names the cell.
-    top = tomllib.loads((ROOT / CONFIG).read_text())["vars"]["top"]
+    configuration = tomllib.loads((ROOT / CONFIG).read_text())
+    top = configuration["vars"]["top"]
+    assert sorted(bench["deck"] for bench in configuration["bench"]) == BENCHES
     for bench in BENCHES:
         lines = [x.split() for x in (ROOT / bench).read_text().splitlines() if x.upper().startswith("X")]
         assert [x[-1] for x in lines] == [top], bench

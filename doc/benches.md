@@ -1,6 +1,6 @@
 # Quiescent and step benches
 
-This note describes the first two benches of the specification, which `signoff run signoff/buffer_50p.toml` runs on the RC-extracted netlist of buffer_50p at all 15 corners.
+This note describes the benches of the specification that exist so far, which `signoff run signoff/buffer_50p.toml` runs on the RC-extracted netlist of buffer_50p at all 15 corners. The quiescent and step benches came first, and the smallstep, powerup, follower, range and psrr benches followed.
 
 ## The benches
 
@@ -8,6 +8,11 @@ This note describes the first two benches of the specification, which `signoff r
 |---|---|---|
 | quiescent | benches/quiescent.sp | iq_ua, the largest total supply current over a DC sweep of IN from 0.15 to 1.65 V in 50 mV steps, with the load in place |
 | step | benches/step.sp | slew_rise and slew_fall (10 to 90 % of the 1.4 V swing), settle_rise and settle_fall (to within 0.2 % of the step), boost_rise and boost_fall, final_error_mv, and the load current halfway up and down each edge |
+| smallstep | benches/smallstep.sp | slew_rise of the 0.2 to 0.4 V step and slew_fall of the 1.6 to 1.0 V step, 10 to 90 % |
+| powerup | benches/powerup.sp | error_mv, the magnitude of OUT - IN 50 us after VDD ramps up in 10 us with IN at 0.7 V and every node at 0 V |
+| follower | benches/follower.sp | error_mv, the largest magnitude of OUT - IN over a DC sweep from 0.15 to 1.65 V in 50 mV steps |
+| range | benches/range.sp | vout_min_v and vout_max_v with IN at 0 V and at 1.8 V |
+| psrr | benches/psrr.sp | psrr_10k_db, the rejection of a small AC signal on VDD at 10 kHz with IN at 0.9 V |
 
 - The quiescent bench feeds IBN from VDD and sinks IBP to ground with ideal sources, so the supply current counts both. It takes the parameter ibscale, which the row iq_bias_range sets to the ends of the bias range.
 - The step bench steps IN from 0.2 to 1.6 V at 20 us, back at 50 us and up to 0.7 V at 80 us. The block's VDD and VSS pins have their own sources and IBN hangs from a separate supply, so boost_rise is the peak current in the VSS pin over its rest value and boost_fall the same in the VDD pin. The load's own current passes neither pin directly. final_error_mv is the largest error at the end of the three holds.
@@ -39,6 +44,20 @@ From one `signoff run signoff/buffer_50p.toml` after these benches went in, on t
 | settle_fall, stretch | 21.1 us | fs_85 | at most 2 us | 9.9 to 21.1 us, missed at every corner |
 
 Every binding row that these benches measure is met at every corner and sample. The output settles slowly after slewing, so both stretch rows miss by 2 to 10 times.
+
+A second whole run with the five later benches gave these rows.
+
+| row | worst | corner | limit | spread over the runs |
+|---|---|---|---|---|
+| slew_small_rise | 0.148 V/us | ss_m40 | at least 2 V/us | 0.148 to 0.345 V/us, missed at all 15 corners |
+| slew_small_fall | 0.433 V/us | fs_85 | at least 2 V/us | 0.433 to 2.09 V/us, missed at 9 corners |
+| powerup_error | 0.336 mV | fs_85 | at most 5 mV | 0.213 to 0.336 mV |
+| follower_error | 2.40 mV | sf_85 | at most 5 mV | 0.654 to 2.40 mV |
+| range_low | 28 uV | fs_85 | at most 0.15 V | 19 to 28 uV |
+| range_high | 1.7997 V | sf_85 | at least 1.65 V | 1.7997 V at every corner |
+| psrr, stretch | 29.1 dB | least of the corners | no bound | 29.1 to 30.8 dB |
+
+Extraction slows the small steps far more than the full ones. At tt_27 the extracted 0.2 to 0.4 V step slews at 0.298 V/us against 2.93 V/us on the schematic. The comparators that boost a small step work at tens of nanoamperes, where the wiring's capacitance counts. The run started ngspice 175 times and took 6 min 40 s of wall time.
 
 The run started ngspice 100 times, 85 for the quiescent bench (15 corners, 30 runs at the two bias ends and 40 mismatch samples) and 15 for the step, and took 4 min 49 s of wall time on 8 cores.
 
