@@ -57,7 +57,7 @@ A second whole run with the five later benches gave these rows.
 | range_high | 1.7997 V | sf_85 | at least 1.65 V | 1.7997 V at every corner |
 | psrr, stretch | 29.1 dB | least of the corners | no bound | 29.1 to 30.8 dB |
 
-Extraction slows the small steps far more than the full ones. At tt_27 the extracted 0.2 to 0.4 V step slews at 0.298 V/us against 2.93 V/us on the schematic. The comparators that boost a small step work at tens of nanoamperes, where the wiring's capacitance counts. The run started ngspice 175 times and took 6 min 40 s of wall time.
+Extraction slows the small steps far more than the full ones. At tt_27 the extracted 0.2 to 0.4 V step slews at 0.298 V/us against 2.93 V/us on the schematic. We have not yet found which node slows them. The comparators that boost a small step work at tens of nanoamperes, so their nodes are the first to look at. The run started ngspice 175 times and took 6 min 40 s of wall time.
 
 The run started ngspice 100 times, 85 for the quiescent bench (15 corners, 30 runs at the two bias ends and 40 mismatch samples) and 15 for the step, and took 4 min 49 s of wall time on 8 cores.
 
