@@ -39,8 +39,10 @@ devices: setup
 	$(BIN)/tahsize devices
 
 # TESTS
+# The layout comes first, since the offset test simulates its extracted netlist.
 test: setup
+	$(MAKE) views
 	$(BIN)/pytest -q
-	$(MAKE) views signoff
+	$(MAKE) signoff
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending

@@ -64,3 +64,22 @@ def test_quiescent_against_the_equations():
     bench = simulate("quiescent")["iq_ua"]
     print(f"quiescent at tt_27: equation {equation:.3f} uA, bench {bench:.3f} uA")
     assert equation == pytest.approx(bench, rel=0.10)
+
+
+# OFFSET AGAINST THE EQUATIONS
+def test_offset_sigma_against_the_equations():
+    # On the extracted netlist, which the offset row judges, so the layout must be built first.
+    # signoff sim prints the sigma of its 40 samples, and the equations give the Pelgrom estimate.
+    done = subprocess.run(["signoff", "sim", CONFIG, "offset", "--corner", "tt_27", "--samples", "40",
+                           "--at", "vin=0.2"], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    # signoff sim ends with 1 when a row is missed, and the offset row is, at 0.2 V.
+    assert done.returncode in (0, 1), done.stdout[-2000:] + done.stderr[-2000:]
+    found = re.search(r"^offset tt_27 vin=0\.2 mismatch: vos_mv=\S+\(sigma (\S+)\)$", done.stdout, re.M)
+    assert found, done.stdout[-2000:]
+    bench = float(found.group(1)) * 1e-3
+    design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
+    target = spec.load(ROOT / "specs/buffer_50p.toml")
+    equation = equations.offset_sigma(devices.load(ROOT, "tt_27"), design, target, 0.2,
+                                      equations.mismatch_slopes(os.environ["PDK_ROOT"]))
+    print(f"offset sigma at 0.2 V and tt_27: equation {equation * 1e3:.2f} mV, bench {bench * 1e3:.2f} mV")
+    assert equation == pytest.approx(bench, rel=0.25)

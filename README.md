@@ -12,7 +12,7 @@ Build buffer_50p from its committed sizing and sign it off:
 make views signoff
 ```
 
-Run the tests. They run pytest, build every view from source, run `signoff run` on each design and print signoff/pending:
+Run the tests. They build every view from source, run pytest, run `signoff run` on each design and print signoff/pending:
 
 ```
 make test

@@ -1,6 +1,6 @@
 # Quiescent and step benches
 
-This note describes the benches of the specification that exist so far, which `signoff run signoff/buffer_50p.toml` runs on the RC-extracted netlist of buffer_50p at all 15 corners. The quiescent and step benches came first, and the smallstep, powerup, follower, range and psrr benches followed.
+This note describes the benches of the specification that exist so far, which `signoff run signoff/buffer_50p.toml` runs on the RC-extracted netlist of buffer_50p at all 15 corners. The quiescent and step benches came first, and the smallstep, powerup, follower, range, psrr and offset benches followed.
 
 ## The benches
 
@@ -13,6 +13,7 @@ This note describes the benches of the specification that exist so far, which `s
 | follower | benches/follower.sp | error_mv, the largest magnitude of OUT - IN over a DC sweep from 0.15 to 1.65 V in 50 mV steps |
 | range | benches/range.sp | vout_min_v and vout_max_v with IN at 0 V and at 1.8 V |
 | psrr | benches/psrr.sp | psrr_10k_db, the rejection of a small AC signal on VDD at 10 kHz with IN at 0.9 V |
+| offset | benches/offset.sp | vos_mv, OUT - IN at the operating point in unity gain with IN at {vin}, one mismatch sample a run |
 
 - The quiescent bench feeds IBN from VDD and sinks IBP to ground with ideal sources, so the supply current counts both. It takes the parameter ibscale, which the row iq_bias_range sets to the ends of the bias range.
 - The step bench steps IN from 0.2 to 1.6 V at 20 us, back at 50 us and up to 0.7 V at 80 us. The block's VDD and VSS pins have their own sources and IBN hangs from a separate supply, so boost_rise is the peak current in the VSS pin over its rest value and boost_fall the same in the VDD pin. The load's own current passes neither pin directly. final_error_mv is the largest error at the end of the three holds.
@@ -57,6 +58,16 @@ A second whole run with the five later benches gave these rows.
 | range_high | 1.7997 V | sf_85 | at least 1.65 V | 1.7997 V at every corner |
 | psrr, stretch | 29.1 dB | least of the corners | no bound | 29.1 to 30.8 dB |
 
+A third whole run added the offset bench. signoff ran its 40 samples at tt_m40, at IN = 0.2, 0.9 and 1.6 V.
+
+| IN | mean | sigma | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|
+| 0.2 V | -0.85 mV | 3.99 mV | -12.8 mV | 11.1 mV |
+| 0.9 V | 0.05 mV | 2.32 mV | -6.9 mV | 7.0 mV |
+| 1.6 V | 0.10 mV | 2.43 mV | -7.2 mV | 7.4 mV |
+
+The offset row misses at 0.2 V on both sides, where only the PMOS pair conducts, and is met at the other two levels. That run started ngspice 295 times and took 7 min 48 s.
+
 Extraction slows the small steps far more than the full ones. At tt_27 the extracted 0.2 to 0.4 V step slews at 0.298 V/us against 2.93 V/us on the schematic. We have not yet found which node slows them. The comparators that boost a small step work at tens of nanoamperes, so their nodes are the first to look at. The run started ngspice 175 times and took 6 min 40 s of wall time.
 
 The run started ngspice 100 times, 85 for the quiescent bench (15 corners, 30 runs at the two bias ends and 40 mismatch samples) and 15 for the step, and took 4 min 49 s of wall time on 8 cores.
@@ -66,4 +77,6 @@ The run started ngspice 100 times, 85 for the quiescent bench (15 corners, 30 ru
 - Each slew rate against the load current halfway along the same edge, C dV/dt, within 10 %. On the schematic at tt_27 the load drew 128.9 uA rising and -274.9 uA falling, against 132 and 277 uA from 50 pF times the slew rates. A swapped edge or sign fails.
 - The quiescent current against the equations at tt_27, within 10 %. The bench gave 6.10 uA on the schematic and the equations 5.92 uA.
 
-tests/test_benches.py runs both on the schematic through `signoff sim`.
+- The offset sigma against the equations' Pelgrom estimate at 0.2 V and tt_27, within 25 %. `signoff sim` on the extracted netlist gave 3.84 mV over its 40 samples, and the equations 3.44 mV.
+
+tests/test_benches.py runs the first two on the schematic through `signoff sim`, and the third on the extracted netlist, which is why `make test` builds the layout before pytest.
