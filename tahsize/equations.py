@@ -5,11 +5,6 @@ from typing import NamedTuple
 
 from tahsize import devices
 
-# PHYSICAL CONSTANTS
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-ZERO_CELSIUS = 273.15
-
 # Input levels of the stability figures, from the plan's section "Stability".
 STABILITY_INPUTS = (0.2, 0.65, 0.7, 1.0, 1.6)
 # Each half's rest figures are taken where it conducts at every corner. At ss_m40 and sf_m40
@@ -34,16 +29,16 @@ class EquationError(ValueError):
 def thermal_voltage(temp_c):
     if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)) or not math.isfinite(temp_c):
         raise EquationError(f"temp_c must be a finite number, got {temp_c!r}")
-    kelvin = temp_c + ZERO_CELSIUS
+    kelvin = temp_c + devices.ZERO_CELSIUS
     if kelvin <= 0:
         raise EquationError(f"temp_c {temp_c:g} is at or below absolute zero")
-    return BOLTZMANN * kelvin / CHARGE
+    return devices.BOLTZMANN * kelvin / devices.CHARGE
 
 
 # ONE DEVICE FROM ITS TABLE
 # Voltages are magnitudes, VSG and VSD for a pfet, and VSB is the bulk's reverse bias.
 def _aspect(device):
-    return device.w * device.fingers * device.units / device.l
+    return device.width / device.l
 
 
 def current(table, device, vgs, vds, vsb=0.0):

@@ -25,11 +25,11 @@ Review R9 asks for the benches to reach the cell through a one-line wrapper, dut
 
 ## The solver
 
-signoff runs ngspice in its HSPICE mode. In that mode the DC sweep of the extracted netlist falls back to gmin stepping at nearly every point. One sweep at tt_27 took more than 4 minutes with the default solver and 52 s with KLU. The configuration sets `options = "klu"` under [spice]. The extracted step at tt_27 then takes about 22 s.
+signoff runs ngspice in its HSPICE mode. In that mode the DC sweep of the extracted netlist falls back to gmin stepping at nearly every point. The sweep at tt_27, in 20 mV steps, was still running after 4.5 minutes inside a signoff run with the default solver, and took 52 s with KLU when its deck ran alone under signoff's .spiceinit. The configuration sets `options = "klu"` under [spice]. `signoff sim signoff/buffer_50p.toml step --corner tt_27` on the configuration of a311d47 then took 22 s.
 
 ## Results
 
-From one `signoff run signoff/buffer_50p.toml` after these benches went in, on the extracted netlist with rc parasitics.
+From one `signoff run signoff/buffer_50p.toml` on the configuration committed as a311d47, on the extracted netlist with rc parasitics.
 
 | row | worst | corner | limit | spread over the runs |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ From one `signoff run signoff/buffer_50p.toml` after these benches went in, on t
 
 Every binding row that these benches measure is met at every corner and sample. The output settles slowly after slewing, so both stretch rows miss by 2 to 10 times.
 
-A second whole run with the five later benches gave these rows.
+A second whole run, on the configuration committed as ed3b39f with the five later benches, gave these rows.
 
 | row | worst | corner | limit | spread over the runs |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ A second whole run with the five later benches gave these rows.
 | range_high | 1.7997 V | sf_85 | at least 1.65 V | 1.7997 V at every corner |
 | psrr, stretch | 29.1 dB | least of the corners | no bound | 29.1 to 30.8 dB |
 
-A third whole run added the offset bench. signoff ran its 40 samples at tt_m40, at IN = 0.2, 0.9 and 1.6 V.
+A third whole run, on the configuration committed as 5cb964d, added the offset bench. signoff ran its 40 samples at tt_m40, at IN = 0.2, 0.9 and 1.6 V.
 
 | IN | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
@@ -74,9 +74,9 @@ The run started ngspice 100 times, 85 for the quiescent bench (15 corners, 30 ru
 
 ## Checks of the figures
 
-- Each slew rate against the load current halfway along the same edge, C dV/dt, within 10 %. On the schematic at tt_27 the load drew 128.9 uA rising and -274.9 uA falling, against 132 and 277 uA from 50 pF times the slew rates. A swapped edge or sign fails.
-- The quiescent current against the equations at tt_27, within 10 %. The bench gave 6.10 uA on the schematic and the equations 5.92 uA.
+- Each slew rate against the load current halfway along the same edge, C dV/dt, within 10 %. In `pytest -s tests/test_benches.py` at a311d47, on the schematic at tt_27, the load drew 128.9 uA rising and -274.9 uA falling, against 132 and 277 uA from 50 pF times the slew rates. A swapped edge or sign fails.
+- The quiescent current against the equations at tt_27, within 10 %. The same run gave 6.10 uA from the bench on the schematic and 5.92 uA from the equations.
 
-- The offset sigma against the equations' Pelgrom estimate at 0.2 V and tt_27, within 25 %. `signoff sim` on the extracted netlist gave 3.84 mV over its 40 samples, and the equations 3.44 mV.
+- The offset sigma against the equations' Pelgrom estimate at 0.2 V and tt_27, within 25 %. At 5cb964d `signoff sim` on the extracted netlist gave 3.84 mV over its 40 samples, and the equations 3.44 mV.
 
 tests/test_benches.py runs the first two on the schematic through `signoff sim`, and the third on the extracted netlist, which is why `make test` builds the layout before pytest.

@@ -8,7 +8,7 @@ This note describes tahsize/equations.py, the hand analysis of the buffer that t
 
 - The widths and lengths are every finger of designs/*/sizing.toml, and w = 4 um at every length from 0.15 to 20 um. The kit's models are binned by each instance's width, so a table answers only for the finger widths it holds.
 - The grid is 13 densities from 1e-11 to 1e-5 A at half decades, drain voltages of 0.03, 0.1, 0.3, 0.9 and 1.8 V and source-bulk voltages of 0, 0.6 and 1.2 V. The reader interpolates in log density and linearly in both voltages, and refuses anything outside the grid.
-- One run takes about 25 s on 8 cores, and the 15 tables come to 4.6 MB.
+- The run that wrote the committed tables, at 2edbd55, took about 25 s on 8 cores, and the 15 tables come to 4.6 MB.
 
 ## What the equations give
 
@@ -37,7 +37,7 @@ The comparators' holding ratios at rest differ from their W/L ratios, because th
 
 ## Against simulation
 
-`pytest -s tests/test_equations.py` compares each figure at tt_27 and ff_85 with tests/cases/topology/operating_point.sp on designs/buffer_50p at IN = 1.2, 0.4, 1.65 and 0.15 V, and with study/design/buffer_50p/results.md. The run at the commit of this note printed these figures.
+`pytest -s tests/test_equations.py` compares each figure at tt_27 and ff_85 with tests/cases/topology/operating_point.sp on designs/buffer_50p at IN = 1.2, 0.4, 1.65 and 0.15 V, and with study/design/buffer_50p/results.md. Its run at 7dcf224 printed these figures.
 
 | figure | corner | equation | simulation |
 |---|---|---|---|
@@ -81,7 +81,7 @@ The comparators' trip thresholds have no simulation to compare with yet, and the
 
 ## Start points
 
-`tahsize start specs/NAME.toml` writes designs/NAME/start.toml from designs/buffer_50p/sizing.toml, the drawn topology, in three steps.
+`tahsize start specs/NAME.toml` writes designs/NAME/start.toml from designs/buffer_50p/sizing.toml, the drawn topology, in three steps. The start points below are those that its runs at 7dcf224 wrote and committed.
 
 - **Level shift.** It lengthens M10a and M10c and widens M9a and M9c in turn until the room of the upper loads is 4 Ut or more at all 15 corners. All three start points take L = 20 um and twice the followers' fingers.
 - **Compensation.** CCA + CCB = 2.2 CL gm1 / gm_out at tt_27, with gm1 / gm_out taken at its largest over the five input levels of the plan.

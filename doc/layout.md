@@ -24,7 +24,7 @@ Simulated finger by finger with the study's own sizes, the design lost room in t
 
 The room is the source-gate voltage of M3a less the gate-source voltage of its follower M9a. Lengthening the follower's sink M10a, and M10c with it, from 4 to 12 um cuts the follower's current to a third and lowers its gate-source voltage. Trial runs at fs_85, whose netlists we did not keep, gave 59.4 mV at L = 8 um and 73.5 mV at L = 12 um. We take 12 um, and the run on the committed sizing below gives the same 73.5 mV. M10a and M10c are drawn without dummies, as the other long devices are.
 
-`tahsize cases buffer_50p` on the committed sizing writes study/design/buffer_50p/results.md. The worst of each row at the 15 corners:
+`tahsize cases buffer_50p` on the committed sizing wrote study/design/buffer_50p/results.md, committed with 8b2530f. The worst of each row at the 15 corners:
 
 | figure | designs/buffer_50p | fold_pair in the study |
 |---|---|---|
@@ -60,7 +60,7 @@ The halves are not exact mirror images. The pfets of the class-AB control share 
 
 ## Figures
 
-From `signoff run signoff/buffer_50p.toml` on the committed sizing, with `parasitics = "rc"`:
+From `signoff run signoff/buffer_50p.toml` at cc01c7e, with `parasitics = "rc"`, before the benches went in:
 
 | figure | value |
 |---|---|
@@ -75,7 +75,7 @@ From `signoff run signoff/buffer_50p.toml` on the committed sizing, with `parasi
 
 ## After extraction
 
-`signoff extract signoff/buffer_50p.toml` writes the RC netlist build/extracted/buffer_50p.spice, with 3152 resistors and 1113 capacitors. `tahsize compare buffer_50p tt_27 sf_m40` runs the full step of the topology study from either start on the schematic and on that netlist, and writes study/extraction/buffer_50p.md. sf_m40 is the study's worst corner for both edges.
+`signoff extract signoff/buffer_50p.toml` writes the RC netlist build/extracted/buffer_50p.spice, with 3152 resistors and 1113 capacitors. `tahsize compare buffer_50p tt_27 sf_m40` runs the full step of the topology study from either start on the schematic and on that netlist, and writes study/extraction/buffer_50p.md. The figures below come from its run at cc01c7e. sf_m40 is the study's worst corner for both edges.
 
 | figure | corner | schematic | extracted |
 |---|---|---|---|
