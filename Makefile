@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 DESIGNS := buffer_50p
 
-.PHONY: setup views signoff cases compare devices test
+.PHONY: setup views signoff cases compare devices test mc
 
 # PYTHON PACKAGES
 setup: $(VENV)/installed
@@ -32,6 +32,14 @@ compare: views
 	@for design in $(DESIGNS); do \
 	  signoff extract signoff/$$design.toml && $(BIN)/tahsize compare $$design tt_27 sf_m40 || exit 1; \
 	done
+
+# MISMATCH SAMPLES OUTSIDE CI
+# The offset and quiescent benches with more samples than the rows', as in make mc SAMPLES=400.
+# Both run even when the first misses a row, and make fails if either does.
+mc:
+	signoff sim signoff/buffer_50p.toml offset --samples $(SAMPLES); offset=$$?; \
+	signoff sim signoff/buffer_50p.toml quiescent --samples $(SAMPLES); quiescent=$$?; \
+	exit $$((offset > quiescent ? offset : quiescent))
 
 # DEVICE TABLES
 # The kit's nfet and pfet at every corner, written to data/devices/CORNER.csv.

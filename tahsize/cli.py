@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tahsize import corners, devices, drawing, equations, extraction, netlist, placement, sizing, spec, start, study
+from tahsize import corners, datasheet, devices, drawing, equations, extraction, netlist, placement, sizing, spec, start, study
 
 
 def _design(name):
@@ -54,6 +54,9 @@ def main(argv=None):
     starting = commands.add_parser("start", help="write the start sizing of a specification from the hand equations")
     starting.add_argument("spec", help="specification file, such as specs/buffer_50p.toml")
     starting.add_argument("--folder", help="folder of start.toml, designs/NAME/ when not given")
+    sheet = commands.add_parser("datasheet", help="write designs/NAME/datasheet.md from a whole signoff run")
+    sheet.add_argument("design", metavar="DESIGN", help="design name under designs/")
+    sheet.add_argument("--run", metavar="FOLDER", help="folder of the whole run, build/signoff/NAME when not given")
     check = commands.add_parser("spec", help="read and check a specification file")
     check.add_argument("path")
     arguments = parser.parse_args(argv)
@@ -97,12 +100,14 @@ def main(argv=None):
             if missed:
                 print(f"tahsize: {path} misses {', '.join(missed)}", file=sys.stderr)
                 return 1
+        elif arguments.command == "datasheet":
+            print(f"wrote {datasheet.write('.', arguments.design, arguments.run)}")
         elif arguments.command == "spec":
             target = spec.load(arguments.path)
             print(f"{target.name}: {target.load_pf:g} pF at {target.vdd_v:g} V, "
                   f"{target.quiescent_max_ua:g} uA, sha256 {target.sha256}")
     except (spec.SpecError, sizing.SizingError, drawing.LayoutError, placement.PlacementError, study.StudyError, corners.CornerError, devices.DeviceError,
-            equations.EquationError, start.StartError) as error:
+            equations.EquationError, start.StartError, datasheet.DatasheetError) as error:
         print(f"tahsize: {error}", file=sys.stderr)
         return 1
     return 0

@@ -388,26 +388,66 @@ class Loop(NamedTuple):
     phase_margin: float
 
 
+# The copies of each conducting pair that reach GP and B, as the sum of their ratios to one side
+# of the pair. The upper pair reaches GP through the fold and B through the rising path, so its
+# sum is about 2, and the lower pair reaches B alone, about 1.
+class PairDrive(NamedTuple):
+    pair: str
+    gm: float
+    copies: float
+
+
+def pair_drives(table, sizing, target, at):
+    """Transconductance and copy sum of each pair that conducts at a rest point."""
+    i, n, d = at.currents, at.nodes, sizing.device
+    found = []
+    if at.upper:
+        amps = i["M1a"]
+        gm = point(table, d("M1a"), amps, n["A"] - n["TA"], n["TA"]).gm_id * amps
+        found.append(PairDrive("upper", gm, (i["MFC"] + i["MFX"] + i["MRP1"] + i["MRP2"]) / amps / 2))
+    if at.lower:
+        amps = i["M1b"]
+        gm = point(table, d("M1b"), amps, n["TB"] - n["E"], target.vdd_v - n["TB"]).gm_id * amps
+        found.append(PairDrive("lower", gm, (i["MPB"] + i["MND"]) / amps / 2))
+    return found
+
+
 def loop(table, sizing, target, vin):
     # A pair starved at this input adds no transconductance.
     at = rest(table, sizing, target, vin, both=False)
     d = sizing.device
     gm1 = 0.0
-    if at.upper:
-        amps = at.currents["M1a"]
-        gm1 += point(table, d("M1a"), amps, at.nodes["A"] - at.nodes["TA"], at.nodes["TA"]).gm_id * amps
-    if at.lower:
-        amps = at.currents["M1b"]
-        gm1 += point(table, d("M1b"), amps, at.nodes["TB"] - at.nodes["E"], target.vdd_v - at.nodes["TB"]).gm_id * amps
+    drive = 0.0
+    for half in pair_drives(table, sizing, target, at):
+        gm1 += half.gm
+        drive += half.gm * half.copies
     amps = at.currents["MN"]
     gm_out = (point(table, d("MN"), amps, vin).gm_id + point(table, d("MP"), amps, target.vdd_v - vin).gm_id) * amps
     capacitance = compensation(sizing)
     second = gm_out / (target.load_pf * 1e-12)
-    unity = gm1 / capacitance
+    unity = drive / capacitance
     zero = gm_out / capacitance
     margin = 90 - math.degrees(math.atan(unity / second)) - math.degrees(math.atan(unity / zero))
     two_pi = 2 * math.pi
     return Loop(vin, gm1, gm_out, second / two_pi, unity / two_pi, zero / two_pi, margin)
+
+
+# FOLLOWER ERROR WITH ONE PAIR
+# Every copy into GP and B follows one side of the conducting pair, and MCN passes on to B what
+# GP leaves, so B sums them all. The rest point with equal pair currents leaves an excess in B,
+# and the loop cancels it with an imbalance of the pair, which is the error at DC. The gain
+# error IN / T is left out, being about 10 uV with 100 dB of loop gain.
+def single_pair_error(table, sizing, target, vin):
+    """OUT - IN in V where one pair conducts alone, from the rest point's excess current into B."""
+    at = rest(table, sizing, target, vin, both=False)
+    if at.upper == at.lower:
+        raise EquationError(f"{'both pairs conduct' if at.upper else 'neither pair conducts'} at IN = {vin:g} V")
+    i = at.currents
+    excess = i["MCN"] - i["MSB"]
+    excess += i["MRP1"] - i["MRP2"] if at.upper else i["MPB"] - i["MND"]
+    (half,) = pair_drives(table, sizing, target, at)
+    # A pair imbalance of gm v moves each copy by its ratio to the pair times gm v / 2.
+    return -excess / (half.gm * half.copies)
 
 
 # QUIESCENT CURRENT

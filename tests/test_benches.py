@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -14,12 +15,12 @@ BENCHES = sorted(p.relative_to(ROOT).as_posix() for p in (ROOT / "benches").glob
 LOAD_F = 50e-12
 
 
-def simulate(bench, corner="tt_27"):
-    """Figures of one bench at one corner on the schematic, as signoff sim prints them."""
+def simulate(bench, corner="tt_27", netlist="--schematic"):
+    """Figures of one bench at one corner on the schematic, or on the extracted netlist with netlist=None."""
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "--samples", "0"],
-                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"] + ([netlist] if netlist else [])
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     line = next((x for x in done.stdout.splitlines() if x.startswith(f"{bench} {corner}: ")), None)
     assert line, f"signoff sim printed no figures of {bench} at {corner}:\n{done.stdout[-2000:]}"
@@ -28,14 +29,25 @@ def simulate(bench, corner="tt_27"):
 
 # THE CELL IN EVERY BENCH
 def test_benches_instantiate_the_cell_with_its_ports():
-    # signoff takes no bench that reaches the cell through a wrapper, so each names the cell.
+    # signoff takes no bench that reaches the cell through a wrapper, so each deck names the cell.
     configuration = tomllib.loads((ROOT / CONFIG).read_text())
     top = configuration["vars"]["top"]
-    assert sorted(bench["deck"] for bench in configuration["bench"]) == BENCHES
-    for bench in BENCHES:
+    decks = [bench["deck"] for bench in configuration["bench"] if "deck" in bench]
+    commands = [bench for bench in configuration["bench"] if "command" in bench]
+    assert sorted(decks + [f"benches/{bench['name']}.sp" for bench in commands]) == BENCHES
+    for bench in decks:
         lines = [x.split() for x in (ROOT / bench).read_text().splitlines() if x.upper().startswith("X")]
         assert [x[-1] for x in lines] == [top], bench
         assert len(lines[0]) == 1 + len(sizing.PORTS) + 1, bench
+
+
+def test_command_benches_run_their_script_on_the_cell():
+    # Each command bench edits or redraws the extracted cell in its script, beside a deck of its name.
+    configuration = tomllib.loads((ROOT / CONFIG).read_text())
+    for bench in (x for x in configuration["bench"] if "command" in x):
+        assert bench["command"] == f"python3 benches/{bench['name']}.py", bench["name"]
+        assert bench["cell"] == configuration["vars"]["top"], bench["name"]
+        assert (ROOT / f"benches/{bench['name']}.py").is_file(), bench["name"]
 
 
 # STEP AGAINST ITS OWN LOAD CURRENT
@@ -64,6 +76,43 @@ def test_quiescent_against_the_equations():
     bench = simulate("quiescent")["iq_ua"]
     print(f"quiescent at tt_27: equation {equation:.3f} uA, bench {bench:.3f} uA")
     assert equation == pytest.approx(bench, rel=0.10)
+
+
+# FOLLOWER ERROR AGAINST THE EQUATIONS
+def test_follower_error_against_the_single_pair_equation():
+    # On the extracted netlist at sf_85, the bench's worst corner. The largest error of the sweep
+    # lies at one end of the input range, where one pair conducts alone.
+    design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
+    target = spec.load(ROOT / "specs/buffer_50p.toml")
+    table = devices.load(ROOT, "sf_85")
+    ends = [equations.single_pair_error(table, design, target, vin) * 1e3 for vin in (0.15, 1.65)]
+    bench = simulate("follower", "sf_85", None)["error_mv"]
+    print(f"follower error at sf_85: equation {ends[0]:.3f} mV at 0.15 V and {ends[1]:.3f} mV at 1.65 V, "
+          f"bench {bench:.3f} mV")
+    assert max(abs(x) for x in ends) == pytest.approx(bench, rel=0.25)
+
+
+# SUPPLY REJECTION AGAINST A HAND ESTIMATE
+def test_supply_rejection_against_a_hand_estimate():
+    # The loop holds MP's gate, so ripple on VDD drives gm_MP v_dd into OUT, whose closed-loop
+    # impedance at 10 kHz is 1 / (gm_MP + gm_MN) over |1 + T|, with T = f_ugf / j f.
+    design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
+    target = spec.load(ROOT / "specs/buffer_50p.toml")
+    table = devices.load(ROOT, "tt_27")
+    at = equations.rest(table, design, target, 0.9, both=False)
+    amps = at.currents["MN"]
+    gm_n = equations.point(table, design.device("MN"), amps, 0.9).gm_id * amps
+    gm_p = equations.point(table, design.device("MP"), amps, target.vdd_v - 0.9).gm_id * amps
+    done = subprocess.run(["signoff", "sim", CONFIG, "loopgain", "--corner", "tt_27", "--at", "vin=0.9"],
+                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    found = re.search(r"^loopgain tt_27 vin=0\.9: pm_deg=\S+, ugf_hz=(\S+)$", done.stdout, re.M)
+    assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
+    ugf = float(found.group(1))
+    hand = 20 * math.log10((gm_p + gm_n) / gm_p * math.hypot(1, ugf / 10e3))
+    bench = simulate("psrr", "tt_27", None)["psrr_10k_db"]
+    print(f"psrr at tt_27: hand {hand:.1f} dB from gm_MP share {gm_p / (gm_p + gm_n):.3f} and "
+          f"crossover {ugf:.4g} Hz, bench {bench:.1f} dB")
+    assert hand == pytest.approx(bench, abs=3)
 
 
 # OFFSET AGAINST THE EQUATIONS

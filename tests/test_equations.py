@@ -158,6 +158,30 @@ def test_quiescent_current_at_the_ends_of_the_bias_range(design, target, table, 
                 cases[f"sweep@0:iq_max_{name}"][corner], 0.10)
 
 
+# PHASE MARGIN AGAINST THE OVERSHOOT
+def test_phase_margin_against_the_overshoot(design, target, table, corner, cases):
+    # The equation has the two poles and the zero of the plan, not the fold's mirror poles, and
+    # reads a few degrees high here. tests/test_loopgain.py lists where it misses by more.
+    equation = equations.loop(table, design, target, 0.65).phase_margin
+    simulation = phase_margin_of_overshoot(cases["small_signal@0:overshoot_065_pct"][corner])
+    print(f"{corner} phase margin at 0.65 V, equation {equation:.1f}, from the overshoot {simulation:.1f}")
+    assert equation == pytest.approx(simulation, abs=8)
+
+
+# FOLLOWER ERROR AT THE ENDS OF THE RANGE
+# The study's sweep at the bias scale 1.00 gives OUT - IN at 0.15 and 1.65 V on the schematic.
+def test_single_pair_error(design, target, table, corner, cases):
+    compare(f"{corner} error at 0.15 V", equations.single_pair_error(table, design, target, 0.15),
+            cases["sweep@0:err_low_s100"][corner] * 1e-3, 0.35)
+    compare(f"{corner} error at 1.65 V", equations.single_pair_error(table, design, target, 1.65),
+            cases["sweep@0:err_high_s100"][corner] * 1e-3, 0.15)
+
+
+def test_single_pair_error_needs_one_pair(design, target, table):
+    with pytest.raises(equations.EquationError, match="both pairs conduct"):
+        equations.single_pair_error(table, design, target, 0.65)
+
+
 # LISTED MISSES
 # These equations are off from simulation by more than a factor that a test could gate. Each
 # case asserts the miss as it stands, so an equation that is mended fails here and moves up.
@@ -185,12 +209,12 @@ def test_listed_miss_rising_path_at_rest(design, target, table, corner, simulate
     assert ratio < 0.5
 
 
-def test_listed_miss_phase_margin(design, target, table, corner, cases):
-    # The equation has the two poles and the zero of the plan, not the fold's mirror poles.
-    equation = equations.loop(table, design, target, 0.65).phase_margin
-    simulation = phase_margin_of_overshoot(cases["small_signal@0:overshoot_065_pct"][corner])
-    print(f"{corner} phase margin at 0.65 V, equation {equation:.1f}, from the overshoot {simulation:.1f}")
-    assert equation - simulation > 10
+def test_listed_miss_single_pair_error_at_fs_85(design, target, cases):
+    # At fs_85 the simulated error at 0.15 V is 2.5 times smaller than the equation's.
+    table = devices.load(ROOT, "fs_85")
+    ratio = equations.single_pair_error(table, design, target, 0.15) / (cases["sweep@0:err_low_s100"]["fs_85"] * 1e-3)
+    print(f"fs_85 error at 0.15 V, equation over simulation {ratio:.2f}")
+    assert ratio > 2
 
 
 # SHORT CASES

@@ -1,6 +1,6 @@
 # tahsize
 
-tahsize sizes, draws and signs off a rail-to-rail output buffer with dynamic current biasing on sky130, after the letter "Compact low-power high-slew-rate buffer for LCD driver applications". One specification file (load, supply, current budget, bias currents, input range) goes in. A sized SPICE subcircuit, a Magic layout script with its built layout, and a LEF view come out. The schematic, symbol, Verilog-A model and datasheet follow in later releases.
+tahsize sizes, draws and signs off a rail-to-rail output buffer with dynamic current biasing on sky130, after the letter "Compact low-power high-slew-rate buffer for LCD driver applications". One specification file (load, supply, current budget, bias currents, input range) goes in. A sized SPICE subcircuit, a Magic layout script with its built layout, a LEF view and a datasheet come out. The xschem schematic, symbol and Verilog-A model follow in later releases.
 
 The first design is buffer_50p, a 50 pF buffer at 1.8 V. Its sizing is the hand sizing that the topology study chose, folded for the layout.
 
@@ -42,7 +42,8 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | designs/NAME/NAME.lef | the LEF from the built layout, compared with a fresh one by signoff |
 | build/NAME/ | the built .mag, GDS and LEF (not committed) |
 | signoff/NAME.toml | the signoff configuration, including the locked NAME.limits.toml |
-| benches/quiescent.sp, benches/step.sp | the specification's quiescent and step benches, which signoff runs on the extracted netlist at every corner |
+| benches/ | the specification's benches, which signoff runs on the extracted netlist at every corner. The loopgain, mismatch and slewgain benches are command benches, a Python script beside its deck (doc/benches.md) |
+| designs/NAME/datasheet.md | the datasheet, written by `tahsize datasheet NAME` from the last whole signoff run |
 | signoff/pending | every row, design and fault not met or not built yet |
 | doc/ | the note on the hand sizing and the project's table of the design review |
 | study/topology/NAME.toml | a candidate of the topology study, with its subcircuit NAME.spice written by `tahsize netlist` |
@@ -59,4 +60,4 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | doc/equations.md | the hand equations of revision 2, compared with simulation, and the start points |
 | data/devices/CORNER.csv | the kit's nfet and pfet at one corner, with VGS, gm/Id, gds/Id, Vth and n on a grid of drain current over W/L, written by `tahsize devices` (`make devices`) |
 
-The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction, which takes about 6 minutes on 8 cores.
+The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction, which takes about 6 minutes on 8 cores. `make mc SAMPLES=400` runs the offset and quiescent benches with 400 mismatch samples, outside CI. After a whole signoff run, `.venv/bin/tahsize datasheet buffer_50p` writes the datasheet from it.
