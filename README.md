@@ -18,7 +18,7 @@ Run the tests. They build every view from source, run pytest, run `signoff run` 
 make test
 ```
 
-`.ci/run` installs make from Debian's packages, checks that python3, ngspice, magic, netgen, klayout and signoff are on PATH and that PDK_ROOT holds sky130A, and runs `make test`, whose `make setup` installs the Python packages into .venv. It passes while `signoff run` ends in SIGNOFF OPEN, which is not signed off. Only SIGNOFF PASS signs a design off.
+`.ci/run` installs make and patch from Debian's packages, checks that python3, ngspice, magic, netgen, klayout, signoff and patch are on PATH and that PDK_ROOT holds sky130A, and runs `make test`, whose `make setup` installs the Python packages into .venv. It passes while `signoff run` ends in SIGNOFF OPEN, which is not signed off. Only SIGNOFF PASS signs a design off.
 
 ## Tools
 

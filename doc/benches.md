@@ -1,6 +1,6 @@
-# Quiescent and step benches
+# Benches of the specification
 
-This note describes the benches of the specification that exist so far, which `signoff run signoff/buffer_50p.toml` runs on the RC-extracted netlist of buffer_50p at all 15 corners. The quiescent and step benches came first, and the smallstep, powerup, follower, range, psrr and offset benches followed.
+This note describes the benches of the specification, which `signoff run signoff/buffer_50p.toml` runs on the RC-extracted netlist of buffer_50p at all 15 corners. Every row of signoff/buffer_50p.limits.toml and of the configuration's project rows now has a bench. The quiescent and step benches came first, then the smallstep, powerup, follower, range, psrr and offset benches, and last the loopgain, mismatch and slewgain benches, which are command benches.
 
 ## The benches
 
@@ -14,6 +14,9 @@ This note describes the benches of the specification that exist so far, which `s
 | range | benches/range.sp | vout_min_v and vout_max_v with IN at 0 V and at 1.8 V |
 | psrr | benches/psrr.sp | psrr_10k_db, the rejection of a small AC signal on VDD at 10 kHz with IN at 0.9 V |
 | offset | benches/offset.sp | vos_mv, OUT - IN at the operating point in unity gain with IN at {vin}, one mismatch sample a run |
+| loopgain | benches/loopgain.py with benches/loopgain.sp | pm_deg and ugf_hz, the least phase margin over the unity-gain crossings of the loop gain and the frequency of that crossing, IN at {vin} |
+| mismatch | benches/mismatch.py with benches/mismatch.sp | iq_ua, vos_low_mv and vos_high_mv over 40 mismatch samples drawn at the corner in one ngspice process |
+| slewgain | benches/slewgain.py with benches/slewgain.sp | rise_ratio and fall_ratio, the full step's slew rates over those of the same cell without M8ar, M8af, M8br and M8bf |
 
 - The quiescent bench feeds IBN from VDD and sinks IBP to ground with ideal sources, so the supply current counts both. It takes the parameter ibscale, which the row iq_bias_range sets to the ends of the bias range.
 - The step bench steps IN from 0.2 to 1.6 V at 20 us, back at 50 us and up to 0.7 V at 80 us. The block's VDD and VSS pins have their own sources and IBN hangs from a separate supply, so boost_rise is the peak current in the VSS pin over its rest value and boost_fall the same in the VDD pin. The load's own current passes neither pin directly. final_error_mv is the largest error at the end of the three holds.
@@ -23,54 +26,95 @@ This note describes the benches of the specification that exist so far, which `s
 
 Review R9 asks for the benches to reach the cell through a one-line wrapper, dut. signoff refuses such a bench. With the wrapper in `[spice] include`, `signoff sim` stopped with "bench quiescent instantiates none of the cells buffer_50p". With `cell = "buffer_50p"` on the bench it stopped with "the deck of bench quiescent does not instantiate buffer_50p". The benches therefore instantiate buffer_50p by name. tests/test_benches.py checks that each bench names the configuration's cell with its six ports, and the row tahsize:wrapper:dut in signoff/pending carries the tool's limit.
 
+## The loop-gain probe
+
+The loop closes inside the cell, from OUT to the gates of the input pairs M2a and M2b, so no probe outside the cell can open it. benches/loopgain.py copies the extracted cell as buffer_50p_open and moves every transistor gate on OUT or on one of its RC pieces to a seventh port, LOOP_FB. It fails unless it moves gates of both kinds. Drains, capacitor plates and wiring on OUT stay where they are.
+
+- The deck benches/loopgain.sp joins LOOP_FB to OUT through VPROBE, a source of 0 V DC and 1 V AC, so the operating point is the closed loop's.
+- The loop gain is -v(out) / v(loop_fb). The gates draw no DC current and load the probe side with well under 1 pF against the 50 pF on OUT, so the voltage injection alone reads the loop gain.
+- The AC sweep runs from 0.01 Hz to 1 GHz at 20 points a decade, so that a loop biased only by leakage shows a crossover of tens of hertz (review R9). The script fails when the gain is below unity at the start or never falls through it.
+- Where the gain crosses unity more than once, the script prints the least margin and its crossing.
+
+We read the phase margin a second way in tests/test_loopgain.py, at IN = 0.2 V and fs_m40, where the starved half leaves the least output current (review R4). In the folder of that `signoff sim` run, on the same models and extracted netlist, tests/cases/loopgain/closed_loop.sp takes the closed-loop response H of the unopened cell and forms H / (1 - H), and tests/cases/loopgain/small_step.sp takes the overshoot of a 2 mV step, which a two-pole loop turns into a margin.
+
+The figures are from `pytest -s tests/test_loopgain.py` on the working tree of 082930f.
+
+| method at 0.2 V and fs_m40 | phase margin | crossover |
+|---|---|---|
+| probe, the loopgain bench | 74.01 deg | 64.34 kHz |
+| closed loop, H / (1 - H) | 73.92 deg | 64.35 kHz |
+| overshoot of 0.045 % through a two-pole loop | 74.3 deg | |
+
+The test asserts the closed-loop margin within 2 degrees and its crossover within 5 %, and the overshoot's margin within 8 degrees. At the worst point of the row, 0.65 V and sf_m40, the same decks run outside the test gave 45.67 degrees from the probe, 45.54 from the closed loop and 45.2 from an overshoot of 23.1 %.
+
+## The mismatch bench
+
+signoff draws mismatch only at the typical corner, so the rows iq_mismatch_every_corner, offset_low_every_corner and offset_high_every_corner come from a command bench (review R12). benches/mismatch.py writes a deck from benches/mismatch.sp that reads the kit's mismatch section of the corner (tt_mm, ss_mm, ff_mm, sf_mm or fs_mm) in place of signoff's header, with the corner's temperature and the extracted cell. The circuit is that of the quiescent and offset benches. One ngspice process runs seeds 1 to 40, and each `setseed` and `reset` draws the kit's mismatch parameters anew.
+
+- Each sample sweeps IN over 0.2, 0.9 and 1.6 V, which gives the offset OUT - IN at the three levels, and adds an operating point at 1.65 V, where the current is largest when cold.
+- The script prints iq_ua, the largest current of the 40 samples, and vos_low_mv and vos_high_mv, the least mean - 3 sigma and the greatest mean + 3 sigma over the three levels. Sigma is the sample standard deviation, as in signoff's 3sigma statistic.
+- It ends with 1 and one line on stderr when ngspice is missing or fails, when a sample lacks a value, when a line does not parse, or when the 40 values of any figure are not all different.
+
+In signoff's HSPICE mode every point of a DC sweep falls back to gmin stepping and takes 0.5 to 0.7 s, so the quiescent bench's 50 mV sweep would take 12 to 13 minutes a corner. The four points cost about 2 minutes a corner instead. In a separate run of the deck with a 10 mV sweep at tt_27 and seed 1, the four points read 0.8 % below the sweep's peak, 6.238 against 6.288 uA at 0.81 V. ngspice reads signoff's .spiceinit, so each seed draws the same sample as signoff's own sample of that seed. In the whole run below, the bench's offsets at tt_m40 and 0.2 V give -12.83 and 11.14 mV, which signoff's own offset row gives too.
+
+## The slewgain bench
+
+benches/slewgain.py copies the extracted netlist under the name buffer_50p_unboosted and deletes every finger of M8ar, M8af, M8br and M8bf, the comparators' on-side copies and the plan's M8a and M8b. It finds them by kind, W, L and the base names of their drain, gate and source nets, and stops unless it finds as many fingers as designs/buffer_50p/sizing.toml has. Without those copies the comparators' diodes carry nothing and the tails keep their static current. Every other device, resistor and capacitor stays, so both cells have the same sizing and layout, less the gate and junction capacitance of the four copies.
+
+One ngspice run steps both cells side by side, each with its own supplies, bias, input and load, through the full step of benches/step.sp. The holds last 100 us because the copy slews on the static tails alone.
+
+## The open drain of M8b
+
+The case tests/cases/schematic/boost_step.sp runs the full step on a schematic netlist with the supplies of benches/step.sp, and prints slew_fall and boost_fall. tests/test_m8b_open.py applies tests/faults/m8b_drain_open.patch to a copy of designs/buffer_50p/buffer_50p.spice, which moves the drains of M8br and M8bf to a floating net, and runs the case at tt_27 and sf_m40. It asserts that boost_fall drops below 10, and runs the unpatched netlist at sf_m40 to show the case passing there. The design is not slowed for either figure (review R6). The table is from `pytest -s tests/test_m8b_open.py` on the working tree of 082930f, with the unpatched tt_27 row from `tests/cases/run` on the same tree.
+
+| netlist | corner | slew_fall | boost_fall |
+|---|---|---|---|
+| patched | tt_27 | 0.913 V/us | 7.88 |
+| patched | sf_m40 | 0.548 V/us | 7.95 |
+| unpatched | tt_27 | 5.56 V/us | 214 |
+| unpatched | sf_m40 | 6.40 V/us | 86.3 |
+
+With the drains open, slew_fall falls below 2 V/us at both corners, so the slew row catches this fault on the schematic as well as boost_fall does.
+
 ## The solver
 
 signoff runs ngspice in its HSPICE mode. In that mode the DC sweep of the extracted netlist falls back to gmin stepping at nearly every point. The sweep at tt_27, in 20 mV steps, was still running after 4.5 minutes inside a signoff run with the default solver, and took 52 s with KLU when its deck ran alone under signoff's .spiceinit. The configuration sets `options = "klu"` under [spice]. `signoff sim signoff/buffer_50p.toml step --corner tt_27` on the configuration of a311d47 then took 22 s.
 
 ## Results
 
-From one `signoff run signoff/buffer_50p.toml` on the configuration committed as a311d47, on the extracted netlist with rc parasitics.
+From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, on the extracted netlist with rc parasitics. The run started ngspice 411 times and took 13 min 19 s of wall time on 8 cores. It ended in SIGNOFF FAIL only because two pending rows, phase_margin and iq_mismatch_every_corner, had nothing left under them. With both rows removed, a second whole run on 082930f ended in SIGNOFF OPEN with the same figures, and designs/buffer_50p/datasheet.md is written from it.
 
-| row | worst | corner | limit | spread over the runs |
+| row | worst | where | limit | status |
 |---|---|---|---|---|
-| iq | 6.35 uA | ff_m40 | at most 10 uA | 5.92 to 6.35 uA, 15 corners |
-| iq_mismatch | 6.67 uA | tt_m40, sample 17 | at most 10 uA | 5.70 to 6.67 uA, 40 samples |
-| iq_bias_range | 7.36 uA | ff_m40, ibscale 1.19 | at most 10 uA | 4.76 to 7.36 uA, 30 runs |
-| slew_rise | 2.41 V/us | ss_m40 | at least 2 V/us | 2.41 to 2.67 V/us |
-| slew_fall | 3.99 V/us | sf_m40 | at least 2 V/us | 3.99 to 4.95 V/us |
-| boost_rise | 24.2 | fs_m40 | at least 10 | 24.2 to 39.1 |
-| boost_fall | 73.9 | ss_m40 | at least 10 | 73.9 to 301 |
-| step_final_error | 2.01 mV | ff_85 | at most 5 mV | 0.43 to 2.01 mV |
-| settle_rise, stretch | 12.6 us | sf_85 | at most 2 us | 4.2 to 12.6 us, missed at every corner |
-| settle_fall, stretch | 21.1 us | fs_85 | at most 2 us | 9.9 to 21.1 us, missed at every corner |
+| iq | 6.35 uA | ff_m40 | at most 10 uA | met |
+| iq_mismatch | 6.67 uA | tt_m40, sample 17 | at most 10 uA | met |
+| slew_rise | 2.41 V/us | ss_m40 | at least 2 V/us | met |
+| slew_fall | 3.99 V/us | sf_m40 | at least 2 V/us | met |
+| phase_margin | 45.67 deg | sf_m40, 0.65 V | at least 45 deg | met, ugf 52 to 199 kHz over 75 runs |
+| offset | -12.83 and 11.14 mV | tt_m40, 0.2 V | within 10 mV | missed at 0.2 V only |
+| follower_error | 2.40 mV | sf_85 | at most 5 mV | met |
+| range_low | 28 uV | fs_85 | at most 0.15 V | met |
+| range_high | 1.7997 V | sf_85 | at least 1.65 V | met |
+| area | 7061.8 um2 | | at most 10000 um2 | met |
+| settle_rise, stretch | 12.6 us | sf_85 | at most 2 us | missed at every corner |
+| settle_fall, stretch | 21.1 us | fs_85 | at most 2 us | missed at every corner |
+| slew_gain_rise, stretch | 29.2 | ff_m40 | at least 4 | met |
+| slew_gain_fall, stretch | 44.7 | sf_m40 | at least 4 | met |
+| psrr, stretch | 29.1 dB | least of the corners | no bound | measured, 29.1 to 30.8 dB |
+| boost_rise | 24.2 | fs_m40 | at least 10 | met |
+| boost_fall | 73.9 | ss_m40 | at least 10 | met |
+| slew_small_rise | 0.148 V/us | ss_m40 | at least 2 V/us | missed at all 15 corners |
+| slew_small_fall | 0.433 V/us | fs_85 | at least 2 V/us | missed at 9 corners |
+| step_final_error | 2.01 mV | ff_85 | at most 5 mV | met |
+| powerup_error | 0.336 mV | fs_85 | at most 5 mV | met |
+| iq_mismatch_every_corner | 6.94 uA | ff_m40 | at most 10 uA | met |
+| iq_bias_range | 7.36 uA | ff_m40, ibscale 1.19 | at most 10 uA | met |
+| offset_low_every_corner | -13.52 mV | ff_27 | at least -10 mV | missed at all 15 corners |
+| offset_high_every_corner | 11.32 mV | ss_m40 | at most 10 mV | missed at 6 corners |
 
-Every binding row that these benches measure is met at every corner and sample. The output settles slowly after slewing, so both stretch rows miss by 2 to 10 times.
+Every offset miss lies at IN = 0.2 V, where only the PMOS pair conducts. There the sigma of the 40 samples is 3.2 to 4.0 mV over the 15 corners and the mean -0.7 to -2.1 mV. At 0.9 and 1.6 V mean plus and minus 3 sigma stays within 9.4 mV at every corner.
 
-A second whole run, on the configuration committed as ed3b39f with the five later benches, gave these rows.
-
-| row | worst | corner | limit | spread over the runs |
-|---|---|---|---|---|
-| slew_small_rise | 0.148 V/us | ss_m40 | at least 2 V/us | 0.148 to 0.345 V/us, missed at all 15 corners |
-| slew_small_fall | 0.433 V/us | fs_85 | at least 2 V/us | 0.433 to 2.09 V/us, missed at 9 corners |
-| powerup_error | 0.336 mV | fs_85 | at most 5 mV | 0.213 to 0.336 mV |
-| follower_error | 2.40 mV | sf_85 | at most 5 mV | 0.654 to 2.40 mV |
-| range_low | 28 uV | fs_85 | at most 0.15 V | 19 to 28 uV |
-| range_high | 1.7997 V | sf_85 | at least 1.65 V | 1.7997 V at every corner |
-| psrr, stretch | 29.1 dB | least of the corners | no bound | 29.1 to 30.8 dB |
-
-A third whole run, on the configuration committed as 5cb964d, added the offset bench. signoff ran its 40 samples at tt_m40, at IN = 0.2, 0.9 and 1.6 V.
-
-| IN | mean | sigma | mean - 3 sigma | mean + 3 sigma |
-|---|---|---|---|---|
-| 0.2 V | -0.85 mV | 3.99 mV | -12.8 mV | 11.1 mV |
-| 0.9 V | 0.05 mV | 2.32 mV | -6.9 mV | 7.0 mV |
-| 1.6 V | 0.10 mV | 2.43 mV | -7.2 mV | 7.4 mV |
-
-The offset row misses at 0.2 V on both sides, where only the PMOS pair conducts, and is met at the other two levels. That run started ngspice 295 times and took 7 min 48 s.
-
-Extraction slows the small steps far more than the full ones. At tt_27 the extracted 0.2 to 0.4 V step slews at 0.298 V/us against 2.93 V/us on the schematic. We have not yet found which node slows them. The comparators that boost a small step work at tens of nanoamperes, so their nodes are the first to look at. The run started ngspice 175 times and took 6 min 40 s of wall time.
-
-The run started ngspice 100 times, 85 for the quiescent bench (15 corners, 30 runs at the two bias ends and 40 mismatch samples) and 15 for the step, and took 4 min 49 s of wall time on 8 cores.
+Extraction slows the small steps far more than the full ones. At tt_27 the extracted 0.2 to 0.4 V step slews at 0.298 V/us against 2.93 V/us on the schematic. We have not yet found which node slows them. The comparators that boost a small step work at tens of nanoamperes, so their nodes are the first to look at.
 
 ## Checks of the figures
 
@@ -79,4 +123,8 @@ The run started ngspice 100 times, 85 for the quiescent bench (15 corners, 30 ru
 
 - The offset sigma against the equations' Pelgrom estimate at 0.2 V and tt_27, within 25 %. At 5cb964d `signoff sim` on the extracted netlist gave 3.84 mV over its 40 samples, and the equations 3.44 mV.
 
-tests/test_benches.py runs the first two on the schematic through `signoff sim`, and the third on the extracted netlist, which is why `make test` builds the layout before pytest.
+- The follower error against the equations' single-pair error at 0.15 and 1.65 V, within 25 %. On the extracted netlist at sf_85 the bench gave 2.40 mV and the equations -2.76 mV at 0.15 V and 1.45 mV at 1.65 V.
+- The phase margin against the closed-loop response and the overshoot of a small step, described above.
+- The rejection of supply ripple at 10 kHz against a hand estimate. We take the gate of MP as held by the loop, so a ripple on VDD drives a current gm_MP v_dd into OUT, and the closed loop's output impedance at 10 kHz is 1 / (gm_MP + gm_MN) over |1 + T|, with T = f_ugf / j f. At tt_27 and IN = 0.9 V the device tables give gm_MP / (gm_MP + gm_MN) = 0.426, and the loopgain bench a crossover of 148.6 kHz, so the gain from VDD to OUT is 0.426 / 14.9 and the rejection 30.9 dB. The psrr bench gave 30.2 dB. tests/test_benches.py asserts the two within 3 dB.
+
+tests/test_benches.py runs the first two on the schematic through `signoff sim`, and the others on the extracted netlist, which is why `make test` builds the layout before pytest.

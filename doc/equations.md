@@ -69,13 +69,32 @@ The comparators' holding ratios at rest differ from their W/L ratios, because th
 
 The k of the simulation is the boost devices' current over M4's at rest. The test asserts that the equation's bound lies above it and below 0.01. The supply current of the simulation is the largest over the follower sweep. The offset sigma of the simulation is that of tests/cases/topology/mismatch.sp with seeds 1 to 24 at tt_27, and the equation takes vth0 alone. The short copy comes from tests/cases/models/short_copy.sp, where a plain W/L ratio would give 100 nA, 4.4 and 10.2 times too little (review R1). The variant with short output devices is the design with those four devices at w = 4 um and L = 0.15 um.
 
+## Loop and follower error against the extracted benches
+
+Two equations were added with the loopgain bench, and each is compared with it or with the follower sweep in the runs named below.
+
+- **Unity-gain frequency.** Each pair's transconductance is weighted by the copies of it that reach GP and B, as the sum of their ratios to one side of the pair. The upper pair reaches GP through the fold and B through the rising path, a sum of about 2, and the lower pair reaches B alone, about 1. Before this weighting the equation gave half the crossover that the bench measures where the upper pair conducts (68.7 against 148.6 kHz at 0.9 V and tt_27). tests/test_loopgain.py compares it at 0.2 V and fs_m40, where it gave 72.3 kHz against the bench's 64.3 kHz.
+- **Single-pair follower error.** Where one pair conducts alone, the rest point with equal pair currents leaves an excess current in B, and the loop cancels it with an imbalance of the pair. OUT - IN is that excess over the pair's weighted transconductance. tests/test_equations.py compares it with the study's sweep at scale 1.00 at tt_27 and ff_85, and tests/test_benches.py with the follower bench on the extracted netlist at sf_85, where it gave -2.76 mV at 0.15 V and 1.45 mV at 1.65 V against the bench's 2.40 mV.
+
+| figure | corner | equation | simulation |
+|---|---|---|---|
+| OUT - IN at 0.15 V | tt_27 | -2.05 mV | -1.92 mV |
+| OUT - IN at 0.15 V | ff_85 | -2.87 mV | -2.25 mV |
+| OUT - IN at 1.65 V | tt_27 | 1.06 mV | 1.07 mV |
+| OUT - IN at 1.65 V | ff_85 | 1.62 mV | 1.62 mV |
+| phase margin at 0.65 V | tt_27 | 57.8 deg | 52.3 deg from the overshoot |
+| phase margin at 0.65 V | ff_85 | 57.7 deg | 52.4 deg from the overshoot |
+
+These figures are from `pytest -s tests/test_equations.py tests/test_loopgain.py tests/test_benches.py` on the working tree of 082930f.
+
 ## Where the equations miss
 
-Three figures are off by more than a test could gate. Each stands in tests/test_equations.py as a case that asserts the miss as it is, so a mended equation fails there, and in signoff/pending as tahsize:tool:equations.
+Four figures are off by more than a test could gate. Each stands in tests/test_equations.py or tests/test_loopgain.py as a case that asserts the miss as it is, so a mended equation fails there, and in signoff/pending as tahsize:tool:equations.
 
 - **Falling slew.** The equation gives 1.50 times the simulated full step at tt_27 and 1.74 times at ff_85. The boosted lower tail does not all reach B.
 - **Rising path at rest.** The equation gives 0.17 and 0.14 times the simulated share. The copy error of MRP1 against MRP2 comes from drain-induced barrier lowering between 0.3 and 1.3 V, which the tables' five drain voltages resolve too coarsely.
-- **Phase margin at 0.65 V.** The equation gives 68.7 degrees at tt_27 and 68.5 at ff_85, against 52.3 and 52.4 degrees that the 10 mV step's overshoot gives through a second-order loop. The equation holds the plan's two poles and zero and leaves out the poles of the fold's mirrors.
+- **Phase margin where the upper pair drives.** The equation holds the plan's two poles and zero and leaves out the poles of the fold's mirrors. Over the loopgain bench's 75 runs it reads 4 to 19 degrees high, worst at 0.65 V and fs_m40 with 68.2 against 48.9 degrees.
+- **Follower error at 0.15 V and fs_85.** The equation gives -2.70 mV against -1.07 mV in the study's sweep, 2.5 times.
 
 The comparators' trip thresholds have no simulation to compare with yet, and the offset sigma is compared at tt_27 only.
 
