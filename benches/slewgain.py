@@ -14,8 +14,6 @@ MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 SUFFIX = "_unboosted"
 SLEWS = ("slew_rise_boosted", "slew_fall_boosted", "slew_rise_unboosted", "slew_fall_unboosted")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-# signoff's own decks run in ngspice's HSPICE mode, which must be set before the netlist is read.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class BenchError(Exception):
@@ -171,9 +169,9 @@ def main():
     if re.search(r"@[A-Z]+@", deck):
         raise BenchError(f"a placeholder is left in {DECK.name}")
     (folder / "slewgain.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
 
     # SIMULATION
+    # ngspice reads signoff's .spiceinit through SPICE_USERINIT_DIR, so it runs in signoff's HSPICE mode.
     if not shutil.which("ngspice"):
         raise BenchError("ngspice not found")
     with open(folder / "slewgain.log", "w") as log:

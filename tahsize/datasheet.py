@@ -29,7 +29,7 @@ STATUS = re.compile(r"(not measured|measured|met|missed)( on the schematic)?( \(
 BAR = re.compile(r"at (least|most) (\S+)")
 VALUES = ["row", "where", "value", "unit", "netlist"]
 
-# A CSV value carries up to 17 digits, and table.md prints the same number to 5.
+# table.md prints five digits, and the datasheet keeps them.
 DIGITS = ".5g"
 
 
@@ -43,6 +43,8 @@ class Line:
     low: float
     high: float
     worst: str
+    least: str
+    greatest: str
     unit: str
     where: str
     status: str
@@ -55,7 +57,7 @@ class Row:
     label: str
     kind: str
     line: Line = None
-    values: tuple = ()
+    values: int = 0
 
 
 # FILES
@@ -162,7 +164,7 @@ def read_table(path):
             raise DatasheetError(f"{path}: line {number} is garbled, its status {status!r} does not fit its worst {worst!r}")
         if label in found:
             raise DatasheetError(f"{path}: line {number} repeats the row of line {found[label].number}")
-        found[label] = Line(label, low, high, worst, unit, where, status, number)
+        found[label] = Line(label, low, high, worst, least, greatest, unit, where, status, number)
     return found
 
 
@@ -186,18 +188,8 @@ def read_values(path):
         value = _number(line[2])
         if value is None:
             raise DatasheetError(f"{path}: line {number} is garbled, {line[2]!r} is not a number")
-        values.setdefault(line[0], []).append((value, line[1]))
+        values[line[0]] = values.get(line[0], 0) + 1
     return values
-
-
-def margin(value, low, high):
-    """signoff's margin, the least distance inside the bars, 0 where there is none."""
-    return min([sign * (value - bar) for sign, bar in ((1, low), (-1, high)) if bar is not None], default=0)
-
-
-def worst(values, low, high):
-    # min keeps the first of equal margins, as signoff does.
-    return min(values, key=lambda pair: margin(pair[0], low, high))
 
 
 # REPORT
@@ -298,24 +290,19 @@ def results(rows, table, values, table_path, values_path, config_path, root):
     for row in rows:
         if row.line is None:
             raise DatasheetError(f"{table_path}: lacks row {row.name} of {_shown(config_path, root)}")
-    for name, pairs in values.items():
+    for name, count in values.items():
         if name not in names:
             raise DatasheetError(f"{values_path}: names row {name}, which {table_path.name} lacks")
-        names[name].values = tuple(pairs)
+        names[name].values = count
 
-    # WORST FROM VALUES.CSV
+    # THE TWO FILES OF ONE RUN
+    # The worst, where and status are signoff's own, and values.csv only counts the runs behind them.
     for row in rows:
         line = row.line
-        if not row.values:
-            if line.worst:
-                raise DatasheetError(f"{table_path}: line {line.number} gives {row.name} a worst, and {values_path.name} has no value of it")
-            continue
-        if not line.worst:
+        if line.worst and not row.values:
+            raise DatasheetError(f"{table_path}: line {line.number} gives {row.name} a worst, and {values_path.name} has no value of it")
+        if row.values and not line.worst:
             raise DatasheetError(f"{values_path}: has values of {row.name}, which {table_path.name} gives as not measured")
-        value, where = worst(row.values, line.low, line.high)
-        if f"{value:{DIGITS}}" != line.worst or where != line.where:
-            raise DatasheetError(f"{values_path}: the worst of {row.name} is {value:{DIGITS}} at {where}, "
-                                 f"and {table_path.name} gives {line.worst} at {line.where}")
     return rows
 
 
@@ -386,7 +373,7 @@ def render(design, run, config_path, report, target, ports, rows, reasons, open_
         "## Results",
         "",
         "Each row gives the worst figure of the run over its corners and samples, where it fell, and the status that "
-        "signoff gave it. We take the worst from values.csv and check it against table.md.",
+        "signoff gave it, as its table.md prints them. The count of values is that of values.csv.",
     ]
     titles = {
         "binding": ("Binding rows", "These rows of the locked limits file must all be met for SIGNOFF PASS."),
@@ -397,19 +384,18 @@ def render(design, run, config_path, report, target, ports, rows, reasons, open_
         chosen = [row for row in rows if row.kind == kind]
         if not chosen:
             continue
-        lines += ["", f"### {title}", "", words, "", "| row | limit | worst | where | status |", "|---|---|---|---|---|"]
+        lines += ["", f"### {title}", "", words, "", "| row | limit | worst | where | values | status |", "|---|---|---|---|---|---|"]
         for row in chosen:
             line = row.line
             if not row.values:
                 figure, where = "not measured", ""
             elif line.low is None and line.high is None:
-                numbers = [value for value, _ in row.values]
-                figure = f"{_figure(min(numbers), line.unit)} to {_figure(max(numbers), line.unit)}"
-                where = f"all {len(numbers)} values, as no limit ranks them"
+                figure = f"{_figure(float(line.least), line.unit)} to {_figure(float(line.greatest), line.unit)}"
+                where = "the whole spread, as no limit ranks the values"
             else:
-                value, where = worst(row.values, line.low, line.high)
-                figure = _figure(value, line.unit)
-            lines.append(f"| {row.name} | {_cell(_limit_text(line))} | {_cell(figure)} | {_cell(where)} | {_cell(line.status)} |")
+                figure, where = _figure(float(line.worst), line.unit), line.where
+            lines.append(f"| {row.name} | {_cell(_limit_text(line))} | {_cell(figure)} | {_cell(where)} | {row.values} "
+                         f"| {_cell(line.status)} |")
 
     unmeasured = [row for row in rows if not row.values]
     if unmeasured:

@@ -92,15 +92,15 @@ def test_every_row_once_binding_then_stretch_then_project(tmp_path):
 
 def test_rows_keep_the_run_s_worst_where_and_status(tmp_path):
     text = text_of(project(tmp_path))
-    assert row_line(text, "iq") == "| iq | at most 10 uA | 6.3523 uA | ff_m40 | met |"
-    assert row_line(text, "offset") == "| offset | -10 to 10 mV | -12.827 mV | tt_m40 vin=0.2, 3sigma of 40 samples | missed |"
-    assert row_line(text, "iq_mismatch") == "| iq_mismatch | at most 10 uA | 6.6745 uA | tt_m40 sample 17 | met |"
-    assert row_line(text, "settle_fall") == "| settle_fall | at most 2 us | 21.139 us | fs_85 | missed (stretch) |"
+    assert row_line(text, "iq") == "| iq | at most 10 uA | 6.3523 uA | ff_m40 | 15 | met |"
+    assert row_line(text, "offset") == "| offset | -10 to 10 mV | -12.827 mV | tt_m40 vin=0.2, 3sigma of 40 samples | 6 | missed |"
+    assert row_line(text, "iq_mismatch") == "| iq_mismatch | at most 10 uA | 6.6745 uA | tt_m40 sample 17 | 40 | met |"
+    assert row_line(text, "settle_fall") == "| settle_fall | at most 2 us | 21.139 us | fs_85 | 15 | missed (stretch) |"
 
 
 def test_row_without_a_figure_of_the_run_is_not_measured(tmp_path):
     text = text_of(project(tmp_path))
-    assert row_line(text, "phase_margin") == "| phase_margin | at least 45 deg | not measured |  | not measured |"
+    assert row_line(text, "phase_margin") == "| phase_margin | at least 45 deg | not measured |  | 0 | not measured |"
     assert "- phase_margin is not measured. The run says there is no [[bench]] named loopgain yet." in text
 
 
@@ -108,7 +108,7 @@ def test_row_made_unmeasured_is_written_as_not_measured(tmp_path):
     root = project(tmp_path)
     replace_line(run_file(root, "spec/table.md"), IQ_LINE, (CASES / "unmeasured_line.md").read_text())
     drop_lines(run_file(root, "spec/values.csv"), "iq,")
-    assert row_line(text_of(root), "iq") == "| iq | at most 10 uA | not measured |  | not measured |"
+    assert row_line(text_of(root), "iq") == "| iq | at most 10 uA | not measured |  | 0 | not measured |"
 
 
 def test_open_items_are_the_pending_rows_of_the_design(tmp_path):
@@ -120,35 +120,24 @@ def test_open_items_are_the_pending_rows_of_the_design(tmp_path):
     assert "tahsize:views:verilog_a" not in items
 
 
-# WORST FROM VALUES.CSV
-@pytest.mark.parametrize("case", ["worst_first.csv", "worst_last.csv"])
-def test_worst_is_found_in_either_order(tmp_path, case):
+# VALUES.CSV
+def test_each_row_counts_its_values(tmp_path):
+    text = text_of(project(tmp_path))
+    assert row_line(text, "iq").split(" | ")[4] == "15"
+    assert row_line(text, "offset").split(" | ")[4] == "6"
+
+
+def test_table_worst_without_values_fails(tmp_path):
     root = project(tmp_path)
-    values = run_file(root, "spec/values.csv")
-    drop_lines(values, "iq,")
-    drop_lines(values, "slew_rise,")
-    values.write_text(values.read_text() + (CASES / case).read_text())
-    text = text_of(root)
-    assert row_line(text, "iq") == "| iq | at most 10 uA | 6.3523 uA | ff_m40 | met |"
-    assert row_line(text, "slew_rise") == "| slew_rise | at least 2 V/us | 2.4096 V/us | ss_m40 | met |"
+    drop_lines(run_file(root, "spec/values.csv"), "iq,")
+    with pytest.raises(datasheet.DatasheetError, match="gives iq a worst, and values.csv has no value of it"):
+        text_of(root)
 
 
-@pytest.mark.parametrize("low, high, values, expected", [
-    (None, 10, [(6.1, "a"), (6.4, "b")], (6.4, "b")),
-    (None, 10, [(6.4, "b"), (6.1, "a")], (6.4, "b")),
-    (2, None, [(2.4, "a"), (2.7, "b")], (2.4, "a")),
-    (2, None, [(2.7, "b"), (2.4, "a")], (2.4, "a")),
-    (-10, 10, [(-12.8, "low"), (11.1, "high")], (-12.8, "low")),
-    (-10, 10, [(11.1, "high"), (-12.8, "low")], (-12.8, "low")),
-])
-def test_worst_of_unequal_values(low, high, values, expected):
-    assert datasheet.worst(values, low, high) == expected
-
-
-def test_values_that_disagree_with_the_table_fail(tmp_path):
+def test_values_of_an_unmeasured_row_fail(tmp_path):
     root = project(tmp_path)
-    replace_line(run_file(root, "spec/values.csv"), "iq,tt_27,", "iq,tt_27,6.5,uA,layout\n")
-    with pytest.raises(datasheet.DatasheetError, match="the worst of iq is 6.5 at tt_27, and table.md gives 6.3523 at ff_m40"):
+    replace_line(run_file(root, "spec/table.md"), IQ_LINE, (CASES / "unmeasured_line.md").read_text())
+    with pytest.raises(datasheet.DatasheetError, match="has values of iq, which table.md gives as not measured"):
         text_of(root)
 
 
