@@ -55,7 +55,7 @@ signoff draws mismatch only at the typical corner, so the rows iq_mismatch_every
 - The script prints iq_ua, the largest current of the 40 samples, and vos_low_mv and vos_high_mv, the least mean - 3 sigma and the greatest mean + 3 sigma over the three levels. Sigma is the sample standard deviation, as in signoff's 3sigma statistic.
 - It ends with 1 and one line on stderr when ngspice is missing or fails, when a sample lacks a value, when a line does not parse, or when the 40 values of any figure are not all different.
 
-In signoff's HSPICE mode every point of a DC sweep falls back to gmin stepping and takes 0.5 to 0.7 s, so the quiescent bench's 50 mV sweep would take 12 to 13 minutes a corner. The four points cost about 2 minutes a corner instead. In a separate run of the deck with a 10 mV sweep at tt_27 and seed 1, the four points read 0.8 % below the sweep's peak, 6.238 against 6.288 uA at 0.81 V. ngspice reads signoff's .spiceinit, so each seed draws the same sample as signoff's own sample of that seed. In the whole run below, the bench's offsets at tt_m40 and 0.2 V give -12.83 and 11.14 mV, which signoff's own offset row gives too.
+In runs of the deck on the working tree of 082930f, in signoff's HSPICE mode, every point of a DC sweep fell back to gmin stepping and took 0.5 to 0.7 s, so the quiescent bench's 50 mV sweep would take 12 to 13 minutes a corner. The four points cost about 2 minutes a corner instead. In a separate run of the deck with a 10 mV sweep at tt_27 and seed 1, the four points read 0.8 % below the sweep's peak, 6.238 against 6.288 uA at 0.81 V. ngspice reads signoff's .spiceinit, so each seed draws the same sample as signoff's own sample of that seed. In the whole run below, the bench's offsets at tt_m40 and 0.2 V give -12.83 and 11.14 mV, which signoff's own offset row gives too.
 
 ## The slewgain bench
 
@@ -82,7 +82,7 @@ signoff runs ngspice in its HSPICE mode. In that mode the DC sweep of the extrac
 
 ## Results
 
-From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, on the extracted netlist with rc parasitics. The run started ngspice 411 times and took 13 min 19 s of wall time on 8 cores. It ended in SIGNOFF FAIL only because two pending rows, phase_margin and iq_mismatch_every_corner, had nothing left under them. With both rows removed, a second whole run on 082930f ended in SIGNOFF OPEN with the same figures, and designs/buffer_50p/datasheet.md is written from it.
+From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, on the extracted netlist with rc parasitics. The run started ngspice 411 times and took 13 min 19 s of wall time on 8 cores. It ended in SIGNOFF FAIL only because two pending rows, phase_margin and iq_mismatch_every_corner, had nothing left under them. With both rows removed, a second whole run on 082930f ended in SIGNOFF OPEN with the same figures. So did the whole run of `.ci/run` on a clean clone of 985ce92, and designs/buffer_50p/datasheet.md is written from that run. Its GDS was built in the clone, so the datasheet marks build/buffer_50p/buffer_50p.gds as changed against the tree's own build, whose bytes differ. Both were built by the committed layout script.
 
 | row | worst | where | limit | status |
 |---|---|---|---|---|
