@@ -26,7 +26,7 @@ def data(points):
 
 # NETLIST EDIT
 def test_gates_on_out_move_to_the_probe_port():
-    opened, moved = loopgain.open_loop((CASES / "cell.spice").read_text())
+    opened, moved = loopgain.open_loop((CASES / "cell.spice").read_text(), "buffer_50p")
     lines = opened.splitlines()
     assert lines[0] == ".subckt buffer_50p_open VDD VSS IN OUT IBN IBP LOOP_FB"
     assert lines[-1] == ".ends buffer_50p_open"
@@ -49,7 +49,7 @@ def test_gates_on_out_move_to_the_probe_port():
 ])
 def test_a_cell_that_cannot_be_opened_fails(change, says):
     with pytest.raises(loopgain.BenchError, match=says):
-        loopgain.open_loop(change((CASES / "cell.spice").read_text()))
+        loopgain.open_loop(change((CASES / "cell.spice").read_text()), "buffer_50p")
 
 
 # MARGIN
@@ -106,6 +106,253 @@ def test_the_bench_fails_without_its_environment(tmp_path):
                           text=True, env={"PATH": os.environ["PATH"]})
     assert done.returncode == 1
     assert "SIGNOFF_DIR" in done.stderr
+
+
+# FINGERS AGAINST THE SIZING
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+
+
+def test_the_sizing_has_the_input_pairs_on_out():
+    found = loopgain.gates_on_out(ROOT / "designs/buffer_50p/sizing.toml")
+    assert {model: [name for name, _ in devices] for model, devices in found.items()} == {NFET: ["M2a"], PFET: ["M2b"]}
+
+
+def test_gates_on_out_of_a_sizing():
+    assert loopgain.gates_on_out(CASES / "sizing.toml") == {NFET: [("M2a", 4)], PFET: [("M2b", 3)]}
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda s: s.replace('kind = "pfet"\nd = "D"', 'kind = "pfet_lvt"\nd = "D"'), "the kind pfet_lvt"),
+    (lambda s: s.replace("fingers = 3\n", ""), "cannot read device M2b"),
+    (lambda s: s.replace("units = 2\n", 'units = "two"\n', 1), "cannot read device M1a"),
+    (lambda s: s.replace("[[device]]", "[[devices]]"), "cannot read the devices"),
+])
+def test_a_sizing_that_cannot_be_read_fails(tmp_path, change, says):
+    (tmp_path / "sizing.toml").write_text(change((CASES / "sizing.toml").read_text()))
+    with pytest.raises(loopgain.BenchError, match=says):
+        loopgain.gates_on_out(tmp_path / "sizing.toml")
+
+
+def test_a_missing_sizing_fails(tmp_path):
+    with pytest.raises(loopgain.BenchError, match="cannot read the devices"):
+        loopgain.gates_on_out(tmp_path / "sizing.toml")
+
+
+def test_fingers_on_out_honour_m():
+    # X0 carries m=2, so 3 nfet instances hold the 4 fingers of M2a.
+    _, moved = loopgain.open_loop((CASES / "fingers.spice").read_text(), "buffer_50p")
+    assert moved == {NFET: 4, PFET: 4}
+    loopgain.check_fingers(moved, loopgain.gates_on_out(ROOT / "designs/buffer_50p/sizing.toml"))
+
+
+@pytest.mark.parametrize("moved, says", [
+    ({NFET: 3, PFET: 3}, r"^the opening differs from the sizing: 3 fingers of \S+nfet\S+ moved to LOOP_FB, the sizing has 4 \(M2a 4\)$"),
+    ({NFET: 4, PFET: 2}, r"^the opening differs from the sizing: 2 fingers of \S+pfet\S+ moved to LOOP_FB, the sizing has 3 \(M2b 3\)$"),
+    ({NFET: 5, PFET: 3}, r"^the opening differs from the sizing: 5 fingers of \S+nfet\S+ moved to LOOP_FB, the sizing has 4"),
+    ({NFET: 4, PFET: 4}, r"^the opening differs from the sizing: 4 fingers of \S+pfet\S+ moved to LOOP_FB, the sizing has 3"),
+    ({NFET: 3, PFET: 4}, r"^the opening differs from the sizing: 3 fingers of \S+nfet.* and 4 fingers of \S+pfet"),
+])
+def test_fingers_unequal_to_the_sizing_fail(moved, says):
+    expected = loopgain.gates_on_out(CASES / "sizing.toml")
+    loopgain.check_fingers({NFET: 4, PFET: 3}, expected)
+    with pytest.raises(loopgain.BenchError, match=says):
+        loopgain.check_fingers(moved, expected)
+
+
+@pytest.mark.parametrize("change, counts", [
+    # One finger of M2a left on a net that is not named OUT, as in the audit's partial opening.
+    (lambda s: s.replace("X1 ta__a_674_n4337t11 OUT", "X1 ta__a_674_n4337t11 a_1606_n4337#"), {NFET: 3, PFET: 4}),
+    (lambda s: s.replace("X6 d__a_1786_n11927t1 OUT", "X6 d__a_1786_n11927t1 a_1786_n11927#"), {NFET: 4, PFET: 3}),
+    (lambda s: s.replace("w=4 l=1 m=2", "w=4 l=1"), {NFET: 3, PFET: 4}),
+    # An extra gate on OUT, the input pair's M1a.
+    (lambda s: s.replace("X7 a IN", "X7 a OUT"), {NFET: 8, PFET: 4}),
+])
+def test_a_partial_or_extra_opening_fails(change, counts):
+    _, moved = loopgain.open_loop(change((CASES / "fingers.spice").read_text()), "buffer_50p")
+    assert moved == counts
+    with pytest.raises(loopgain.BenchError, match="the opening differs from the sizing"):
+        loopgain.check_fingers(moved, loopgain.gates_on_out(ROOT / "designs/buffer_50p/sizing.toml"))
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda s: s.replace("w=4 l=1 m=2", "w=4 l=1 m=two"), "m=two, not a whole number"),
+    (lambda s: s.replace("w=4 l=1 m=2", "w=4 l=1 m=0"), "m=0"),
+    (lambda s: s.replace("VDD sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=1.16 ps=8.58 w=4 l=1\nX5",
+                         "VDD sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.29 as=1.16 ps=8.58 w=4 l=1\nX5"),
+     "X4 has its gate on OUT and the model sky130_fd_pr__pfet_01v8_lvt"),
+])
+def test_an_unread_finger_fails(change, says):
+    with pytest.raises(loopgain.BenchError, match=says):
+        loopgain.open_loop(change((CASES / "fingers.spice").read_text()), "buffer_50p")
+
+
+def test_the_cell_is_the_netlist_top():
+    cell = (CASES / "cell.spice").read_text()
+    assert loopgain.top_cell(cell) == "buffer_50p"
+    child = ".subckt pair A B\nX0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1\n.ends pair\n"
+    assert loopgain.top_cell(child + cell.replace("R0 OUT", "X9 OUT IN pair\nR0 OUT")) == "buffer_50p"
+    assert loopgain.top_cell(cell.replace("R0 OUT", "X9 OUT IN pair\nR0 OUT") + child) == "buffer_50p"
+
+
+@pytest.mark.parametrize("text, says", [
+    ("* no cell\n", "0 top subcircuits"),
+    (".subckt one A\n.ends one\n.subckt two A\n.ends two\n", "2 top subcircuits"),
+])
+def test_a_netlist_without_one_top_fails(text, says):
+    with pytest.raises(loopgain.BenchError, match=says):
+        loopgain.top_cell(text)
+
+
+# OPERATING POINT
+LOG = "No. of Data Rows : 1\nv(out) = 6.5027073932e-01\nv(in) = 6.5000000000e-01\nNo. of Data Rows : 221\n"
+
+
+def test_operating_point_from_the_log():
+    assert loopgain.read_operating_point(LOG) == (0.65027073932, 0.65)
+
+
+@pytest.mark.parametrize("log, says", [
+    (LOG.replace("v(out) = 6.5027073932e-01\n", ""), r"v\(out\) is printed 0 times"),
+    (LOG.replace("v(in) = 6.5000000000e-01\n", ""), r"v\(in\) is printed 0 times"),
+    (LOG + "v(out) = 6.5027073932e-01\n", r"v\(out\) is printed 2 times"),
+    (LOG.replace("6.5027073932e-01", "nan"), "cannot read the line 'v.out. = nan'"),
+    (LOG.replace("6.5000000000e-01", "6.5e-01 V"), "cannot read the line"),
+    (LOG.replace("6.5027073932e-01", "1e999"), "not finite"),
+])
+def test_a_missing_or_garbled_op_line_fails(log, says):
+    with pytest.raises(loopgain.BenchError, match=says):
+        loopgain.read_operating_point(log)
+
+
+@pytest.mark.parametrize("offset", [0.0499, -0.0499, 0.0])
+def test_out_near_in_passes(offset):
+    loopgain.check_operating_point(0.65 + offset, 0.65)
+
+
+@pytest.mark.parametrize("out, vin", [(0.7001, 0.65), (0.5999, 0.65), (0.65, 0.7001), (0.65, 0.5999), (1.79, 0.65)])
+def test_out_away_from_in_fails(out, vin):
+    with pytest.raises(loopgain.BenchError, match="mV from IN at the operating point"):
+        loopgain.check_operating_point(out, vin)
+
+
+# VALUES THAT ARE NOT FINITE
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+@pytest.mark.parametrize("column", [0, 1, 3])
+def test_ac_data_that_is_not_finite_fails(word, column):
+    fields = ["1.0e+01", "1.0e+01", "1.0e+01", "-9.0e+01"]
+    fields[column] = word
+    if column == 0:
+        fields[2] = word
+    text = " 1.0e+00  2.0e+01  1.0e+00  -9.0e+01 \n " + "  ".join(fields) + " \n"
+    with pytest.raises(loopgain.BenchError, match="not finite in the AC data"):
+        loopgain.read_loop(text)
+
+
+def test_ac_data_at_zero_frequency_fails():
+    with pytest.raises(loopgain.BenchError, match="not positive"):
+        loopgain.read_loop(" 0.0e+00  2.0e+01  0.0e+00  -9.0e+01 \n 1.0e+01  1.0e+01  1.0e+01  -9.0e+01 \n")
+
+
+@pytest.mark.parametrize("points", [
+    [(1e3, 20.0, -90.0), (1e4, math.nan, -110.0), (1e5, -10.0, -130.0)],
+    [(1e3, 20.0, -90.0), (1e4, 10.0, -math.inf), (1e5, -10.0, -130.0)],
+])
+def test_margin_of_points_that_are_not_finite_fails(points):
+    with pytest.raises(loopgain.BenchError, match="not finite in the loop gain"):
+        loopgain.margin(points)
+
+
+def test_margin_that_comes_out_infinite_fails():
+    # Finite phases whose difference overflows a float.
+    with pytest.raises(loopgain.BenchError, match="is not finite"):
+        loopgain.margin([(1e3, 10.0, -1e308), (1e4, -10.0, 1e308)])
+
+
+# SENSE OF THE LOOP
+LOOP = [(0.01, 90.0, -0.1), (1e3, 50.0, -88.0), (1e5, 5.0, -115.0), (1e6, -15.0, -150.0), (1e9, -60.0, -300.0)]
+
+
+@pytest.mark.parametrize("phase", [0.0, 44.9, -44.9, 359.0, -359.0])
+def test_a_loop_near_0_deg_at_the_bottom_passes(phase):
+    loopgain.check_sense([(0.01, 90.0, phase)] + LOOP[1:])
+
+
+@pytest.mark.parametrize("phase", [45.1, -45.1, 180.0, -180.0, 179.9, -179.9, 314.9])
+def test_a_loop_of_the_wrong_sense_fails(phase):
+    with pytest.raises(loopgain.BenchError, match="not negative feedback"):
+        loopgain.check_sense([(0.01, 90.0, phase)] + LOOP[1:])
+
+
+def test_the_audits_positive_loop_fails_both_checks():
+    # The same loop turned by 180 deg, a loop of the wrong sense as in the audit.
+    turned = [(f, g, p + 180.0) for f, g, p in LOOP]
+    with pytest.raises(loopgain.BenchError, match="not negative feedback"):
+        loopgain.check_sense(turned)
+    with pytest.raises(loopgain.BenchError, match=r"margin 236\.2 deg at 1\.7783e\+05 Hz is outside -180 to 180 deg"):
+        loopgain.margin(turned)
+
+
+@pytest.mark.parametrize("phase, pm", [(-0.1, 179.9), (-359.9, -179.9)])
+def test_a_margin_just_inside_its_range_passes(phase, pm):
+    assert loopgain.margin([(1e3, 10.0, phase), (1e4, -10.0, phase)])[0] == pytest.approx(pm)
+
+
+@pytest.mark.parametrize("phase", [0.1, -360.1])
+def test_a_margin_just_outside_its_range_fails(phase):
+    with pytest.raises(loopgain.BenchError, match="is outside -180 to 180 deg"):
+        loopgain.margin([(1e3, 10.0, phase), (1e4, -10.0, phase)])
+
+
+# WHOLE SCRIPT WITH A STAND-IN NGSPICE
+# A shell script in place of ngspice prints a given log and copies a given loop.txt, so the
+# script's own wiring of the checks runs without a simulation.
+def run_bench(tmp_path, log=LOG, loop=LOOP, netlist=None):
+    stand_in = tmp_path / "bin"
+    stand_in.mkdir()
+    (stand_in / "log.txt").write_text(log)
+    (stand_in / "loop.txt").write_text(data(loop))
+    (stand_in / "ngspice").write_text(
+        "#!/bin/sh\n"
+        "grep -qx 'X1 vdd 0 in out ibn ibp loop_fb buffer_50p_open' loopgain.sp || exit 3\n"
+        "grep -qx '.include opened.spice' loopgain.sp || exit 3\n"
+        f"cat {stand_in / 'log.txt'}\n"
+        f"cp {stand_in / 'loop.txt'} loop.txt\n")
+    (stand_in / "ngspice").chmod(0o755)
+    (tmp_path / "cells.spice").write_text(netlist or (CASES / "fingers.spice").read_text())
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "run").mkdir()
+    environment = {"PATH": f"{stand_in}:{os.environ['PATH']}", "SIGNOFF_DIR": str(tmp_path / "run"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                   "SIGNOFF_HEADER": str(tmp_path / "header.spice")}
+    return subprocess.run(["python3", str(ROOT / "benches/loopgain.py")], cwd=ROOT, capture_output=True, text=True,
+                          env=environment, stdin=subprocess.DEVNULL)
+
+
+def test_the_bench_prints_margin_and_crossover(tmp_path):
+    done = run_bench(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "fingers moved to LOOP_FB: 4 sky130_fd_pr__nfet_01v8, 4 sky130_fd_pr__pfet_01v8" in done.stdout
+    assert re.search(r"^pm_deg = 56\.25$", done.stdout, re.M)
+    assert re.search(r"^ugf_hz = 1\.7783e\+05$", done.stdout, re.M)
+
+
+FINGERS = (CASES / "fingers.spice").read_text()
+
+
+@pytest.mark.parametrize("given, says", [
+    ({"loop": LOOP[:2] + [(1e5, math.nan, -115.0)] + LOOP[3:]}, "not finite in the AC data"),
+    ({"loop": [(f, g, p + 180.0) for f, g, p in LOOP]}, "not negative feedback"),
+    ({"log": LOG.replace("v(out) = 6.5027073932e-01", "v(out) = 1.7900000000e+00")}, "mV from IN"),
+    ({"log": LOG.replace("v(out) = 6.5027073932e-01\n", "")}, r"v\(out\) is printed 0 times"),
+    ({"netlist": FINGERS.replace("X1 ta__a_674_n4337t11 OUT", "X1 ta__a_674_n4337t11 a_1606_n4337#")},
+     "3 fingers of sky130_fd_pr__nfet_01v8 moved to LOOP_FB, the sizing has 4"),
+    ({"netlist": FINGERS.replace("X7 a IN", "X7 a OUT")}, "8 fingers of sky130_fd_pr__nfet_01v8 moved to LOOP_FB"),
+])
+def test_the_bench_exits_non_zero_on_each_fault(tmp_path, given, says):
+    done = run_bench(tmp_path, **given)
+    assert done.returncode == 1
+    assert re.search(says, done.stderr), done.stderr
+    assert "pm_deg" not in done.stdout and "ugf_hz" not in done.stdout
 
 
 # SECOND METHODS AT 0.2 V AND FS_M40
