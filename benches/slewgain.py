@@ -13,7 +13,13 @@ COPIES = ("M8ar", "M8af", "M8br", "M8bf")
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 SUFFIX = "_unboosted"
 SLEWS = ("slew_rise_boosted", "slew_fall_boosted", "slew_rise_unboosted", "slew_fall_unboosted")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)"
+VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
+# ngspice prints its errors as "Error: ..." or "ERROR: ...", a model check as "Fatal: ...", its own
+# exit as " Fatal error in NGSPICE", and an analysis that gives up as "doAnalyses: TRAN:  Timestep too
+# small", "tran simulation(s) aborted" or "tran simulation interrupted". In batch mode a failed measure
+# or let still ends with exit code 0.
+FATAL = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|simulation interrupted|timestep too small", re.I)
 
 
 class BenchError(Exception):
@@ -127,7 +133,7 @@ def read_figures(log, names):
         lines = [x.strip() for x in log.splitlines() if re.match(rf"\s*{name}\s*=", x)]
         if len(lines) != 1:
             raise BenchError(f"{name} is printed {len(lines)} times in the ngspice log, once expected")
-        found = re.fullmatch(rf"{name}\s*=\s*({NUMBER})", lines[0])
+        found = re.fullmatch(rf"{name}\s*=\s*({NUMBER})", lines[0], re.I)
         if not found:
             raise BenchError(f"cannot read the line '{lines[0]}'")
         figures[name] = float(found.group(1))
@@ -141,16 +147,23 @@ def ratios(figures):
             "fall_ratio": figures["slew_fall_boosted"] / figures["slew_fall_unboosted"]}
 
 
-# RUN
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set")
+# LOG
+def fatal_line(log):
+    """The first line of an ngspice log that stops the bench, or None."""
+    return next((line.strip() for line in log.splitlines() if FATAL.search(line)), None)
 
-    # COPY WITHOUT BOOST
+
+# RUN
+def settings(environ):
+    """The run's folder, extracted netlist and header, from the variables signoff sets."""
+    for name in VARIABLES:
+        if not environ.get(name):
+            raise BenchError(f"{name} is not set")
+    return tuple(Path(environ[name]) for name in VARIABLES)
+
+
+def prepare(folder, netlist, header):
+    """The copy without boost and the deck in the run's folder, and the fingers removed of each copy."""
     # The copy is the extracted cell itself, renamed, with every finger of M8ar, M8af, M8br and M8bf
     # deleted. Every other device, resistor and capacitor stays as extracted, so the copy has the same
     # sizing, layout and parasitics. Nothing but leakage then flows into the comparators' diodes M6..,
@@ -169,19 +182,34 @@ def main():
     if re.search(r"@[A-Z]+@", deck):
         raise BenchError(f"a placeholder is left in {DECK.name}")
     (folder / "slewgain.sp").write_text(deck)
+    return counts
 
-    # SIMULATION
+
+def simulate(folder, ngspice):
+    """The log of ngspice on the deck in the run's folder."""
     # ngspice reads signoff's .spiceinit through SPICE_USERINIT_DIR, so it runs in signoff's HSPICE mode.
-    if not shutil.which("ngspice"):
-        raise BenchError("ngspice not found")
-    with open(folder / "slewgain.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "slewgain.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    path = folder / "slewgain.log"
+    with open(path, "w") as log:
+        done = subprocess.run([ngspice, "-b", "slewgain.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
+    text = path.read_text(errors="replace")
+    fatal = fatal_line(text)
+    if fatal:
+        raise BenchError(f"ngspice reports '{fatal}', see {path}")
     if done.returncode != 0:
-        raise BenchError(f"ngspice stopped with code {done.returncode}, see {folder / 'slewgain.log'}")
+        raise BenchError(f"ngspice stopped with code {done.returncode}, see {path}")
+    return text
+
+
+def main():
+    folder, netlist, header = settings(os.environ)
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise BenchError("ngspice not found")
+    counts = prepare(folder, netlist, header)
 
     # RATIOS
-    figures = read_figures((folder / "slewgain.log").read_text(errors="replace"), SLEWS)
+    figures = read_figures(simulate(folder, ngspice), SLEWS)
     for name, count in counts.items():
         print(f"removed_fingers_{name.lower()} = {count}")
     for name, value in {**figures, **ratios(figures)}.items():
@@ -191,5 +219,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, OSError) as error:
         sys.exit(f"slewgain: {error}")

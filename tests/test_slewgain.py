@@ -1,7 +1,14 @@
 import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
+
+from tahsize import devices, equations, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "slewgain"
@@ -77,3 +84,170 @@ def test_a_garbled_line_fails():
 def test_a_missing_measure_fails():
     with pytest.raises(slewgain.BenchError, match="slew_rise_unboosted is printed 0 times"):
         figures("missing.txt")
+
+
+def test_a_slew_just_above_zero_is_read():
+    text = (CASES / "boosted_faster.txt").read_text().replace("8.904900e-02", "1.000000e-30")
+    assert slewgain.read_figures(text, slewgain.SLEWS)["slew_fall_unboosted"] == 1e-30
+
+
+@pytest.mark.parametrize("value", ["0.000000e+00", "-8.904900e-02", "nan", "-nan", "inf"])
+def test_a_slew_that_is_not_positive_fails(value):
+    text = (CASES / "boosted_faster.txt").read_text().replace("8.904900e-02", value)
+    with pytest.raises(slewgain.BenchError, match="slew_fall_unboosted is .*, not a positive slew"):
+        slewgain.read_figures(text, slewgain.SLEWS)
+
+
+# ERRORS IN THE LOG
+def fake_ngspice(folder, log, code=0):
+    """An ngspice that prints the given log and ends with the given code."""
+    # The script's PATH may hold this ngspice alone, so cat is called by its full name.
+    path = folder / "bin" / "ngspice"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(f"#!/bin/sh\n{shutil.which('cat')} '{log}'\nexit {code}\n")
+    path.chmod(0o755)
+    return path
+
+
+FATAL_LINES = [
+    "Error: measure  rise90_unboosted  when(WHEN) : out of interval",
+    "error on line 12 : unknown subckt",
+    "ERROR: fatal error in ngspice, exit(1)",
+    " Fatal error in NGSPICE - Exit",
+    "Fatal: Ndep = -1 is not positive.",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05, timestep = 1.25e-19: trouble with node \"x1.gp\"",
+    "tran simulation(s) aborted",
+    "tran simulation interrupted",
+]
+
+
+@pytest.mark.parametrize("line", FATAL_LINES)
+def test_an_error_line_fails_though_ngspice_ends_with_zero(tmp_path, line):
+    log = tmp_path / "case.txt"
+    log.write_text((CASES / "boosted_faster.txt").read_text() + line + "\n")
+    with pytest.raises(slewgain.BenchError, match=f"ngspice reports '{re.escape(line.strip())}'"):
+        slewgain.simulate(tmp_path, fake_ngspice(tmp_path, log))
+
+
+def test_warnings_notes_and_nodes_named_error_pass(tmp_path):
+    quiet = ["Warning: singular matrix:  check node x1.gp", "Note: Dynamic gmin stepping completed",
+             "error_amp                              0.9", "Warning: the error of the last step is large"]
+    log = tmp_path / "case.txt"
+    log.write_text("\n".join(quiet) + "\n" + (CASES / "boosted_faster.txt").read_text())
+    text = slewgain.simulate(tmp_path, fake_ngspice(tmp_path, log))
+    assert slewgain.read_figures(text, slewgain.SLEWS)["slew_rise_unboosted"] == 7.9669e-02
+
+
+def test_ngspice_ending_with_one_fails(tmp_path):
+    with pytest.raises(slewgain.BenchError, match="ngspice stopped with code 1"):
+        slewgain.simulate(tmp_path, fake_ngspice(tmp_path, CASES / "boosted_faster.txt", code=1))
+
+
+def test_an_empty_log_fails(tmp_path):
+    log = tmp_path / "case.txt"
+    log.write_text("")
+    text = slewgain.simulate(tmp_path, fake_ngspice(tmp_path, log))
+    with pytest.raises(slewgain.BenchError, match="slew_rise_boosted is printed 0 times"):
+        slewgain.read_figures(text, slewgain.SLEWS)
+
+
+# THE SCRIPT AS SIGNOFF RUNS IT
+def cell(folder):
+    """A buffer_50p of the on-side copies alone, a finger a line, from the design's own sizing."""
+    lines = [".subckt buffer_50p VDD VSS IN OUT IBN IBP"]
+    for device in slewgain.on_side_copies(ROOT / "designs/buffer_50p/sizing.toml"):
+        for finger in range(device["fingers"]):
+            lines.append(f"X{device['name']}{finger} {device['d']} {device['g']} {device['s']} {device['s']} "
+                         f"{slewgain.MODELS[device['kind']]} w={device['w']:g} l={device['l']:g}")
+    lines += ["R0 IN OUT 1k", ".ends buffer_50p"]
+    path = folder / "buffer_50p.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_script(folder, log=None, unset=(), **changed):
+    """The bench's script in a fresh process, with an ngspice on PATH that prints log, if any."""
+    path = fake_ngspice(folder, log).parent if log else folder / "empty"
+    path.mkdir(exist_ok=True)
+    environment = {"PATH": str(path), "SIGNOFF_DIR": str(folder), "SIGNOFF_NETLIST": str(cell(folder)),
+                   "SIGNOFF_HEADER": str(folder / "header.spice"), **changed}
+    for name in unset:
+        del environment[name]
+    # The run's folder is the working folder, so that a bench taking an empty SIGNOFF_DIR as "." writes
+    # nothing into the tree.
+    return subprocess.run([sys.executable, str(ROOT / "benches/slewgain.py")], env=environment, cwd=folder,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def test_the_script_prints_the_slews_and_ratios(tmp_path):
+    done = run_script(tmp_path, CASES / "boosted_faster.txt")
+    assert done.returncode == 0, done.stderr
+    assert "slew_fall_unboosted = 0.089049" in done.stdout.splitlines()
+    assert "rise_ratio = 32.894" in done.stdout.splitlines()
+    assert "X1 vdd_boosted" in (tmp_path / "slewgain.sp").read_text()
+
+
+def test_the_script_fails_on_an_error_line_in_one_line(tmp_path):
+    done = run_script(tmp_path, CASES / "missing.txt")
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == ["slewgain: ngspice reports 'Error: measure  rise90_unboosted  when(WHEN) : "
+                                        f"out of interval', see {tmp_path / 'slewgain.log'}"]
+
+
+@pytest.mark.parametrize("name", slewgain.VARIABLES)
+def test_a_missing_variable_fails(tmp_path, name):
+    done = run_script(tmp_path, CASES / "boosted_faster.txt", unset=[name])
+    assert (done.returncode, done.stderr) == (1, f"slewgain: {name} is not set\n")
+
+
+@pytest.mark.parametrize("name", slewgain.VARIABLES)
+def test_an_empty_variable_fails(tmp_path, name):
+    done = run_script(tmp_path, CASES / "boosted_faster.txt", **{name: ""})
+    assert (done.returncode, done.stderr) == (1, f"slewgain: {name} is not set\n")
+
+
+def test_a_missing_ngspice_fails(tmp_path):
+    done = run_script(tmp_path)
+    assert (done.returncode, done.stderr) == (1, "slewgain: ngspice not found\n")
+    assert not (tmp_path / "slewgain.sp").exists()
+
+
+def test_an_ngspice_that_cannot_run_fails(tmp_path):
+    fake_ngspice(tmp_path, CASES / "boosted_faster.txt").chmod(0o644)
+    done = run_script(tmp_path, PATH=str(tmp_path / "bin"))
+    assert (done.returncode, done.stderr) == (1, "slewgain: ngspice not found\n")
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    done = run_script(tmp_path, CASES / "boosted_faster.txt", SIGNOFF_NETLIST=str(tmp_path / "none.spice"))
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == [f"slewgain: [Errno 2] No such file or directory: '{tmp_path / 'none.spice'}'"]
+
+
+# ONE POINT AGAINST THE REST TAILS
+def test_unboosted_slews_against_the_rest_tails(tmp_path):
+    # Without the detectors each edge slews on the rest tail of the pair that drives it, over the
+    # capacitor of that pair's node, as equations.slew takes it. The NMOS pair's tail M5a over CCA on GP
+    # gives 0.0644 V/us rising at tt_27, and the PMOS pair's tail M5b over CCB on B gives 0.0788 V/us
+    # falling. CCA and CCB are equal, so only the tail tells the edges apart. The plan's
+    # Itail / (CCA + CCB) gives half of each, 2.5 times below the bench.
+    # The bench runs here rather than from a fixture of its log, since a fixture would keep its figures
+    # if the rising and falling measures of benches/slewgain.sp were swapped.
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
+    target = spec.load(ROOT / "specs/buffer_50p.toml")
+    upper, lower = equations.tails(devices.load(ROOT, "tt_27"), design, target)
+    rise = upper / equations.compensation(design, "CCA") * 1e-6
+    fall = lower / equations.compensation(design, "CCB") * 1e-6
+    command = ["signoff", "sim", "signoff/buffer_50p.toml", "slewgain", "--corner", "tt_27", "-j", "1",
+               "--out", str(tmp_path)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    line = next((x for x in done.stdout.splitlines() if x.startswith("slewgain tt_27: ")), None)
+    assert line, f"signoff sim printed no figures of slewgain at tt_27:\n{done.stdout[-2000:]}"
+    bench = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(": ", 1)[1]))
+    print(f"slew without the detectors at tt_27: hand {rise:.4f} V/us rising and {fall:.4f} V/us falling, "
+          f"bench {bench['slew_rise_unboosted']} and {bench['slew_fall_unboosted']} V/us")
+    assert float(bench["slew_rise_unboosted"]) == pytest.approx(rise, rel=0.30)
+    assert float(bench["slew_fall_unboosted"]) == pytest.approx(fall, rel=0.30)
