@@ -31,10 +31,12 @@ meas tran fall50 when v(out)=0.9 fall=1 from=50u to=80u
 meas tran load_rise_ua find load_ua at=rise50
 meas tran load_fall_ua find load_ua at=fall50
 * SETTLING TO 0.2 % OF THE STEP
-meas tran settled_high when error_high=2.8m cross=last from=20u to=50u
-meas tran settled_low when error_low=2.8m cross=last from=50u to=80u
-let settle_rise = 1e6*(settled_high-20u)
-let settle_fall = 1e6*(settled_low-50u)
+* Each figure is its own measure, which nothing else uses and the bench lists in may_fail,
+* so that a step which does not settle in its window voids only its settling row (review R17).
+let after_rise_us = 1e6*(time-20u)
+let after_fall_us = 1e6*(time-50u)
+meas tran settle_rise find after_rise_us when error_high=2.8m cross=last from=20u to=50u
+meas tran settle_fall find after_fall_us when error_low=2.8m cross=last from=50u to=80u
 * BOOST OF EACH EDGE OVER ITS REST CURRENT
 meas tran vss_rest find vss_ua at=19.9u
 meas tran vss_peak max vss_ua from=20u to=50u
@@ -48,6 +50,6 @@ meas tran end_low find v(out) at=79.9u
 meas tran end_mid find v(out) at=109.9u
 compose ends values abs(end_high-1.6) abs(end_low-0.2) abs(end_mid-0.7)
 let final_error_mv = 1000*vecmax(ends)
-print slew_rise slew_fall settle_rise settle_fall boost_rise boost_fall load_rise_ua load_fall_ua final_error_mv
+print slew_rise slew_fall boost_rise boost_fall load_rise_ua load_fall_ua final_error_mv
 .endc
 .end

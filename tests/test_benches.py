@@ -132,3 +132,29 @@ def test_offset_sigma_against_the_equations():
                                       equations.mismatch_slopes(os.environ["PDK_ROOT"]))
     print(f"offset sigma at 0.2 V and tt_27: equation {equation * 1e3:.2f} mV, bench {bench * 1e3:.2f} mV")
     assert equation == pytest.approx(bench, rel=0.25)
+
+
+# A STEP THAT DOES NOT SETTLE
+def test_a_step_that_does_not_settle_voids_only_the_settling_rows(tmp_path):
+    # The copy narrows the settling band to 1 nV, which no step reaches, and changes nothing else.
+    deck = (ROOT / "benches/step.sp").read_text()
+    assert deck.count("=2.8m cross=last") == 2
+    (tmp_path / "step.sp").write_text(deck.replace("=2.8m cross=last", "=1n cross=last"))
+    configuration = (ROOT / CONFIG).read_text()
+    assert configuration.count('deck = "benches/step.sp"') == 1
+    path = tmp_path / "step_unsettled.toml"
+    path.write_text(configuration.replace('deck = "benches/step.sp"', f'deck = "{tmp_path / "step.sp"}"'))
+    command = ["signoff", "sim", str(path), "step", "--corner", "tt_27", "--samples", "0", "--schematic"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    rows = dict(re.findall(r"^row (\w+), (.*)$", done.stdout, re.M))
+    for name in ("settle_rise", "settle_fall"):
+        assert rows[name].startswith("not measured"), rows
+    for name in ("slew_rise", "slew_fall", "boost_rise", "boost_fall", "step_final_error"):
+        assert rows[name].startswith("met on the schematic"), rows
+
+
+def test_the_settling_figures_of_a_step_that_settles(step):
+    # The schematic settles within the 30 us holds at tt_27.
+    assert 0 < step["settle_rise"] < 30
+    assert 0 < step["settle_fall"] < 30
