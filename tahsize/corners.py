@@ -1,5 +1,10 @@
 import math
+import tomllib
 from dataclasses import dataclass
+from pathlib import Path
+
+# Locked limits of the specification, which hold its corners.
+LIMITS = "signoff/buffer_50p.limits.toml"
 
 
 class CornerError(ValueError):
@@ -62,3 +67,32 @@ def reduce(figures, corners, minimum=None, maximum=None, worst=None):
         margin = None if limit is None else (value - limit if bound == "min" else limit - value)
         result.append(Worst(bound, value, corner, limit, margin))
     return tuple(result)
+
+
+# CORNERS OF THE SPECIFICATION
+def spec_corners(root):
+    """Process and temperature of each corner of the locked limits, by corner name."""
+    path = Path(root) / LIMITS
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"{path}: cannot read corners: {error}") from None
+    entries = data.get("corner", [])
+    if not isinstance(entries, list):
+        raise CornerError(f"{path}: garbled corner table {entries!r}")
+    found = {}
+    for entry in entries:
+        if not isinstance(entry, dict):
+            raise CornerError(f"{path}: garbled corner {entry!r}")
+        missing = [key for key in ("name", "process", "temp") if key not in entry]
+        if missing:
+            raise CornerError(f"{path}: garbled corner {entry!r}, no {', '.join(missing)}")
+        name, process, temp = entry["name"], entry["process"], entry["temp"]
+        if not isinstance(name, str) or not isinstance(process, str) or type(temp) is not int:
+            raise CornerError(f"{path}: garbled corner {entry!r}")
+        if name in found:
+            raise CornerError(f"{path}: corner {name} given twice")
+        found[name] = (process, temp)
+    if not found:
+        raise CornerError(f"{path}: no corners")
+    return found

@@ -4,7 +4,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tahsize import study
+from tahsize import corners, study
 
 FOLDER = "study/extraction"
 VIEWS = {
@@ -32,7 +32,7 @@ def run(root, cell, corner_names, workers=None):
 
     A comparison with a failed run compares nothing, so any failure is an error.
     """
-    table = study.spec_corners(root)
+    table = corners.spec_corners(root)
     for name in corner_names:
         if name not in table:
             raise study.StudyError(f"no corner {name} in the specification")

@@ -2,7 +2,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from tahsize import devices, equations, sizing, spec, study
+from tahsize import corners, devices, equations, sizing, spec
 
 # The drawn topology whose sizes the start point scales, the study's choice as laid out.
 TEMPLATE = "designs/buffer_50p/sizing.toml"
@@ -66,7 +66,7 @@ def start(root, spec_path):
     template = sizing.load(root / TEMPLATE)
     table = devices.load(root, DESIGN_CORNER)
     # LEVEL SHIFT
-    tables = {name: devices.load(root, name) for name in study.spec_corners(root)}
+    tables = {name: devices.load(root, name) for name in corners.spec_corners(root)}
     for length, multiple in LEVEL_SHIFTS:
         candidate = level_shift(template, length, multiple)
         room, _ = loads_room(tables, candidate, target)
@@ -107,16 +107,23 @@ def start(root, spec_path):
 
 
 # BOUNDS AT EVERY CORNER
-def bounds(root, result, target, corner_names=None):
-    """Worst headroom margins and detector ratios over the corners, each with its corner."""
-    names = corner_names or list(study.spec_corners(root))
+# Each headroom margin stays above 0 V, and each detector ratio below 2, where the rest
+# tail current I5 / (1 - k / 2) has no finite value. A value at the bound misses it.
+MARGIN_MIN_V = 0.0
+RATIO_MAX = 2.0
+FIGURES = (*equations.Headroom._fields, "upper_k", "lower_k")
+
+
+def corner_figures(root, result, target, corner_names=None):
+    """Headroom margins and detector ratios of the result at each corner, from the device tables."""
+    names = corner_names or list(corners.spec_corners(root))
     per_corner = {}
     for name in names:
         table = devices.load(root, name)
         margins = equations.headroom(table, result, target)
         upper_k, lower_k = equations.detector_ratio(table, result, target)
         per_corner[name] = {**margins._asdict(), "upper_k": upper_k, "lower_k": lower_k}
-    return worst_of(per_corner)
+    return per_corner
 
 
 def worst_of(per_corner):
@@ -131,6 +138,21 @@ def worst_of(per_corner):
             if worst is None or (value > worst[0] if largest else value < worst[0]):
                 found[key] = (value, name)
     return found
+
+
+def judge(per_corner):
+    """Worst of each figure over the corners, and the figures whose worst misses its bound."""
+    if not per_corner:
+        raise StartError("no corner to judge the bounds at")
+    for name, values in per_corner.items():
+        missing = [key for key in FIGURES if key not in values]
+        extra = [key for key in values if key not in FIGURES]
+        if missing or extra:
+            raise StartError(f"figures at {name}: missing {missing}, unknown {extra}")
+    worst = worst_of(per_corner)
+    missed = [key for key, (value, _) in worst.items()
+              if (value >= RATIO_MAX if key.endswith("_k") else value <= MARGIN_MIN_V)]
+    return worst, missed
 
 
 # WRITING
@@ -167,10 +189,9 @@ def write(root, spec_path, folder=None):
     root = Path(root)
     result, figures = start(root, spec_path)
     target = spec.load(root / spec_path)
-    worst = bounds(root, result, target)
+    worst, missed = judge(corner_figures(root, result, target))
     folder = Path(folder) if folder else Path("designs") / result.name
     (root / folder).mkdir(parents=True, exist_ok=True)
     path = root / folder / "start.toml"
     path.write_text(text(result, figures, worst, f"tahsize start {spec_path}"))
-    missed = [key for key, (value, _) in worst.items() if (value >= 2 if key.endswith("_k") else value <= 0)]
     return path, worst, missed

@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +13,6 @@ from tahsize import corners
 RUN = "tests/cases/run"
 CASES_DIR = "tests/cases/topology"
 CANDIDATES_DIR = "study/topology"
-LIMITS = "signoff/buffer_50p.limits.toml"
 LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)(?: at= \S+)?$")
 
 # CASES
@@ -73,24 +71,6 @@ def _rule(figure):
 
 class StudyError(RuntimeError):
     pass
-
-
-# CORNERS OF THE SPECIFICATION
-def spec_corners(root):
-    path = Path(root) / LIMITS
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"{path}: cannot read corners: {error}") from None
-    found = {}
-    for entry in data.get("corner", []):
-        try:
-            found[entry["name"]] = (entry["process"], int(entry["temp"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise StudyError(f"{path}: garbled corner {entry!r}: {error}") from None
-    if not found:
-        raise StudyError(f"{path}: no corners")
-    return found
 
 
 # ONE RUN
@@ -161,7 +141,7 @@ def run_all(root, candidates, corner_names=None, workers=None, netlists=None):
 
     A candidate's subcircuit is study/topology/NAME.spice unless netlists names another file for it.
     """
-    table = spec_corners(root)
+    table = corners.spec_corners(root)
     names = list(table) if corner_names is None else list(corner_names)
     jobs = [(c, deck, start, name) for c in candidates for deck, start in CASES for name in names]
     workers = workers or os.cpu_count() or 1
@@ -248,7 +228,7 @@ def table_markdown(candidate, rows, failures):
 
 
 def write(root, candidates, names, values, failures, command, folder=CANDIDATES_DIR, title="Topology study results"):
-    temperatures = {name: temp for name, (_, temp) in spec_corners(root).items()}
+    temperatures = {name: temp for name, (_, temp) in corners.spec_corners(root).items()}
     folder = Path(root) / folder
     folder.mkdir(parents=True, exist_ok=True)
     parts = [f"# {title}\n\nWritten by `{command}` from the case decks in {CASES_DIR}. "

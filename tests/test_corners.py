@@ -1,9 +1,11 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from tahsize import corners
 
+ROOT = Path(__file__).resolve().parent.parent
 NAMES = ["tt_27", "ss_m40", "ff_85"]
 
 
@@ -68,3 +70,44 @@ def test_row_without_bound_fails():
         corners.reduce(figures(1.0, 2.0, 3.0), NAMES)
     with pytest.raises(corners.CornerError):
         corners.reduce(figures(1.0, 2.0, 3.0), [], maximum=10)
+
+
+# CORNERS OF THE SPECIFICATION
+def limits(tmp_path, case):
+    """A root whose locked limits are the case file."""
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / corners.LIMITS).write_text((ROOT / "tests/cases/corners" / case).read_text())
+    return tmp_path
+
+
+def test_corners_come_from_the_locked_limits():
+    table = corners.spec_corners(ROOT)
+    assert len(table) == 15
+    assert table["sf_m40"] == ("sf", -40) and table["fs_85"] == ("fs", 85)
+    assert list(table)[:3] == ["tt_m40", "tt_27", "tt_85"]
+
+
+def test_one_corner_table_reads(tmp_path):
+    assert corners.spec_corners(limits(tmp_path, "one_corner.toml")) == {"ss_m40": ("ss", -40)}
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(corners.CornerError, match="cannot read corners"):
+        corners.spec_corners(tmp_path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unclosed_table.toml", "cannot read corners"),
+    ("no_temp.toml", "no temp"),
+    ("no_name.toml", "no name"),
+    ("temp_as_text.toml", "garbled corner"),
+    ("temp_with_fraction.toml", "garbled corner"),
+    ("process_as_number.toml", "garbled corner"),
+    ("corner_as_text.toml", "garbled corner table"),
+    ("corners_as_numbers.toml", "garbled corner 1"),
+    ("corner_twice.toml", "corner tt_27 given twice"),
+    ("no_corners.toml", "no corners"),
+])
+def test_garbled_corner_table_fails(tmp_path, case, message):
+    with pytest.raises(corners.CornerError, match=message):
+        corners.spec_corners(limits(tmp_path, case))

@@ -118,6 +118,67 @@ def test_curve_gives_only_the_densities_it_reaches():
     assert points[4][1] == pytest.approx(0.1 + 1.5 * thermal_v * math.log(1e-8 * 2 / 1e-10))
 
 
+# COUNTS OF THE SIMULATOR
+def diode_run(tmp_path, sweep):
+    """Rows of the diode case swept as given, run within the counts of the tables' sweeps."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    circuit = (ROOT / "tests/cases/devices/diode.sp").read_text().splitlines()
+    (tmp_path / "deck.sp").write_text("\n".join([*circuit, *devices.bounded([sweep, "wrdata out.txt v(a)"])]) + "\n")
+    devices.simulate(tmp_path, "diode")
+    return (tmp_path / "out.txt").read_text().splitlines()
+
+
+def test_sweep_within_the_count_passes(tmp_path):
+    rows = diode_run(tmp_path, "dc V1 0 10 1")
+    assert len(rows) == 11 and 0.8 < float(rows[-1].split()[1]) < 0.9
+
+
+def test_point_past_the_count_fails(tmp_path):
+    with pytest.raises(devices.DeviceError, match="diode: ngspice gave up\n") as error:
+        diode_run(tmp_path, "dc V1 10 0 -1")
+    assert "Too many iterations without convergence" in str(error.value)
+
+
+# ngspice 45 printed each of these lines but the last when run on the diode case and on a
+# deck without a solution. The last is matched too, though ngspice 45 did not print it.
+@pytest.mark.parametrize("line", [
+    "doAnalyses: Too many iterations without convergence",
+    "dc simulation(s) aborted",
+    "Note: Transient op started\nError: Transient op failed, timestep too small",
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: True gmin stepping failed",
+    "Warning: source stepping failed",
+    "doAnalyses: iteration limit reached",
+])
+def test_run_that_gave_up_fails_at_return_code_zero(tmp_path, monkeypatch, line):
+    fake = tmp_path / "bin/ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\necho 'No. of Data Rows : 361'\necho '{line}' >&2\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    with pytest.raises(devices.DeviceError, match="fake: ngspice gave up"):
+        devices.simulate(tmp_path, "fake")
+
+
+def test_clean_run_passes_and_missing_ngspice_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "bin/ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'No. of Data Rows : 361'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(fake.parent))
+    devices.simulate(tmp_path, "fake")
+    fake.unlink()
+    with pytest.raises(devices.DeviceError, match="ngspice not found"):
+        devices.simulate(tmp_path, "fake")
+
+
+def test_deck_bounds_the_sweep_by_counts():
+    text = devices.deck([("nfet", 4.0, 1.0, 0.9, 0.0)], "tt", 27, "models.lib")
+    assert ".options itl1=100 itl2=50 gminsteps=0 srcsteps=0\n" in text
+    assert text.index("optran 1 0 0 0 1u 0") < text.index("dc VG 0 1.8 0.005")
+
+
 # SECOND SIMULATION
 def test_table_matches_an_operating_point_of_the_kit(tmp_path):
     if shutil.which("ngspice") is None:

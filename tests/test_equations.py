@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from tahsize import devices, equations, netlist, sizing, spec, study
+from tahsize import corners, devices, equations, netlist, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = "designs/buffer_50p/buffer_50p.spice"
@@ -102,15 +102,22 @@ def test_detector_ratio_bounds_the_simulated_one(design, target, table, corner, 
     assert simulated_lower <= lower_k < 0.01
 
 
-def test_k_of_two_fails():
-    at_rest = equations.Rest(1.2, 1.0, {}, {"M5a": 1e-7, "M5b": 1e-7}, True, True)
-    assert at_rest.currents["M5a"] / (1 - 1.999 / 2) > 0
-    with pytest.raises(equations.EquationError, match="not below 2"):
-        equations.tails_from(at_rest, at_rest, 2.0, 0.5)
-    with pytest.raises(equations.EquationError, match="not below 2"):
-        equations.tails_from(at_rest, at_rest, 0.5, 2.0)
-    assert equations.tails_from(at_rest, at_rest, 1.0, 0.0) == pytest.approx((2e-7, 1e-7))
-    assert equations.tails_from(at_rest, at_rest, 0.0, 1.0) == pytest.approx((1e-7, 2e-7))
+def test_k_just_below_two_passes_and_two_fails():
+    at_rest = equations.Rest(1.2, 1.0, {}, {"M5a": 1e-7, "M5b": 2e-7}, True, True)
+    # Itail = I5 / (1 - k / 2), 2000 times I5 at k = 1.999.
+    upper, lower = equations.tails_from(at_rest, at_rest, 1.999, 0.5)
+    assert math.isfinite(upper) and upper == pytest.approx(2e-4)
+    assert lower == pytest.approx(2e-7 / 0.75)
+    upper, lower = equations.tails_from(at_rest, at_rest, 0.5, 1.999)
+    assert math.isfinite(lower) and lower == pytest.approx(4e-4)
+    assert upper == pytest.approx(1e-7 / 0.75)
+    for k in (2.0, 2.001, 3.0):
+        with pytest.raises(equations.EquationError, match="not below 2"):
+            equations.tails_from(at_rest, at_rest, k, 0.5)
+        with pytest.raises(equations.EquationError, match="not below 2"):
+            equations.tails_from(at_rest, at_rest, 0.5, k)
+    assert equations.tails_from(at_rest, at_rest, 1.0, 0.0) == pytest.approx((2e-7, 2e-7))
+    assert equations.tails_from(at_rest, at_rest, 0.0, 1.0) == pytest.approx((1e-7, 4e-7))
 
 
 # HEADROOM
@@ -250,7 +257,7 @@ def test_pair_starved_at_its_end_fails(design, target, table):
 def test_missing_corner_fails():
     with pytest.raises(devices.DeviceError, match="nocorner"):
         devices.load(ROOT, "nocorner")
-    assert set(study.spec_corners(ROOT)) == {p.stem for p in (ROOT / "data/devices").glob("*.csv")}
+    assert set(corners.spec_corners(ROOT)) == {p.stem for p in (ROOT / "data/devices").glob("*.csv")}
 
 
 def test_comparator_thresholds(design, target, table):

@@ -1,9 +1,11 @@
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from tahsize import equations, sizing, start
+from tahsize import corners, equations, sizing, start
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECS = ("buffer_20p", "buffer_50p", "buffer_200p")
@@ -42,6 +44,55 @@ def test_worst_picks_least_margin_and_largest_ratio_in_either_order():
 def test_worst_refuses_a_value_that_is_not_finite():
     with pytest.raises(start.StartError, match="loads at tt_27"):
         start.worst_of({"tt_27": {"loads": math.nan}})
+
+
+# BOUNDS
+MARGINS = ("upper_pair", "lower_pair", "loads", "control")
+
+
+def met(**changed):
+    """Figures of one corner, each far inside its bound unless changed."""
+    return {name: 0.05 if name in MARGINS else 0.01 for name in start.FIGURES} | changed
+
+
+@pytest.mark.parametrize("name", MARGINS)
+def test_margin_just_above_zero_meets_and_zero_misses(name):
+    for value, missed in ((1e-6, []), (0.0, [name]), (-1e-6, [name])):
+        for order in ((("tt_27", met()), ("ss_m40", met(**{name: value}))),
+                      (("ss_m40", met(**{name: value})), ("tt_27", met()))):
+            worst, found = start.judge(dict(order))
+            assert worst[name] == (value, "ss_m40") and found == missed
+
+
+@pytest.mark.parametrize("name", ["upper_k", "lower_k"])
+def test_ratio_just_below_two_meets_and_two_misses(name):
+    for value, missed in ((1.999, []), (2.0, [name]), (2.001, [name])):
+        for order in ((("tt_27", met()), ("ff_85", met(**{name: value}))),
+                      (("ff_85", met(**{name: value})), ("tt_27", met()))):
+            worst, found = start.judge(dict(order))
+            assert worst[name] == (value, "ff_85") and found == missed
+
+
+def test_judge_refuses_missing_unknown_and_absent_figures():
+    with pytest.raises(start.StartError, match="no corner"):
+        start.judge({})
+    lacking = met()
+    del lacking["control"]
+    with pytest.raises(start.StartError, match=r"at ss_m40: missing \['control'\]"):
+        start.judge({"tt_27": met(), "ss_m40": lacking})
+    with pytest.raises(start.StartError, match=r"unknown \['gain'\]"):
+        start.judge({"tt_27": met(gain=1.0)})
+    with pytest.raises(start.StartError, match="upper_k at tt_27"):
+        start.judge({"tt_27": met(upper_k=math.inf)})
+
+
+# CORNERS
+def test_start_reads_the_corners_without_the_study(tmp_path):
+    with pytest.raises(corners.CornerError, match="cannot read corners"):
+        start.corner_figures(tmp_path, None, None)
+    done = subprocess.run([sys.executable, "-c", "import sys, tahsize.start; print(*sorted(sys.modules))"],
+                          cwd=ROOT, capture_output=True, text=True, check=True)
+    assert "tahsize.corners" in done.stdout.split() and "tahsize.study" not in done.stdout.split()
 
 
 # COMMITTED START POINTS

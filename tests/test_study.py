@@ -62,10 +62,11 @@ def test_missing_corner_and_unknown_figure_fail():
         study.judge(NAMES, {"sweep@0:gain_db": {"tt_27": 9.0, "ss_m40": 1.0, "ff_85": 8.0}}, TEMPERATURES)
 
 
-def test_corners_come_from_the_locked_limits():
-    table = study.spec_corners(Path(__file__).resolve().parent.parent)
-    assert len(table) == 15
-    assert table["sf_m40"] == ("sf", -40) and table["fs_85"] == ("fs", 85)
+def test_runs_and_tables_fail_without_the_locked_limits(tmp_path):
+    with pytest.raises(corners.CornerError, match="cannot read corners"):
+        study.run_all(tmp_path, ["fold_pair"])
+    with pytest.raises(corners.CornerError, match="cannot read corners"):
+        study.write(tmp_path, ["fold_pair"], NAMES, {}, [], "tahsize study fold_pair")
 
 
 def test_figure_of_a_failed_run_is_a_failed_row():
@@ -87,13 +88,3 @@ def test_largest_error_has_an_upper_bound_only():
     figures = {"sweep@0:err_max_s100": {"tt_27": 1.0, "ss_m40": 5.01, "ff_85": 0.5}}
     ((_, _, worst, _),) = study.judge(NAMES, figures, TEMPERATURES)
     assert (worst.bound, worst.corner, worst.met) == ("max", "ss_m40", False)
-
-
-def test_garbled_corner_table_fails(tmp_path):
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / study.LIMITS).write_text('[[corner]]\nname = "tt_27"\nprocess = "tt"\n')
-    with pytest.raises(study.StudyError, match="garbled corner"):
-        study.spec_corners(tmp_path)
-    (tmp_path / study.LIMITS).write_text("[[corner\n")
-    with pytest.raises(study.StudyError):
-        study.spec_corners(tmp_path)

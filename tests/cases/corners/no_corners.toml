@@ -1,0 +1,2 @@
+[limits]
+quiescent_max_ua = 10

@@ -1,0 +1,4 @@
+[[corner]]
+process = "tt"
+vdd = 1.8
+temp = 27

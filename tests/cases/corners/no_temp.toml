@@ -1,0 +1,4 @@
+[[corner]]
+name = "tt_27"
+process = "tt"
+vdd = 1.8

@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt_27"
+process = "tt"
+vdd = 1.8
+temp = "27"

@@ -8,6 +8,7 @@ This note describes tahsize/equations.py, the hand analysis of the buffer that t
 
 - The widths and lengths are every finger of designs/*/sizing.toml, and w = 4 um at every length from 0.15 to 20 um. The kit's models are binned by each instance's width, so a table answers only for the finger widths it holds.
 - The grid is 13 densities from 1e-11 to 1e-5 A at half decades, drain voltages of 0.03, 0.1, 0.3, 0.9 and 1.8 V and source-bulk voltages of 0, 0.6 and 1.2 V. The reader interpolates in log density and linearly in both voltages, and refuses anything outside the grid.
+- Each sweep is bounded by counts, not by time. The deck keeps ngspice's Newton limits (itl1 = 100, itl2 = 50) and turns off gmin stepping, source stepping and the transient operating point, so a point that does not converge within its count ends the run, and `tahsize devices` fails on ngspice's give-up lines even where ngspice exits with 0. A run of all 15 corners with 2 workers on the working tree over e58e086 wrote tables byte for byte equal to the committed ones.
 - The run that wrote the committed tables, at 2edbd55, took about 25 s on 8 cores, and the 15 tables come to 4.6 MB.
 
 ## What the equations give
