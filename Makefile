@@ -20,8 +20,15 @@ views: setup
 	@for design in $(DESIGNS); do $(BIN)/tahsize start specs/$$design.toml --folder build/$$design || exit 1; done
 
 # SIGN-OFF
+# signoff empties the run's folder when it starts, so the record of the tree is written just
+# before the run and copied into the folder after it.
 signoff: views
-	@for design in $(DESIGNS); do signoff run signoff/$$design.toml || exit 1; done
+	@for design in $(DESIGNS); do \
+	  $(BIN)/tahsize record $$design build/$$design/tree.toml || exit 1; \
+	  signoff run signoff/$$design.toml; verdict=$$?; \
+	  cp build/$$design/tree.toml build/signoff/$$design/tree.toml || exit 1; \
+	  [ $$verdict -eq 0 ] || exit 1; \
+	done
 
 # STUDIES OUTSIDE CI
 # The study's cases at every corner, and the full step before and after extraction.

@@ -57,6 +57,9 @@ def main(argv=None):
     sheet = commands.add_parser("datasheet", help="write designs/NAME/datasheet.md from a whole signoff run")
     sheet.add_argument("design", metavar="DESIGN", help="design name under designs/")
     sheet.add_argument("--run", metavar="FOLDER", help="folder of the whole run, build/signoff/NAME when not given")
+    recording = commands.add_parser("record", help="write the commit, the state of the tree and the digests that a signoff run leaves out")
+    recording.add_argument("design", metavar="DESIGN", help="design name under designs/")
+    recording.add_argument("path", metavar="FILE", help="the record to write, tree.toml of the run's folder after the run")
     check = commands.add_parser("spec", help="read and check a specification file")
     check.add_argument("path")
     arguments = parser.parse_args(argv)
@@ -102,6 +105,12 @@ def main(argv=None):
                 return 1
         elif arguments.command == "datasheet":
             print(f"wrote {datasheet.write('.', arguments.design, arguments.run)}")
+        elif arguments.command == "record":
+            path = Path(arguments.path)
+            text = datasheet.record(".", arguments.design)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+            print(f"wrote {path}")
         elif arguments.command == "spec":
             target = spec.load(arguments.path)
             print(f"{target.name}: {target.load_pf:g} pF at {target.vdd_v:g} V, "

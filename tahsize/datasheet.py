@@ -219,16 +219,77 @@ def _reasons(report):
     return found
 
 
-# WORKING TREE
-def tree(root, written=None):
-    """The commit of HEAD and the number of files with uncommitted changes, leaving out the datasheet."""
+# RECORD OF THE RUN
+# signoff's report.json holds no commit, and no digest of the configuration, the specification,
+# the sizing or the command benches' scripts. make signoff writes this record just before each run
+# and copies it into the run's folder when the run ends.
+RECORD = "tree.toml"
+COMMIT = re.compile(r"[0-9a-f]{40}")
+DIGEST = re.compile(r"[0-9a-f]{64}")
+
+
+def _git(root, *words):
     try:
-        head = subprocess.run(["git", "-C", str(root), "rev-parse", "HEAD"], capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "-C", str(root), "status", "--porcelain"], capture_output=True, text=True, check=True)
+        done = subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
-        raise DatasheetError(f"{root}: cannot read the commit of the working tree with git: {error}") from None
-    changed = [line[3:] for line in status.stdout.splitlines() if line[3:] != written]
-    return head.stdout.strip(), len(changed)
+        raise DatasheetError(f"{root}: cannot read the working tree with git: {error}") from None
+    return done.stdout
+
+
+def recorded_inputs(root, design):
+    """The files a whole run reads that report.json gives no digest of."""
+    path = root / "signoff" / f"{design}.toml"
+    own = _toml(path)
+    included = own.get("include", [])
+    paths = [path.relative_to(root).as_posix()] + ([included] if isinstance(included, str) else list(included))
+    paths += [f"specs/{design}.toml", f"designs/{design}/sizing.toml"]
+    # A command bench's script reads the deck of its own name beside it.
+    for bench in own.get("bench", []):
+        for key in ("command", "post"):
+            for word in str(bench.get(key, "")).split():
+                if word.endswith(".py"):
+                    paths.append(word)
+                    deck = Path(word).with_suffix(".sp").as_posix()
+                    if (root / deck).is_file():
+                        paths.append(deck)
+    return sorted(set(paths))
+
+
+def record(root, design):
+    """The text of tree.toml: the commit, the uncommitted paths and the digests of recorded_inputs."""
+    root = Path(root)
+    commit = _git(root, "rev-parse", "HEAD").strip()
+    changed = sorted(line[3:] for line in _git(root, "status", "--porcelain").splitlines())
+    lines = [f"# Written by tahsize record {design} before the signoff run.", f'commit = "{commit}"',
+             f"clean = {'false' if changed else 'true'}", "changed = ["]
+    lines += [f"  {json.dumps(path)}," for path in changed]
+    lines += ["]", "", "[inputs]"]
+    for path in recorded_inputs(root, design):
+        digest = _sha256(root / path)
+        if digest is None:
+            raise DatasheetError(f"{root / path}: no such file, and the run reads it")
+        lines.append(f"{json.dumps(path)} = \"{digest}\"")
+    return "\n".join(lines) + "\n"
+
+
+def read_record(path):
+    """Commit, uncommitted paths and input digests of a run, from its tree.toml."""
+    data = _toml(path)
+    commit, clean, changed, inputs = (data.get(key) for key in ("commit", "clean", "changed", "inputs"))
+    if not isinstance(commit, str) or not COMMIT.fullmatch(commit):
+        raise DatasheetError(f"{path}: commit {commit!r} is not a git commit of 40 hexadecimal digits")
+    if not isinstance(clean, bool) or not isinstance(changed, list) or not all(isinstance(x, str) for x in changed):
+        raise DatasheetError(f"{path}: clean is not true or false, or changed is not a list of paths")
+    if clean == bool(changed):
+        raise DatasheetError(f"{path}: clean is {str(clean).lower()} with {len(changed)} changed paths")
+    if not isinstance(inputs, dict) or not inputs:
+        raise DatasheetError(f"{path}: no [inputs] table of digests")
+    for name, digest in inputs.items():
+        if not isinstance(digest, str) or not DIGEST.fullmatch(digest):
+            raise DatasheetError(f"{path}: the digest of {name} is not a sha256")
+    if unknown := sorted(set(data) - {"commit", "clean", "changed", "inputs"}):
+        raise DatasheetError(f"{path}: unknown key {unknown[0]}")
+    return commit, changed, inputs
 
 
 def _sha256(path):
@@ -239,20 +300,26 @@ def _sha256(path):
 
 
 # PENDING
-def pending(root, design, names):
-    """The rows of signoff/pending whose key starts with the design, or that name it or one of its rows."""
+# The project's own rows have keys that start with PROJECT. Each concerns every design, except a
+# row of the form tahsize:design:NAME, which stands for another design that is not built yet.
+PROJECT = "tahsize"
+
+
+def pending(root, design):
+    """The rows of signoff/pending that concern the design: its own, and the project's but another design's."""
     path = root / "signoff" / "pending"
     rows = []
     for line in _text(path).splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         key, _, text = line.strip().partition(" ")
-        text = text.strip()
         fields = key.split(":")
-        named = re.search(rf"(?<![\w]){re.escape(design)}(?![\w])", text) or any(
-            re.search(rf"\bspec:{re.escape(name)}\b", text) for name in names)
-        if fnmatch.fnmatchcase(design, fields[0]) or fields[-1] in names or named:
-            rows.append((key, text))
+        if fields[0] == PROJECT:
+            chosen = fields[1:2] != ["design"] or fields[2:] == [design]
+        else:
+            chosen = fnmatch.fnmatchcase(design, fields[0])
+        if chosen:
+            rows.append((key, text.strip()))
     return rows
 
 
@@ -322,8 +389,8 @@ def render(design, run, config_path, report, target, ports, rows, reasons, open_
     ]
     verdict = report["verdict"]
     lines.append(f"| verdict | SIGNOFF {verdict}" + ("" if verdict == "PASS" else ", not signed off") + " |")
-    state = "no uncommitted changes" if not changed else f"uncommitted changes in {changed} path" + "s" * (changed > 1)
-    lines.append(f"| commit of the working tree | {commit}, with {state} |")
+    state = "no uncommitted changes" if not changed else f"uncommitted changes in {len(changed)} path" + "s" * (len(changed) > 1)
+    lines.append(f"| commit of the run | {commit}, with {state} |")
     for key, words in (("name", "name"), ("top", "top"), ("version", "signoff version")):
         if report.get(key) is not None:
             lines.append(f"| {words} | {_cell(report[key])} |")
@@ -332,17 +399,14 @@ def render(design, run, config_path, report, target, ports, rows, reasons, open_
     lines.append(f"| checks | {_cell(checks)} |")
     lines += [
         "",
-        "report.json records no commit and no date. The commit above is that of the working tree when the datasheet "
-        "was generated. The run's input files below show whether the tree still holds what the run read. "
-        "report.json holds no digest of the configuration or its limits file, so a change to those since the run "
-        "does not show here.",
+        f"make signoff recorded the commit and the state of the working tree just before the run, in {RECORD} of "
+        "the run's folder, with the digests of the inputs that signoff's report.json leaves out. The table shows "
+        "whether the tree still holds what the run read.",
         "",
-        "| input file | sha256 in report.json | in the tree now |",
-        "|---|---|---|",
+        "| input file | sha256 at the run | recorded in | in the tree now |",
+        "|---|---|---|---|",
     ]
-    lines += [f"| {_cell(path)} | {digest[:12]} | {now} |" for path, digest, now in inputs]
-    if not inputs:
-        lines.append("| none recorded | | |")
+    lines += [f"| {_cell(path)} | {digest[:12]} | {source} | {now} |" for path, digest, source, now in inputs]
 
     # DESIGN
     lines += [
@@ -408,8 +472,8 @@ def render(design, run, config_path, report, target, ports, rows, reasons, open_
     lines += ["", "## Open items", ""]
     if open_items:
         lines += [
-            f"These rows of signoff/pending concern {design}. Their key starts with {design}, or they name {design} "
-            "or one of its rows.",
+            f"These rows of signoff/pending concern {design}. Their key starts with {design}, or they are the "
+            "project's own rows, less those that stand for another design.",
             "",
             "| item | what is open |",
             "|---|---|",
@@ -420,7 +484,7 @@ def render(design, run, config_path, report, target, ports, rows, reasons, open_
     return "\n".join(lines) + "\n"
 
 
-def build(root, design, run=None, commit=None):
+def build(root, design, run=None):
     """The text of designs/DESIGN/datasheet.md and its path, from a whole run."""
     root = Path(root)
     folder = Path(run) if run else root / "build" / "signoff" / design
@@ -449,20 +513,24 @@ def build(root, design, run=None, commit=None):
     except spec.SpecError as error:
         raise DatasheetError(str(error)) from None
     target = dataclasses.replace(target, path=Path(_shown(target.path, root)))
-    open_items = pending(root, design, {row.name for row in rows})
-    if commit is None:
-        commit = tree(root, written.as_posix())
+    open_items = pending(root, design)
+    commit, changed, recorded = read_record(folder / RECORD)
+    digests = {path: (digest, "report.json") for path, digest in (report.get("inputs") or {}).items()}
+    for path, digest in recorded.items():
+        if path in digests and digests[path][0] != digest:
+            raise DatasheetError(f"{folder / RECORD}: the digest of {path} differs from that of report.json")
+        digests.setdefault(path, (digest, RECORD))
     inputs = []
-    for path, digest in sorted((report.get("inputs") or {}).items()):
+    for path, (digest, source) in sorted(digests.items()):
         now = _sha256(root / path)
-        inputs.append((path, digest, "missing" if now is None else "same" if now == digest else "changed"))
+        inputs.append((path, digest, source, "missing" if now is None else "same" if now == digest else "changed"))
     text = render(design, _shown(folder, root), _shown(config_path, root), report, target, ports, rows,
-                  _reasons(report), open_items, *commit, inputs)
+                  _reasons(report), open_items, commit, changed, inputs)
     return root / written, text
 
 
-def write(root, design, run=None, commit=None):
-    path, text = build(root, design, run, commit)
+def write(root, design, run=None):
+    path, text = build(root, design, run)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path

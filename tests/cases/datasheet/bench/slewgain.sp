@@ -1,0 +1,2 @@
+* A deck of the datasheet tests. It is never simulated.
+.end

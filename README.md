@@ -43,7 +43,8 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | build/NAME/ | the built .mag, GDS and LEF (not committed) |
 | signoff/NAME.toml | the signoff configuration, including the locked NAME.limits.toml |
 | benches/ | the specification's benches, which signoff runs on the extracted netlist at every corner. The loopgain, mismatch and slewgain benches are command benches, a Python script beside its deck (doc/benches.md) |
-| designs/NAME/datasheet.md | the datasheet, written by `tahsize datasheet NAME` from the last whole signoff run |
+| designs/NAME/datasheet.md | the datasheet, written by `tahsize datasheet NAME` from the last whole signoff run and the record of its tree |
+| build/signoff/NAME/tree.toml | the commit and state of the working tree when `make signoff` started the run, with the digests of the inputs that signoff's report.json leaves out, written by `tahsize record NAME` |
 | signoff/pending | every row, design and fault not met or not built yet |
 | doc/ | the note on the hand sizing and the project's table of the design review |
 | study/topology/NAME.toml | a candidate of the topology study, with its subcircuit NAME.spice written by `tahsize netlist` |
@@ -60,4 +61,4 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | doc/equations.md | the hand equations of revision 2, compared with simulation, and the start points |
 | data/devices/CORNER.csv | the kit's nfet and pfet at one corner, with VGS, gm/Id, gds/Id, Vth and n on a grid of drain current over W/L, written by `tahsize devices` (`make devices`) |
 
-The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction, which takes about 6 minutes on 8 cores. `make mc SAMPLES=400` runs the offset and quiescent benches with 400 mismatch samples, outside CI. After a whole signoff run, `.venv/bin/tahsize datasheet buffer_50p` writes the datasheet from it.
+The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction. `make mc SAMPLES=400` runs the offset and quiescent benches with 400 mismatch samples, outside CI. After a whole run of `make signoff`, `.venv/bin/tahsize datasheet buffer_50p` writes the datasheet from it. A run started by hand with `signoff run` leaves no record of the tree, and the datasheet refuses it.
