@@ -21,6 +21,7 @@ This note describes the benches of the specification, which `signoff run signoff
 - The quiescent bench feeds IBN from VDD and sinks IBP to ground with ideal sources, so the supply current counts both. It takes the parameter ibscale, which the row iq_bias_range sets to the ends of the bias range.
 - The step bench steps IN from 0.2 to 1.6 V at 20 us, back at 50 us and up to 0.7 V at 80 us. The block's VDD and VSS pins have their own sources and IBN hangs from a separate supply, so boost_rise is the peak current in the VSS pin over its rest value and boost_fall the same in the VDD pin. The load's own current passes neither pin directly. final_error_mv is the largest error at the end of the three holds.
 - The configuration adds the plan's two binding rows, boost_rise and boost_fall, each at 10 or more.
+- settle_rise and settle_fall are measures of their own, which no other line of the deck uses, and the bench lists them in `may_fail`. A step that does not settle within its hold then voids only the two settling rows, where a failed measure that other figures rest on voids the whole run of the deck (review R17). The plan puts settling in a deck of its own, but signoff takes one deck a bench name and the locked rows read step.settle_rise and step.settle_fall, so tahsize:tool:settle_deck records that limit. tests/test_benches.py narrows the settling band of a copy of the deck to 1 nV at tt_27 on the schematic, and the slew, boost and final error rows stay met while only the settling rows go unmeasured.
 
 ## A wrapper that signoff does not take
 
@@ -34,6 +35,9 @@ The loop closes inside the cell, from OUT to the gates of the input pairs M2a an
 - The loop gain is -v(out) / v(loop_fb). The gates draw no DC current and load the probe side with well under 1 pF against the 50 pF on OUT, so the voltage injection alone reads the loop gain.
 - The AC sweep runs from 0.01 Hz to 1 GHz at 20 points a decade, so that a loop biased only by leakage shows a crossover of tens of hertz (review R9). The script fails when the gain is below unity at the start or never falls through it.
 - Where the gain crosses unity more than once, the script prints the least margin and its crossing.
+- We count the fingers moved to LOOP_FB against designs/<cell>/sizing.toml, honouring m=N, and the script fails unless the nfet and pfet counts equal the fingers times units of the devices with their gate on OUT (M2a and M2b).
+- It reads OUT and IN from the deck's operating point and fails when they are more than 50 mV apart. That is ten times the 5 mV follower error and far short of the 0.2 V to a rail where an open loop leaves OUT.
+- It fails on a value in the AC data that is not finite, on a loop whose phase at 0.01 Hz lies more than 45 deg from 0, and on a margin outside -180 to 180 deg. A loop of the wrong sense starts at 180 deg. In a run of the whole row through `signoff sim signoff/buffer_50p.toml loopgain --at vin=0.2,0.65,0.7,1.0,1.6` on the working tree over e58e086, the 75 runs started within 1.2 deg of 0 and held OUT within 2.06 mV of IN, with margins from 45.67 to 74.01 deg.
 
 We read the phase margin a second way in tests/test_loopgain.py, at IN = 0.2 V and fs_m40, where the starved half leaves the least output current (review R4). In the folder of that `signoff sim` run, on the same models and extracted netlist, tests/cases/loopgain/closed_loop.sp takes the closed-loop response H of the unopened cell and forms H / (1 - H), and tests/cases/loopgain/small_step.sp takes the overshoot of a 2 mV step, which a two-pole loop turns into a margin.
 
@@ -55,13 +59,16 @@ signoff draws mismatch only at the typical corner, so the rows iq_mismatch_every
 - The script prints iq_ua, the largest current of the 40 samples, and vos_low_mv and vos_high_mv, the least mean - 3 sigma and the greatest mean + 3 sigma over the three levels. Sigma is the sample standard deviation, as in signoff's 3sigma statistic.
 - It ends with 1 and one line on stderr when ngspice is missing or fails, when a sample lacks a value, when a line does not parse, or when the 40 values of any figure are not all different.
 
-In runs of the deck on the working tree of 082930f, in signoff's HSPICE mode, every point of a DC sweep fell back to gmin stepping and took 0.5 to 0.7 s, so the quiescent bench's 50 mV sweep would take 12 to 13 minutes a corner. The four points cost about 2 minutes a corner instead. In a separate run of the deck with a 10 mV sweep at tt_27 and seed 1, the four points read 0.8 % below the sweep's peak, 6.238 against 6.288 uA at 0.81 V. ngspice reads signoff's .spiceinit, so each seed draws the same sample as signoff's own sample of that seed. In the whole run below, the bench's offsets at tt_m40 and 0.2 V give -12.83 and 11.14 mV, which signoff's own offset row gives too.
+In runs of the deck on the working tree of 082930f, in signoff's HSPICE mode, every point of a DC sweep fell back to gmin stepping and took 0.5 to 0.7 s, so the quiescent bench's 50 mV sweep would take 12 to 13 minutes a corner. The four points cost about 2 minutes a corner instead. The bench therefore reads the current at four input levels and not over the quiescent bench's sweep, and the row's words say so. The sweep over the range in every sample waits for a sweep that converges without gmin stepping. ngspice reads signoff's .spiceinit, so each seed draws the same sample as signoff's own sample of that seed. In the whole run below, the bench's offsets at tt_m40 and 0.2 V give -12.83 and 11.14 mV, which signoff's own offset row gives too.
 
 ## The slewgain bench
 
 benches/slewgain.py copies the extracted netlist under the name buffer_50p_unboosted and deletes every finger of M8ar, M8af, M8br and M8bf, the comparators' on-side copies and the plan's M8a and M8b. It finds them by kind, W, L and the base names of their drain, gate and source nets, and stops unless it finds as many fingers as designs/buffer_50p/sizing.toml has. Without those copies the comparators' diodes carry nothing and the tails keep their static current. Every other device, resistor and capacitor stays, so both cells have the same sizing and layout, less the gate and junction capacitance of the four copies.
 
 One ngspice run steps both cells side by side, each with its own supplies, bias, input and load, through the full step of benches/step.sp. The holds last 100 us because the copy slews on the static tails alone.
+
+- The bench stops with one line on stderr when SIGNOFF_DIR, SIGNOFF_NETLIST or SIGNOFF_HEADER is missing or empty, when ngspice is not on the PATH, when a slew is zero, negative or not finite, and when the ngspice log holds an error line, a fatal message or an aborted analysis, even where ngspice ends with code 0.
+- Without the detectors each edge slews on the rest tail of its own pair over the capacitor of its own gate node. At tt_27 the equations give the tail of M5a over CCA, 0.0644 V/us rising, and the tail of M5b over CCB, 0.0788 V/us falling. tests/test_slewgain.py runs `signoff sim signoff/buffer_50p.toml slewgain --corner tt_27` and holds the bench's slews without the detectors within 30 % of these, so that a factor of 2 or a swapped edge fails. Its run on the working tree over e58e086 gave 0.0797 and 0.0890 V/us, 24 % and 13 % above the hand figures.
 
 ## The open drain of M8b
 
@@ -78,7 +85,7 @@ With the drains open, slew_fall falls below 2 V/us at both corners, so the slew 
 
 ## The solver
 
-signoff runs ngspice in its HSPICE mode. In that mode the DC sweep of the extracted netlist falls back to gmin stepping at nearly every point. The sweep at tt_27, in 20 mV steps, was still running after 4.5 minutes inside a signoff run with the default solver, and took 52 s with KLU when its deck ran alone under signoff's .spiceinit. The configuration sets `options = "klu"` under [spice]. `signoff sim signoff/buffer_50p.toml step --corner tt_27` on the configuration of a311d47 then took 22 s.
+signoff runs ngspice in its HSPICE mode. In that mode the DC sweep of the extracted netlist falls back to gmin stepping at nearly every point, and KLU gets through such a sweep faster than the default solver. The configuration sets `options = "klu"` under [spice]. `signoff sim signoff/buffer_50p.toml step --corner tt_27` on the configuration of a311d47 then took 22 s.
 
 ## Results
 
@@ -123,8 +130,8 @@ Extraction slows the small steps far more than the full ones. At tt_27 the extra
 
 - The offset sigma against the equations' Pelgrom estimate at 0.2 V and tt_27, within 25 %. At 5cb964d `signoff sim` on the extracted netlist gave 3.84 mV over its 40 samples, and the equations 3.44 mV.
 
-- The follower error against the equations' single-pair error at 0.15 and 1.65 V, within 25 %. On the extracted netlist at sf_85 the bench gave 2.40 mV and the equations -2.76 mV at 0.15 V and 1.45 mV at 1.65 V.
+- The follower error against the equations' single-pair error at 0.15 and 1.65 V, within 25 %. In `pytest -s tests/test_benches.py` on the working tree of 082930f, on the extracted netlist at sf_85, the bench gave 2.40 mV and the equations -2.76 mV at 0.15 V and 1.45 mV at 1.65 V.
 - The phase margin against the closed-loop response and the overshoot of a small step, described above.
-- The rejection of supply ripple at 10 kHz against a hand estimate. We take the gate of MP as held by the loop, so a ripple on VDD drives a current gm_MP v_dd into OUT, and the closed loop's output impedance at 10 kHz is 1 / (gm_MP + gm_MN) over |1 + T|, with T = f_ugf / j f. At tt_27 and IN = 0.9 V the device tables give gm_MP / (gm_MP + gm_MN) = 0.426, and the loopgain bench a crossover of 148.6 kHz, so the gain from VDD to OUT is 0.426 / 14.9 and the rejection 30.9 dB. The psrr bench gave 30.2 dB. tests/test_benches.py asserts the two within 3 dB.
+- The rejection of supply ripple at 10 kHz against a hand estimate. We take the gate of MP as held by the loop, so a ripple on VDD drives a current gm_MP v_dd into OUT, and the closed loop's output impedance at 10 kHz is 1 / (gm_MP + gm_MN) over |1 + T|, with T = f_ugf / j f. In `pytest -s tests/test_benches.py` on the working tree of 082930f, at tt_27 and IN = 0.9 V, the device tables gave gm_MP / (gm_MP + gm_MN) = 0.426, and the loopgain bench a crossover of 148.6 kHz, so the gain from VDD to OUT is 0.426 / 14.9 and the rejection 30.9 dB. The psrr bench gave 30.2 dB. tests/test_benches.py asserts the two within 3 dB.
 
 tests/test_benches.py runs the first two on the schematic through `signoff sim`, and the others on the extracted netlist, which is why `make test` builds the layout before pytest.
