@@ -12,6 +12,7 @@ from tahsize import devices, equations, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "slewgain"
+FIXTURE = ROOT / "tests" / "fixtures" / "slewgain" / "tt_27.txt"
 
 # The bench is a script that signoff runs, not a module of the package.
 _spec = importlib.util.spec_from_file_location("slewgain", ROOT / "benches" / "slewgain.py")
@@ -65,9 +66,9 @@ def test_a_missing_cell_fails():
 
 # FIGURES FROM THE LOG
 def test_ratio_with_the_boost_faster():
-    ratios = slewgain.ratios(figures("boosted_faster.txt"))
-    assert ratios["rise_ratio"] == pytest.approx(2.6206 / 0.079669)
-    assert ratios["fall_ratio"] == pytest.approx(4.5845 / 0.089049)
+    ratios = slewgain.ratios(slewgain.read_figures(FIXTURE.read_text(), slewgain.SLEWS))
+    assert ratios["rise_ratio"] == pytest.approx(2.6205573364 / 0.079668692053)
+    assert ratios["fall_ratio"] == pytest.approx(4.5845272206 / 0.089049319011)
 
 
 def test_ratio_with_the_boost_slower():
@@ -87,13 +88,13 @@ def test_a_missing_measure_fails():
 
 
 def test_a_slew_just_above_zero_is_read():
-    text = (CASES / "boosted_faster.txt").read_text().replace("8.904900e-02", "1.000000e-30")
+    text = FIXTURE.read_text().replace("8.9049319011e-02", "1.000000e-30")
     assert slewgain.read_figures(text, slewgain.SLEWS)["slew_fall_unboosted"] == 1e-30
 
 
 @pytest.mark.parametrize("value", ["0.000000e+00", "-8.904900e-02", "nan", "-nan", "inf"])
 def test_a_slew_that_is_not_positive_fails(value):
-    text = (CASES / "boosted_faster.txt").read_text().replace("8.904900e-02", value)
+    text = FIXTURE.read_text().replace("8.9049319011e-02", value)
     with pytest.raises(slewgain.BenchError, match="slew_fall_unboosted is .*, not a positive slew"):
         slewgain.read_figures(text, slewgain.SLEWS)
 
@@ -124,7 +125,7 @@ FATAL_LINES = [
 @pytest.mark.parametrize("line", FATAL_LINES)
 def test_an_error_line_fails_though_ngspice_ends_with_zero(tmp_path, line):
     log = tmp_path / "case.txt"
-    log.write_text((CASES / "boosted_faster.txt").read_text() + line + "\n")
+    log.write_text(FIXTURE.read_text() + line + "\n")
     with pytest.raises(slewgain.BenchError, match=f"ngspice reports '{re.escape(line.strip())}'"):
         slewgain.simulate(tmp_path, fake_ngspice(tmp_path, log))
 
@@ -133,14 +134,14 @@ def test_warnings_notes_and_nodes_named_error_pass(tmp_path):
     quiet = ["Warning: singular matrix:  check node x1.gp", "Note: Dynamic gmin stepping completed",
              "error_amp                              0.9", "Warning: the error of the last step is large"]
     log = tmp_path / "case.txt"
-    log.write_text("\n".join(quiet) + "\n" + (CASES / "boosted_faster.txt").read_text())
+    log.write_text("\n".join(quiet) + "\n" + FIXTURE.read_text())
     text = slewgain.simulate(tmp_path, fake_ngspice(tmp_path, log))
-    assert slewgain.read_figures(text, slewgain.SLEWS)["slew_rise_unboosted"] == 7.9669e-02
+    assert slewgain.read_figures(text, slewgain.SLEWS)["slew_rise_unboosted"] == 7.9668692053e-02
 
 
 def test_ngspice_ending_with_one_fails(tmp_path):
     with pytest.raises(slewgain.BenchError, match="ngspice stopped with code 1"):
-        slewgain.simulate(tmp_path, fake_ngspice(tmp_path, CASES / "boosted_faster.txt", code=1))
+        slewgain.simulate(tmp_path, fake_ngspice(tmp_path, FIXTURE, code=1))
 
 
 def test_an_empty_log_fails(tmp_path):
@@ -180,10 +181,10 @@ def run_script(folder, log=None, unset=(), **changed):
 
 
 def test_the_script_prints_the_slews_and_ratios(tmp_path):
-    done = run_script(tmp_path, CASES / "boosted_faster.txt")
+    done = run_script(tmp_path, FIXTURE)
     assert done.returncode == 0, done.stderr
     assert "slew_fall_unboosted = 0.089049" in done.stdout.splitlines()
-    assert "rise_ratio = 32.894" in done.stdout.splitlines()
+    assert "rise_ratio = 32.893" in done.stdout.splitlines()
     assert "X1 vdd_boosted" in (tmp_path / "slewgain.sp").read_text()
 
 
@@ -196,13 +197,13 @@ def test_the_script_fails_on_an_error_line_in_one_line(tmp_path):
 
 @pytest.mark.parametrize("name", slewgain.VARIABLES)
 def test_a_missing_variable_fails(tmp_path, name):
-    done = run_script(tmp_path, CASES / "boosted_faster.txt", unset=[name])
+    done = run_script(tmp_path, FIXTURE, unset=[name])
     assert (done.returncode, done.stderr) == (1, f"slewgain: {name} is not set\n")
 
 
 @pytest.mark.parametrize("name", slewgain.VARIABLES)
 def test_an_empty_variable_fails(tmp_path, name):
-    done = run_script(tmp_path, CASES / "boosted_faster.txt", **{name: ""})
+    done = run_script(tmp_path, FIXTURE, **{name: ""})
     assert (done.returncode, done.stderr) == (1, f"slewgain: {name} is not set\n")
 
 
@@ -213,13 +214,13 @@ def test_a_missing_ngspice_fails(tmp_path):
 
 
 def test_an_ngspice_that_cannot_run_fails(tmp_path):
-    fake_ngspice(tmp_path, CASES / "boosted_faster.txt").chmod(0o644)
+    fake_ngspice(tmp_path, FIXTURE).chmod(0o644)
     done = run_script(tmp_path, PATH=str(tmp_path / "bin"))
     assert (done.returncode, done.stderr) == (1, "slewgain: ngspice not found\n")
 
 
 def test_a_missing_netlist_fails(tmp_path):
-    done = run_script(tmp_path, CASES / "boosted_faster.txt", SIGNOFF_NETLIST=str(tmp_path / "none.spice"))
+    done = run_script(tmp_path, FIXTURE, SIGNOFF_NETLIST=str(tmp_path / "none.spice"))
     assert done.returncode == 1
     assert done.stderr.splitlines() == [f"slewgain: [Errno 2] No such file or directory: '{tmp_path / 'none.spice'}'"]
 
