@@ -89,7 +89,7 @@ signoff runs ngspice in its HSPICE mode. In that mode the DC sweep of the extrac
 
 ## Results
 
-From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, on the extracted netlist with rc parasitics. The run started ngspice 411 times and took 13 min 19 s of wall time on 8 cores. It ended in SIGNOFF FAIL only because two pending rows, phase_margin and iq_mismatch_every_corner, had nothing left under them. With both rows removed, a second whole run on 082930f ended in SIGNOFF OPEN with the same figures. So did the whole run of `.ci/run` on a clean clone of 985ce92, and the whole run of `make signoff` in the working tree at 604467f with no uncommitted changes, which took 15 min 51 s of wall time on 8 cores beside one `signoff sim` of the slewgain bench. designs/buffer_50p/datasheet.md is written from the run at 604467f, and the settling figures of its step bench, now measures of their own, are those of 082930f.
+From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, on the extracted netlist with rc parasitics. The run started ngspice 411 times and took 13 min 19 s of wall time on 8 cores. It ended in SIGNOFF FAIL only because two pending rows, phase_margin and iq_mismatch_every_corner, had nothing left under them. With both rows removed, a second whole run on 082930f ended in SIGNOFF OPEN with the same figures. So did the whole run of `.ci/run` on a clean clone of 985ce92, and the whole run of `make signoff` in the working tree at 604467f with no uncommitted changes, which took 15 min 51 s of wall time on 8 cores beside one `signoff sim` of the slewgain bench. designs/buffer_50p/datasheet.md is written from the run at 604467f. Its step bench, with the settling figures as measures of their own, gave the same settling figures as the run on 082930f.
 
 | row | worst | where | limit | status |
 |---|---|---|---|---|
