@@ -49,7 +49,7 @@ The figures are from `pytest -s tests/test_loopgain.py` on the working tree of 0
 | closed loop, H / (1 - H) | 73.92 deg | 64.35 kHz |
 | overshoot of 0.045 % through a two-pole loop | 74.3 deg | |
 
-The test asserts the closed-loop margin within 2 degrees and its crossover within 5 %, and the overshoot's margin within 8 degrees. At the worst point of the row, 0.65 V and sf_m40, the same decks run outside the test gave 45.67 degrees from the probe, 45.54 from the closed loop and 45.2 from an overshoot of 23.1 %.
+The test asserts the closed-loop margin within 2 degrees and its crossover within 5 %, and the overshoot's margin within 8 degrees. At the worst point of the row, 0.65 V and sf_m40, the same decks run outside the test on the working tree of 082930f gave 45.67 degrees from the probe, 45.54 from the closed loop and 45.2 from an overshoot of 23.1 %.
 
 ## The mismatch bench
 
@@ -121,7 +121,7 @@ From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, o
 
 Every offset miss lies at IN = 0.2 V, where only the PMOS pair conducts. There the sigma of the 40 samples is 3.2 to 4.0 mV over the 15 corners and the mean -0.7 to -2.1 mV. At 0.9 and 1.6 V mean plus and minus 3 sigma stays within 9.4 mV at every corner.
 
-Extraction slows the small steps far more than the full ones. At tt_27 the extracted 0.2 to 0.4 V step slews at 0.298 V/us against 2.93 V/us on the schematic. We have not yet found which node slows them. The comparators that boost a small step work at tens of nanoamperes, so their nodes are the first to look at.
+Extraction slows the small steps far more than the full ones. At tt_27 the extracted 0.2 to 0.4 V step slews at 0.298 V/us in the run above, against 2.93 V/us on the schematic in `signoff sim signoff/buffer_50p.toml smallstep --corner tt_27 --schematic` in the working tree at 00305d0. We have not yet found which node slows them. The comparators that boost a small step work at tens of nanoamperes, so their nodes are the first to look at.
 
 ## Checks of the figures
 
