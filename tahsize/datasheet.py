@@ -306,7 +306,7 @@ PROJECT = "tahsize"
 
 
 def pending(root, design):
-    """The rows of signoff/pending that concern the design: its own, and the project's but another design's."""
+    """The rows of signoff/pending that concern the design: its own, and the project's less another design's."""
     path = root / "signoff" / "pending"
     rows = []
     for line in _text(path).splitlines():

@@ -138,6 +138,8 @@ These rows of signoff/pending concern buffer_50p. Their key starts with buffer_5
 | tahsize:fault:swap_edges | not built yet. It needs the optimiser's step template and the replay test (R7) |
 | tahsize:tool:equations | the equations of revision 2 (tahsize/equations.py) miss four figures against simulation. The falling slew comes out 1.50 and 1.74 times the simulated one at tt_27 and ff_85, the rising path's rest current 0.17 and 0.14 times, and the phase margin reads 4 to 19 degrees above the loopgain bench over its 75 runs, 68.2 against 48.9 degrees at 0.65 V and fs_m40. The single-pair follower error at 0.15 V comes out 2.5 times the simulated one at fs_85. The comparators' trip threshold has no simulation to compare with, and the offset sigma is compared at tt_27 only (R4) |
 | tahsize:tool:load_study | the topology cases sweep the loads of designs/buffer_50p from 0.15 to 1.65 V at all 15 corners (study/design/buffer_50p/results.md), with the follower error at 1.65 V under 1.9 mV. The margin of R2's constraint on A at IN = 1.65 V is not measured yet (R2, R3) |
+| tahsize:bench:hold | not built yet. The plan holds a full step to mid-range and to each end of the range for many loop periods as a project row at the locked corners (OUT peak to peak at most 1 mV), with the overshoot of each step beside it. Runs of the extracted netlist at e58e086, made outside the project's benches and reported in issue 20, show a limit cycle of 0.23 to 0.31 V peak to peak near 300 kHz after a full step to mid-range at -40 C with VDD between 1.62 and 1.75 V |
+| tahsize:tool:crossings | not built yet. The specification files do not carry the supply range of 1.62 to 1.98 V, and make crossings, the quiescent, step, hold and loopgain benches at the crossings of supply, corner and capacitor spread, does not exist. The runs reported in issue 20 give a phase margin of 42.2 deg at 0.65 V and sf_m40 with the MIM capacitors low |
 | tahsize:tool:optimiser | templates, batch ngspice and tahsize size are not built yet. The corner reduction tahsize/corners.py exists |
 | tahsize:tool:replay | the replay test of the committed sizing is not built yet (R7, R8) |
 | tahsize:views:schematic | the xschem schematic and symbol are not written yet |
