@@ -20,15 +20,24 @@ views: setup
 	@for design in $(DESIGNS); do $(BIN)/tahsize start specs/$$design.toml --folder build/$$design || exit 1; done
 
 # SIGN-OFF
+# Each design's run is a target of its own, so that make -j runs the designs at the same time.
 # signoff empties the run's folder when it starts, so the record of the tree is written just
 # before the run and copied into the folder after it.
+RUNS := $(DESIGNS:%=run-%)
+
+.PHONY: runs $(RUNS)
+
 signoff: views
-	@for design in $(DESIGNS); do \
-	  $(BIN)/tahsize record $$design build/$$design/tree.toml || exit 1; \
-	  signoff run signoff/$$design.toml; verdict=$$?; \
-	  cp build/$$design/tree.toml build/signoff/$$design/tree.toml || exit 1; \
-	  [ $$verdict -eq 0 ] || exit 1; \
-	done
+	@$(MAKE) --no-print-directory runs
+
+runs:
+	@$(MAKE) --no-print-directory -j $(words $(DESIGNS)) $(RUNS)
+
+$(RUNS): run-%:
+	@$(BIN)/tahsize record $* build/$*/tree.toml
+	@signoff run signoff/$*.toml; verdict=$$?; \
+	  cp build/$*/tree.toml build/signoff/$*/tree.toml || exit 1; \
+	  exit $$verdict
 
 # STUDIES OUTSIDE CI
 # The study's cases at every corner, and the full step before and after extraction.
@@ -54,10 +63,13 @@ devices: setup
 	$(BIN)/tahsize devices
 
 # TESTS
-# The layout comes first, since the offset test simulates its extracted netlist.
+# The layout comes first, since tests read the built views. pytest then runs beside the signoff
+# runs, with its output held in build/pytest.log until both end.
 test: setup
 	$(MAKE) views
-	$(BIN)/pytest -q
-	$(MAKE) signoff
-	@echo "PENDING (signoff/pending)"
-	@cat signoff/pending
+	@$(BIN)/pytest -q -p no:cacheprovider > build/pytest.log 2>&1 & tests=$$!; \
+	  $(MAKE) --no-print-directory runs; runs=$$?; \
+	  wait $$tests; pytest=$$?; \
+	  echo "PYTEST (build/pytest.log)"; cat build/pytest.log; \
+	  echo "PENDING (signoff/pending)"; cat signoff/pending; \
+	  [ $$pytest -eq 0 ] && [ $$runs -eq 0 ]

@@ -16,6 +16,10 @@ NAMES = CURRENTS + OFFSETS
 
 SAMPLE_LINE = re.compile(r"sample (\d+)")
 VALUE_LINE = re.compile(r"(?:\w+\.)?(\w+) = (\S+)")
+# Node voltages of print all. Device nodes (m.x1...#body) and branch currents (vdd#branch) hold a #.
+NODE_LINE = re.compile(r"([a-z_][\w.]*) = (\S+)")
+FIXED = ("vdd", "in")
+NODESETS = "nodesets.spice"
 FAILURE_LINE = re.compile(r"^error|simulation\(s\) aborted|no such vector", re.IGNORECASE)
 
 
@@ -24,16 +28,46 @@ class BenchError(Exception):
 
 
 # DECK
-def deck(netlist, process, temp, vdd, cload, kit):
-    """The run's deck: the bench with the kit's mismatch section of the corner in place of signoff's header."""
-    if process not in PROCESSES:
-        raise BenchError(f"unknown process {process!r}")
+def cell(netlist):
+    """The netlist's path, once it is known to define the cell."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise BenchError(f"cannot read the cell: {error}") from None
     if not re.search(rf"^\.subckt\s+{CELL}\s", text, re.MULTILINE | re.IGNORECASE):
         raise BenchError(f"{netlist} defines no {CELL}")
+    return netlist
+
+
+def circuit():
+    """The title and the circuit of the bench, without its control section."""
+    title, body = DECK.read_text().split("\n", 1)
+    return title, body.split(".control", 1)[0].rstrip("\n")
+
+
+def start_deck(header, netlist):
+    """The nominal operating point, with IN at the start of the bench's input, under signoff's header."""
+    title, body = circuit()
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {cell(netlist)}",
+        body,
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def deck(netlist, process, temp, vdd, cload, kit, nodesets=NODESETS):
+    """The run's deck: the bench with the kit's mismatch section of the corner in place of signoff's header."""
+    if process not in PROCESSES:
+        raise BenchError(f"unknown process {process!r}")
     title, body = DECK.read_text().split("\n", 1)
     library = Path(kit) / "sky130A/libs.tech/combined/sky130.lib.spice"
     return "\n".join([
@@ -41,27 +75,46 @@ def deck(netlist, process, temp, vdd, cload, kit):
         f".lib {library} {process}_mm",
         f".temp {temp}",
         f".param vdd={vdd} cload={cload}",
-        f".include {netlist}",
+        f".include {cell(netlist)}",
+        f".include {nodesets}",
         body,
     ])
 
 
-def simulate(folder, text):
+# NODESETS
+def nodesets(text):
+    """A .nodeset line for each node of the operating point that no source fixes."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        failures(line.strip())
+        found = NODE_LINE.fullmatch(line.strip())
+        if not found or found.group(1) in FIXED:
+            continue
+        value = number_of(found.group(2))
+        if value is None:
+            raise BenchError(f"unparsed operating point at line {number}: {line.strip()}")
+        lines.append(f".nodeset v({found.group(1)})={found.group(2)}")
+    if not any(line.startswith(".nodeset v(x1.") for line in lines):
+        raise BenchError(f"the operating point names no node of {CELL}")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, text, name="mismatch"):
     """Runs the deck in folder and returns what ngspice printed on stdout, where its notes do not cut in."""
     folder = Path(folder)
-    (folder / "mismatch.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
     # ngspice reads signoff's .spiceinit through SPICE_USERINIT_DIR. In its HSPICE mode each seed
     # draws the same sample as signoff's own sample of that seed, and plain ngspice draws others.
     try:
-        with open(folder / "mismatch.log", "w") as output, open(folder / "mismatch.err", "w") as notes:
-            done = subprocess.run(["ngspice", "-b", "mismatch.sp"], cwd=folder, stdout=output, stderr=notes,
+        with open(folder / f"{name}.log", "w") as output, open(folder / f"{name}.err", "w") as notes:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output, stderr=notes,
                                   stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise BenchError("ngspice is missing") from None
     if done.returncode != 0:
-        raise BenchError(f"ngspice ended with {done.returncode}, see {folder / 'mismatch.err'}")
-    failures(read(folder / "mismatch.err", empty=True))
-    return read(folder / "mismatch.log")
+        raise BenchError(f"ngspice ended with {done.returncode}, see {folder / f'{name}.err'}")
+    failures(read(folder / f"{name}.err", empty=True))
+    return read(folder / f"{name}.log")
 
 
 def read(path, empty=False):
@@ -180,13 +233,15 @@ def main(arguments):
     if arguments[:1] == ["--log"] and len(arguments) == 2:
         results = summarize(read(arguments[1]))
     elif not arguments:
-        names = ["SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD",
-                 "SIGNOFF_CLOAD", "PDK_ROOT"]
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_TEMP",
+                 "SIGNOFF_VDD", "SIGNOFF_CLOAD", "PDK_ROOT"]
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise BenchError("not set: " + " ".join(missing))
         environment = {name: os.environ[name] for name in names}
         folder = environment["SIGNOFF_DIR"]
+        start = simulate(folder, start_deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]), "start")
+        (Path(folder) / NODESETS).write_text(nodesets(start))
         text = deck(environment["SIGNOFF_NETLIST"], environment["SIGNOFF_PROCESS"], environment["SIGNOFF_TEMP"],
                     environment["SIGNOFF_VDD"], environment["SIGNOFF_CLOAD"], environment["PDK_ROOT"])
         samples = parse(simulate(folder, text))

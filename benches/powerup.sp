@@ -7,7 +7,8 @@ X1 vdd 0 in out ibn ibp buffer_50p
 CL out 0 {cload}
 .control
 set num_threads=1
-tran 20n 60u uic
+* Steps of up to 1 us change error_mv by less than 0.001 mV from steps of 20 ns.
+tran 20n 60u 0 1u uic
 * ERROR 50 US AFTER THE RAMP
 meas tran end_out find v(out) at=59.9u
 let error_mv = 1000*abs(end_out-0.7)

@@ -29,7 +29,10 @@ CL_UNBOOSTED out_unboosted 0 {cload}
 
 .control
 set num_threads=1
-tran 20n 220u
+* At the default trtol of 7 the boosted edges take steps too long for their slew, so trtol=1 sets the
+* steps of the edges and 200 ns caps those of the holds.
+option trtol=1
+tran 20n 220u 0 200n
 * EDGES OF THE BOOSTED CELL
 meas tran rise10_boosted when v(out_boosted)=0.34 rise=1 from=20u to=120u
 meas tran rise90_boosted when v(out_boosted)=1.46 rise=1 from=20u to=120u

@@ -15,11 +15,13 @@ BENCHES = sorted(p.relative_to(ROOT).as_posix() for p in (ROOT / "benches").glob
 LOAD_F = 50e-12
 
 
-def simulate(bench, corner="tt_27", netlist="--schematic"):
+def simulate(bench, out, corner="tt_27", netlist="--schematic"):
     """Figures of one bench at one corner on the schematic, or on the extracted netlist with netlist=None."""
+    # Each run writes into a folder of its own, since signoff sim empties its output folder first.
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"] + ([netlist] if netlist else [])
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    command += [netlist] if netlist else []
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     line = next((x for x in done.stdout.splitlines() if x.startswith(f"{bench} {corner}: ")), None)
@@ -52,8 +54,8 @@ def test_command_benches_run_their_script_on_the_cell():
 
 # STEP AGAINST ITS OWN LOAD CURRENT
 @pytest.fixture(scope="module")
-def step():
-    return simulate("step")
+def step(tmp_path_factory):
+    return simulate("step", tmp_path_factory.mktemp("step"))
 
 
 def test_slew_against_the_load_current_halfway(step):
@@ -69,31 +71,31 @@ def test_edges_are_in_their_order(step):
 
 
 # QUIESCENT CURRENT AGAINST THE EQUATIONS
-def test_quiescent_against_the_equations():
+def test_quiescent_against_the_equations(tmp_path):
     design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
     target = spec.load(ROOT / "specs/buffer_50p.toml")
     equation = equations.quiescent(devices.load(ROOT, "tt_27"), design, target)
-    bench = simulate("quiescent")["iq_ua"]
+    bench = simulate("quiescent", tmp_path)["iq_ua"]
     print(f"quiescent at tt_27: equation {equation:.3f} uA, bench {bench:.3f} uA")
     assert equation == pytest.approx(bench, rel=0.10)
 
 
 # FOLLOWER ERROR AGAINST THE EQUATIONS
-def test_follower_error_against_the_single_pair_equation():
+def test_follower_error_against_the_single_pair_equation(tmp_path):
     # On the extracted netlist at sf_85, the bench's worst corner. The largest error of the sweep
     # lies at one end of the input range, where one pair conducts alone.
     design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
     target = spec.load(ROOT / "specs/buffer_50p.toml")
     table = devices.load(ROOT, "sf_85")
     ends = [equations.single_pair_error(table, design, target, vin) * 1e3 for vin in (0.15, 1.65)]
-    bench = simulate("follower", "sf_85", None)["error_mv"]
+    bench = simulate("follower", tmp_path, "sf_85", None)["error_mv"]
     print(f"follower error at sf_85: equation {ends[0]:.3f} mV at 0.15 V and {ends[1]:.3f} mV at 1.65 V, "
           f"bench {bench:.3f} mV")
     assert max(abs(x) for x in ends) == pytest.approx(bench, rel=0.25)
 
 
 # SUPPLY REJECTION AGAINST A HAND ESTIMATE
-def test_supply_rejection_against_a_hand_estimate():
+def test_supply_rejection_against_a_hand_estimate(tmp_path):
     # The loop holds MP's gate, so ripple on VDD drives gm_MP v_dd into OUT, whose closed-loop
     # impedance at 10 kHz is 1 / (gm_MP + gm_MN) over |1 + T|, with T = f_ugf / j f.
     design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
@@ -103,24 +105,26 @@ def test_supply_rejection_against_a_hand_estimate():
     amps = at.currents["MN"]
     gm_n = equations.point(table, design.device("MN"), amps, 0.9).gm_id * amps
     gm_p = equations.point(table, design.device("MP"), amps, target.vdd_v - 0.9).gm_id * amps
-    done = subprocess.run(["signoff", "sim", CONFIG, "loopgain", "--corner", "tt_27", "--at", "vin=0.9"],
+    done = subprocess.run(["signoff", "sim", CONFIG, "loopgain", "--corner", "tt_27", "--at", "vin=0.9",
+                           "--out", str(tmp_path / "loopgain")],
                           cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     found = re.search(r"^loopgain tt_27 vin=0\.9: pm_deg=\S+, ugf_hz=(\S+)$", done.stdout, re.M)
     assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
     ugf = float(found.group(1))
     hand = 20 * math.log10((gm_p + gm_n) / gm_p * math.hypot(1, ugf / 10e3))
-    bench = simulate("psrr", "tt_27", None)["psrr_10k_db"]
+    bench = simulate("psrr", tmp_path / "psrr", "tt_27", None)["psrr_10k_db"]
     print(f"psrr at tt_27: hand {hand:.1f} dB from gm_MP share {gm_p / (gm_p + gm_n):.3f} and "
           f"crossover {ugf:.4g} Hz, bench {bench:.1f} dB")
     assert hand == pytest.approx(bench, abs=3)
 
 
 # OFFSET AGAINST THE EQUATIONS
-def test_offset_sigma_against_the_equations():
+def test_offset_sigma_against_the_equations(tmp_path):
     # On the extracted netlist, which the offset row judges, so the layout must be built first.
     # signoff sim prints the sigma of its 40 samples, and the equations give the Pelgrom estimate.
     done = subprocess.run(["signoff", "sim", CONFIG, "offset", "--corner", "tt_27", "--samples", "40",
-                           "--at", "vin=0.2"], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+                           "--at", "vin=0.2", "--out", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     # signoff sim ends with 1 when a row is missed, and the offset row is, at 0.2 V.
     assert done.returncode in (0, 1), done.stdout[-2000:] + done.stderr[-2000:]
     found = re.search(r"^offset tt_27 vin=0\.2 mismatch: vos_mv=\S+\(sigma (\S+)\)$", done.stdout, re.M)
@@ -144,7 +148,8 @@ def test_a_step_that_does_not_settle_voids_only_the_settling_rows(tmp_path):
     assert configuration.count('deck = "benches/step.sp"') == 1
     path = tmp_path / "step_unsettled.toml"
     path.write_text(configuration.replace('deck = "benches/step.sp"', f'deck = "{tmp_path / "step.sp"}"'))
-    command = ["signoff", "sim", str(path), "step", "--corner", "tt_27", "--samples", "0", "--schematic"]
+    command = ["signoff", "sim", str(path), "step", "--corner", "tt_27", "--samples", "0", "--schematic", "--out",
+               str(tmp_path / "out")]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     rows = dict(re.findall(r"^row (\w+), (.*)$", done.stdout, re.M))

@@ -42,24 +42,36 @@ def table(corner):
 
 
 # SIMULATIONS
-def _operating_point(job):
-    corner, vin = job
-    process, temp = CORNERS[corner]
-    command = ["tests/cases/run", DECK, process, str(temp), f"NETLIST={NETLIST}", "CELL=buffer_50p",
-               f"VIN={vin:g}", "SCALE=1"]
+# One ngspice process a corner runs the four levels, so that the models load once a corner.
+LEVELS_DECK = "tests/cases/equations/operating_points.sp"
+
+
+def figures_of(command):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
         pytest.fail(f"{' '.join(command)} failed:\n{done.stderr[-2000:]}")
-    return job, {m.group(1): float(m.group(2)) for m in map(LINE.match, done.stdout.splitlines()) if m}
+    return {m.group(1): float(m.group(2)) for m in map(LINE.match, done.stdout.splitlines()) if m}
+
+
+def _operating_points(corner):
+    process, temp = CORNERS[corner]
+    places = ("FIRST", "SECOND", "THIRD", "FOURTH")
+    found = figures_of(["tests/cases/run", LEVELS_DECK, process, str(temp), f"NETLIST={NETLIST}", "CELL=buffer_50p",
+                        *(f"{place}={vin:g}" for place, vin in zip(places, LEVELS))])
+    by_level = {}
+    for index, vin in enumerate(LEVELS, start=1):
+        suffix = f"_{index}"
+        by_level[corner, vin] = {name[:-len(suffix)]: value for name, value in found.items() if name.endswith(suffix)}
+    return by_level
 
 
 @pytest.fixture(scope="module")
 def simulated():
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
-    jobs = [(corner, vin) for corner in CORNERS for vin in LEVELS]
-    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
-        return dict(pool.map(_operating_point, jobs))
+    # Under taskset the process may use fewer cores than os.cpu_count() gives.
+    with ThreadPoolExecutor(min(len(CORNERS), len(os.sched_getaffinity(0)))) as pool:
+        return {key: values for found in pool.map(_operating_points, CORNERS) for key, values in found.items()}
 
 
 @pytest.fixture(scope="module")
@@ -271,22 +283,16 @@ def test_comparator_thresholds(design, target, table):
 
 
 # OFFSET
+# Seeds 1 to 24 at tt_27, drawn in turn in one ngspice process.
 SEEDS = range(1, 25)
-MISMATCH_DECK = "tests/cases/topology/mismatch.sp"
-
-
-def _sample(seed):
-    command = ["tests/cases/run", MISMATCH_DECK, "tt", "27", f"NETLIST={NETLIST}", "CELL=buffer_50p", f"SEED={seed}"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if done.returncode != 0:
-        pytest.fail(f"{' '.join(command)} failed:\n{done.stderr[-2000:]}")
-    return {m.group(1): float(m.group(2)) for m in map(LINE.match, done.stdout.splitlines()) if m}
+SAMPLES_DECK = "tests/cases/equations/offset_samples.sp"
 
 
 @pytest.fixture(scope="module")
 def samples():
-    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
-        return list(pool.map(_sample, SEEDS))
+    found = figures_of(["tests/cases/run", SAMPLES_DECK, "tt", "27", f"NETLIST={NETLIST}", "CELL=buffer_50p"])
+    figures = ("err_020_mv", "err_090_mv", "err_160_mv")
+    return [{figure: found[f"{figure}_{seed}"] for figure in figures} for seed in SEEDS]
 
 
 def test_offset_sigma_against_monte_carlo(design, target, samples):

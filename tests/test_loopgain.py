@@ -1,9 +1,11 @@
+import hashlib
 import importlib.util
 import math
 import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -368,17 +370,42 @@ def test_hand_margin_of_known_dampings():
     assert hand_margin(0.30) < hand_margin(0.05)
 
 
+# The probe's figures come from a whole run, since signoff runs the bench at these points anyway.
+FIXTURE = ROOT / "tests/fixtures/loopgain"
+# Inputs of the run that bear on the probe's figures, by their record in the fixture's tree.toml.
+RECORDED = ("benches/loopgain.py", "benches/loopgain.sp", "designs/buffer_50p/sizing.toml", CONFIG,
+            "signoff/buffer_50p.limits.toml")
+# The run's header names the kit by its path on the machine of the run.
+RUN_KIT = "/opt/pdk/"
+
+
+def fixture_is_current(root=ROOT):
+    record = tomllib.loads((FIXTURE / "tree.toml").read_text())
+    stale = [name for name in RECORDED
+             if hashlib.sha256((root / name).read_bytes()).hexdigest() != record["inputs"][name]]
+    assert not stale, f"{', '.join(stale)} changed since the run of {FIXTURE}, copy its files from a new whole run"
+
+
 def bench_at(corner, vin):
     """pm_deg, ugf_hz and the run folder of the loopgain bench at one corner and input level."""
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    done = subprocess.run(["signoff", "sim", CONFIG, "loopgain", "--corner", corner, "--at", f"vin={vin:g}"],
-                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    found = re.search(rf"^loopgain {corner} vin={vin:g}: pm_deg=(\S+), ugf_hz=(\S+)$", done.stdout, re.M)
-    assert found, done.stdout[-2000:]
-    folder = ROOT / f"build/signoff/buffer_50p.sim.loopgain/spec/loopgain/{corner}_vin_{vin:g}"
-    return float(found.group(1)), float(found.group(2)), folder
+    fixture_is_current()
+    folder = FIXTURE / f"{corner}_vin_{vin:g}"
+    log = (folder / "command.txt").read_text()
+    found = [re.findall(rf"^{name} = (\S+)$", log, re.M) for name in ("pm_deg", "ugf_hz")]
+    assert [len(values) for values in found] == [1, 1], log
+    return float(found[0][0]), float(found[1][0]), folder
+
+
+@pytest.mark.parametrize("name", RECORDED)
+def test_a_fixture_older_than_an_input_fails(tmp_path, name):
+    for each in RECORDED:
+        (tmp_path / each).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / each, tmp_path / each)
+    fixture_is_current(tmp_path)
+    with (tmp_path / name).open("a") as handle:
+        handle.write("\n")
+    with pytest.raises(AssertionError, match=f"{name} changed since the run"):
+        fixture_is_current(tmp_path)
 
 
 def equation_loop(corner, vin):
@@ -387,11 +414,24 @@ def equation_loop(corner, vin):
     return equations.loop(devices.load(ROOT, corner), design, target, vin)
 
 
-def test_probe_against_closed_loop_and_overshoot():
+def test_probe_against_closed_loop_and_overshoot(tmp_path):
     # Review R4 names IN = 0.2 V at fs_m40, where the starved half leaves the least output current.
     if not shutil.which("ngspice"):
         pytest.fail("ngspice not found")
-    probe_pm, probe_ugf, folder = bench_at("fs_m40", 0.2)
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    probe_pm, probe_ugf, run = bench_at("fs_m40", 0.2)
+    # SECOND METHODS ON A FRESH EXTRACTION
+    # The extracted netlist is not committed. The layout of the run and the built one come from the same
+    # sizing, which fixture_is_current checks, and differ only in the netlist's title line.
+    folder = tmp_path
+    header = (run / "header.spice").read_text()
+    assert RUN_KIT in header
+    (folder / "header.spice").write_text(header.replace(RUN_KIT, os.environ["PDK_ROOT"].rstrip("/") + "/"))
+    done = subprocess.run(["signoff", "extract", CONFIG, "-j", "1", "--out", str(folder / "extract"), "--to",
+                           str(folder / "extracted")], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    shutil.copy(folder / "extracted/buffer_50p.spice", folder / "cells.spice")
     for deck in ("closed_loop.sp", "small_step.sp"):
         shutil.copy(CASES / deck, folder / deck)
     closed = subprocess.run(["ngspice", "-b", "closed_loop.sp"], cwd=folder, capture_output=True, text=True)

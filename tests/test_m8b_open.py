@@ -53,7 +53,8 @@ def figures(patched):
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
     jobs = [("patched", patched, corner) for corner in CORNERS] + [("clean", NETLIST, CLEAN_CORNER)]
-    with ThreadPoolExecutor(3) as pool:
+    # Under taskset the process may use fewer cores than os.cpu_count() gives.
+    with ThreadPoolExecutor(min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
         found = dict(pool.map(run_case, jobs))
     for (label, corner), values in found.items():
         below = "below" if values["slew_fall"] < SLEW_MIN else "not below"

@@ -1,5 +1,5 @@
 * Loop gain of the buffer from its closed-loop response H, as H/(1 - H), with IN at {vin}
-* Run in the folder of a signoff sim run of the loopgain bench, which holds header.spice and cells.spice.
+* Run in a folder that holds header.spice and cells.spice of a run of the loopgain bench.
 * A unity-gain loop gives H = T/(1 + T) when the pairs answer only to IN - OUT, so this reads
 * the loop gain without opening the cell.
 .include header.spice

@@ -6,11 +6,11 @@ This note describes the benches of the specification, which `signoff run signoff
 
 | bench | deck | prints |
 |---|---|---|
-| quiescent | benches/quiescent.sp | iq_ua, the largest total supply current over a DC sweep of IN from 0.15 to 1.65 V in 50 mV steps, with the load in place |
+| quiescent | benches/quiescent.sp | iq_ua, the largest total supply current while IN ramps from 0.15 to 1.65 V in 100 ms, with the load in place |
 | step | benches/step.sp | slew_rise and slew_fall (10 to 90 % of the 1.4 V swing), settle_rise and settle_fall (to within 0.2 % of the step), boost_rise and boost_fall, final_error_mv, and the load current halfway up and down each edge |
 | smallstep | benches/smallstep.sp | slew_rise of the 0.2 to 0.4 V step and slew_fall of the 1.6 to 1.0 V step, 10 to 90 % |
 | powerup | benches/powerup.sp | error_mv, the magnitude of OUT - IN 50 us after VDD ramps up in 10 us with IN at 0.7 V and every node at 0 V |
-| follower | benches/follower.sp | error_mv, the largest magnitude of OUT - IN over a DC sweep from 0.15 to 1.65 V in 50 mV steps |
+| follower | benches/follower.sp | error_mv, the largest magnitude of OUT - IN while IN ramps from 0.15 to 1.65 V in 100 ms and back |
 | range | benches/range.sp | vout_min_v and vout_max_v with IN at 0 V and at 1.8 V |
 | psrr | benches/psrr.sp | psrr_10k_db, the rejection of a small AC signal on VDD at 10 kHz with IN at 0.9 V |
 | offset | benches/offset.sp | vos_mv, OUT - IN at the operating point in unity gain with IN at {vin}, one mismatch sample a run |
@@ -39,7 +39,7 @@ The loop closes inside the cell, from OUT to the gates of the input pairs M2a an
 - It reads OUT and IN from the deck's operating point and fails when they are more than 50 mV apart. That is ten times the 5 mV follower error and far short of the 0.2 V to a rail where an open loop leaves OUT.
 - It fails on a value in the AC data that is not finite, on a loop whose phase at 0.01 Hz lies more than 45 deg from 0, and on a margin outside -180 to 180 deg. A loop of the wrong sense starts at 180 deg. In a run of the whole row through `signoff sim signoff/buffer_50p.toml loopgain --at vin=0.2,0.65,0.7,1.0,1.6` on the working tree over e58e086, the 75 runs started within 1.2 deg of 0 and held OUT within 2.06 mV of IN, with margins from 45.67 to 74.01 deg.
 
-We read the phase margin a second way in tests/test_loopgain.py, at IN = 0.2 V and fs_m40, where the starved half leaves the least output current (review R4). In the folder of that `signoff sim` run, on the same models and extracted netlist, tests/cases/loopgain/closed_loop.sp takes the closed-loop response H of the unopened cell and forms H / (1 - H), and tests/cases/loopgain/small_step.sp takes the overshoot of a 2 mV step, which a two-pole loop turns into a margin.
+We read the phase margin a second way in tests/test_loopgain.py, at IN = 0.2 V and fs_m40, where the starved half leaves the least output current (review R4). The probe's figures there come from a whole run, copied into tests/fixtures/loopgain, since signoff runs the bench at that point anyway. On that run's models and a fresh extraction of the built layout, tests/cases/loopgain/closed_loop.sp takes the closed-loop response H of the unopened cell and forms H / (1 - H), and tests/cases/loopgain/small_step.sp takes the overshoot of a 2 mV step, which a two-pole loop turns into a margin.
 
 The figures are from `pytest -s tests/test_loopgain.py` on the working tree of 082930f.
 
@@ -49,17 +49,29 @@ The figures are from `pytest -s tests/test_loopgain.py` on the working tree of 0
 | closed loop, H / (1 - H) | 73.92 deg | 64.35 kHz |
 | overshoot of 0.045 % through a two-pole loop | 74.3 deg | |
 
-The test asserts the closed-loop margin within 2 degrees and its crossover within 5 %, and the overshoot's margin within 8 degrees. At the worst point of the row, 0.65 V and sf_m40, the same decks run outside the test on the working tree of 082930f gave 45.67 degrees from the probe, 45.54 from the closed loop and 45.2 from an overshoot of 23.1 %.
+The small-step deck now steps at 10 us and ends at 60 us with steps of 50 ns, and in a run of the test on the working tree on top of 84d7b33 gave an overshoot of 0.050 % where the longer deck gave 0.045 %. The test asserts the closed-loop margin within 2 degrees and its crossover within 5 %, and the overshoot's margin within 8 degrees. At the worst point of the row, 0.65 V and sf_m40, the same decks run outside the test on the working tree of 082930f gave 45.67 degrees from the probe, 45.54 from the closed loop and 45.2 from an overshoot of 23.1 %.
 
 ## The mismatch bench
 
 signoff draws mismatch only at the typical corner, so the rows iq_mismatch_every_corner, offset_low_every_corner and offset_high_every_corner come from a command bench (review R12). benches/mismatch.py writes a deck from benches/mismatch.sp that reads the kit's mismatch section of the corner (tt_mm, ss_mm, ff_mm, sf_mm or fs_mm) in place of signoff's header, with the corner's temperature and the extracted cell. The circuit is that of the quiescent and offset benches. One ngspice process runs seeds 1 to 40, and each `setseed` and `reset` draws the kit's mismatch parameters anew.
 
-- Each sample sweeps IN over 0.2, 0.9 and 1.6 V, which gives the offset OUT - IN at the three levels, and adds an operating point at 1.65 V, where the current is largest when cold.
+- A first ngspice process solves the nominal operating point with IN at 0.2 V under signoff's header, and the script writes it as nodesets. Each sample's operating point at 0.2 V then converges directly, where it stepped gmin before.
+- A transient then ramps IN to 0.9 V in 50 us, to 1.6 V and to 1.65 V, with holds of 150 us. The offset OUT - IN and the supply current are read at 0.2 V from the operating point and at the end of each hold. The current at 1.65 V is added because the current is largest there when cold.
 - The script prints iq_ua, the largest current of the 40 samples, and vos_low_mv and vos_high_mv, the least mean - 3 sigma and the greatest mean + 3 sigma over the three levels. Sigma is the sample standard deviation, as in signoff's 3sigma statistic.
-- It ends with 1 and one line on stderr when ngspice is missing or fails, when a sample lacks a value, when a line does not parse, or when the 40 values of any figure are not all different.
+- It ends with 1 and one line on stderr when ngspice is missing or fails, when the operating point has a line that does not parse or no node of the cell, when a sample lacks a value, when a line does not parse, or when the 40 values of any figure are not all different.
 
-In runs of the deck on the working tree of 082930f, in signoff's HSPICE mode, every point of a DC sweep fell back to gmin stepping and took 0.5 to 0.7 s, so the quiescent bench's 50 mV sweep would take 12 to 13 minutes a corner. The four points cost about 2 minutes a corner instead. The bench therefore reads the current at four input levels and not over the quiescent bench's sweep, and the row's words say so. The sweep over the range in every sample waits for a sweep that converges without gmin stepping. ngspice reads signoff's .spiceinit, so each seed draws the same sample as signoff's own sample of that seed. In the whole run below, the bench's offsets at tt_m40 and 0.2 V give -12.83 and 11.14 mV, which signoff's own offset row gives too.
+ngspice reads signoff's .spiceinit, so each seed draws the same sample as signoff's own sample of that seed. The bench reads four levels of the input and not the quiescent bench's range, as the row's words say. A ramp over the whole range in each sample would now cost about a second a sample and is not built.
+
+Before the change each sample solved three points of a DC sweep and an operating point, each from a cold start with gmin stepping. `signoff sim` runs of the new bench on the working tree on top of 84d7b33 at four corners, against the whole run at 604467f, gave these figures.
+
+| corner | vos_low_mv before and after | vos_high_mv before and after | iq_ua before and after | largest change of one sample's offset |
+|---|---|---|---|---|
+| tt_m40 | -12.8269, -12.8275 | 11.1369, 11.1373 | 6.6745, 6.6748 | 0.009 mV |
+| ss_m40 | -12.6699, -12.6705 | 11.3218, 11.3222 | 6.4427, 6.4430 | 0.009 mV |
+| ff_m40 | -12.9847, -12.9852 | 10.9503, 10.9507 | 6.9441, 6.9444 | 0.008 mV |
+| fs_85 | -13.0120, -13.0156 | 10.5636, 10.5681 | 6.6255, 6.6256 | 0.050 mV |
+
+The largest change at fs_85 lies at 0.2 V, where both benches read an operating point, so it is the spread of two converged solutions from different starts. The same spread showed between two DC runs of the old deck that started from different points, up to 0.05 mV at 0.9 V. A whole run took 49 to 68 s a corner, against about 140 s before.
 
 ## The slewgain bench
 
@@ -85,7 +97,27 @@ With the drains open, slew_fall falls below 2 V/us at both corners, so the slew 
 
 ## The solver
 
-signoff runs ngspice in its HSPICE mode. In that mode the DC sweep of the extracted netlist falls back to gmin stepping at nearly every point, and KLU gets through such a sweep faster than the default solver. The configuration sets `options = "klu"` under [spice]. `signoff sim signoff/buffer_50p.toml step --corner tt_27` on the configuration of a311d47 then took 22 s.
+signoff runs ngspice in its HSPICE mode, and the configuration sets `options = "klu"` under [spice].
+
+In that mode ngspice solves every point of a DC sweep as a new operating point from the devices' start values, and not from the point before. We found this in ngspice's DC transfer-curve source, read through the search tool in a public copy that may differ from the installed version, and the runs agree with it.
+
+- On the extracted netlist at tt_27, the quiescent bench's 31-point sweep fell back to gmin stepping at every point and took 23.6 s. The same deck without the HSPICE mode took 2.5 s, with gmin stepping at the first point only.
+- A sweep of 0.1 mV from a converged point still fell back to gmin stepping, and neither 1000 iterations a point, gmin, rshunt, abstol, vntol nor reltol changed that.
+- The schematic behaves the same. With OUT held by a source the sweep converged directly, and with the loop closed through the NMOS pair alone 24 of 31 points stepped gmin. The cold start of the whole loop is what fails.
+
+The quiescent and follower benches therefore ramp IN slowly in a transient, which carries each point over from the one before, and the mismatch bench starts each sample from nodesets. In `signoff sim` runs on the working tree on top of 84d7b33, with `--samples 0`, against the whole run at 604467f, the figures moved as follows.
+
+| bench | corner | DC sweep | ramp | CPU a run |
+|---|---|---|---|---|
+| quiescent, iq_ua | tt_27 | 6.0949 uA | 6.0959 uA | 23.6 s before, about 2 s after |
+| quiescent, iq_ua | ss_m40 | 5.9254 uA | 5.9297 uA | |
+| quiescent, iq_ua | ff_m40 | 6.3523 uA | 6.3531 uA | |
+| follower, error_mv | sf_85 | 2.396 mV | 2.444 mV | 22 s before, about 2 s after |
+| follower, error_mv | tt_27 | 1.910 mV | 1.956 mV | |
+| follower, error_mv | fs_85 | 1.876 mV | 1.903 mV | |
+
+- At 15 mV/ms the load draws 0.75 nA from VDD, which the quiescent figure keeps. The ramp read 0.01 to 0.07 % above the sweep at the three corners, well within the 0.5 % that the change was held to.
+- OUT lags IN by about 40 uV. The follower's ramp runs up and back, so the lag adds to an error of either sign, and the figure reads up to 0.05 mV high.
 
 ## Results
 

@@ -38,7 +38,7 @@ The comparators' holding ratios at rest differ from their W/L ratios, because th
 
 ## Against simulation
 
-`pytest -s tests/test_equations.py` compares each figure at tt_27 and ff_85 with tests/cases/topology/operating_point.sp on designs/buffer_50p at IN = 1.2, 0.4, 1.65 and 0.15 V, and with study/design/buffer_50p/results.md. Its run at 7dcf224 printed these figures.
+`pytest -s tests/test_equations.py` compares each figure at tt_27 and ff_85 with tests/cases/equations/operating_points.sp on designs/buffer_50p at IN = 1.2, 0.4, 1.65 and 0.15 V in one ngspice process, and with study/design/buffer_50p/results.md. Its run at 7dcf224, when each level was a run of tests/cases/topology/operating_point.sp of its own, printed these figures. The one-process deck gave the same operating points to all six printed digits in a run on the working tree on top of 84d7b33.
 
 | figure | corner | equation | simulation |
 |---|---|---|---|
@@ -68,7 +68,7 @@ The comparators' holding ratios at rest differ from their W/L ratios, because th
 | pfet copy of L = 0.15 um at 1.35 V from a 100 nA diode | ff_85 | 1022 nA | 1022 nA |
 | output rest current with MN, MCN, MRC and MRN at L = 0.15 um | ff_85 | 8.01 uA | 8.07 uA |
 
-The k of the simulation is the boost devices' current over M4's at rest. The test asserts that the equation's bound lies above it and below 0.01. The supply current of the simulation is the largest over the follower sweep. The offset sigma of the simulation is that of tests/cases/topology/mismatch.sp with seeds 1 to 24 at tt_27, and the equation takes vth0 alone. The short copy comes from tests/cases/models/short_copy.sp, where a plain W/L ratio would give 100 nA, 4.4 and 10.2 times too little (review R1). The variant with short output devices is the design with those four devices at w = 4 um and L = 0.15 um.
+The k of the simulation is the boost devices' current over M4's at rest. The test asserts that the equation's bound lies above it and below 0.01. The supply current of the simulation is the largest over the follower sweep. The offset sigma of the simulation is that of seeds 1 to 24 at tt_27, which tests/cases/equations/offset_samples.sp now draws in one ngspice process with `setseed` and `reset`. It gave 3.386, 2.217 and 2.494 mV on the working tree on top of 84d7b33, where the runs of tests/cases/topology/mismatch.sp, one a seed, gave the figures in the table. The equation takes vth0 alone. The short copy comes from tests/cases/models/short_copy.sp, where a plain W/L ratio would give 100 nA, 4.4 and 10.2 times too little (review R1). The variant with short output devices is the design with those four devices at w = 4 um and L = 0.15 um.
 
 ## Loop and follower error against the extracted benches
 
