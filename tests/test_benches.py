@@ -1,7 +1,11 @@
+import csv
+import hashlib
+import json
 import math
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -13,6 +17,25 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/buffer_50p.toml"
 BENCHES = sorted(p.relative_to(ROOT).as_posix() for p in (ROOT / "benches").glob("*.sp"))
 LOAD_F = 50e-12
+# Figures of a whole run, for the checks of benches that signoff runs anyway (tests/fixtures/benches).
+RUN = ROOT / "tests/fixtures/benches"
+
+
+def recorded(names, folder=RUN, root=ROOT):
+    """Fails unless each input has the digest that the run's report or tree record holds for it."""
+    inputs = json.loads((folder / "inputs.json").read_text())
+    inputs |= tomllib.loads((folder / "tree.toml").read_text())["inputs"]
+    stale = [name for name in names
+             if name not in inputs or hashlib.sha256((root / name).read_bytes()).hexdigest() != inputs[name]]
+    assert not stale, f"{', '.join(stale)} changed since the run of {folder}, copy its files from a new whole run"
+
+
+def run_value(row, where, folder=RUN):
+    """The value of one row at one place in the run's values.csv, which must hold it once."""
+    with (folder / "values.csv").open() as handle:
+        found = [float(line["value"]) for line in csv.DictReader(handle) if (line["row"], line["where"]) == (row, where)]
+    assert len(found) == 1, f"{row} at {where} is in {folder / 'values.csv'} {len(found)} times"
+    return found[0]
 
 
 def simulate(bench, out, corner="tt_27", netlist="--schematic"):
@@ -81,14 +104,15 @@ def test_quiescent_against_the_equations(tmp_path):
 
 
 # FOLLOWER ERROR AGAINST THE EQUATIONS
-def test_follower_error_against_the_single_pair_equation(tmp_path):
+def test_follower_error_against_the_single_pair_equation():
     # On the extracted netlist at sf_85, the bench's worst corner. The largest error of the sweep
     # lies at one end of the input range, where one pair conducts alone.
     design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
     target = spec.load(ROOT / "specs/buffer_50p.toml")
     table = devices.load(ROOT, "sf_85")
     ends = [equations.single_pair_error(table, design, target, vin) * 1e3 for vin in (0.15, 1.65)]
-    bench = simulate("follower", tmp_path, "sf_85", None)["error_mv"]
+    recorded(["benches/follower.sp", "designs/buffer_50p/sizing.toml", CONFIG])
+    bench = run_value("follower_error", "sf_85")
     print(f"follower error at sf_85: equation {ends[0]:.3f} mV at 0.15 V and {ends[1]:.3f} mV at 1.65 V, "
           f"bench {bench:.3f} mV")
     assert max(abs(x) for x in ends) == pytest.approx(bench, rel=0.25)
@@ -105,31 +129,31 @@ def test_supply_rejection_against_a_hand_estimate(tmp_path):
     amps = at.currents["MN"]
     gm_n = equations.point(table, design.device("MN"), amps, 0.9).gm_id * amps
     gm_p = equations.point(table, design.device("MP"), amps, target.vdd_v - 0.9).gm_id * amps
-    done = subprocess.run(["signoff", "sim", CONFIG, "loopgain", "--corner", "tt_27", "--at", "vin=0.9",
+    # signoff runs the loopgain bench at other input levels, so its crossover at 0.9 V is simulated here.
+    done = subprocess.run(["signoff", "sim", CONFIG, "loopgain", "--corner", "tt_27", "--at", "vin=0.9", "-j", "1",
                            "--out", str(tmp_path / "loopgain")],
                           cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     found = re.search(r"^loopgain tt_27 vin=0\.9: pm_deg=\S+, ugf_hz=(\S+)$", done.stdout, re.M)
     assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
     ugf = float(found.group(1))
+    recorded(["benches/psrr.sp", "designs/buffer_50p/sizing.toml", CONFIG])
     hand = 20 * math.log10((gm_p + gm_n) / gm_p * math.hypot(1, ugf / 10e3))
-    bench = simulate("psrr", tmp_path / "psrr", "tt_27", None)["psrr_10k_db"]
+    bench = run_value("psrr", "tt_27")
     print(f"psrr at tt_27: hand {hand:.1f} dB from gm_MP share {gm_p / (gm_p + gm_n):.3f} and "
           f"crossover {ugf:.4g} Hz, bench {bench:.1f} dB")
     assert hand == pytest.approx(bench, abs=3)
 
 
 # OFFSET AGAINST THE EQUATIONS
-def test_offset_sigma_against_the_equations(tmp_path):
-    # On the extracted netlist, which the offset row judges, so the layout must be built first.
-    # signoff sim prints the sigma of its 40 samples, and the equations give the Pelgrom estimate.
-    done = subprocess.run(["signoff", "sim", CONFIG, "offset", "--corner", "tt_27", "--samples", "40",
-                           "--at", "vin=0.2", "--out", str(tmp_path)],
-                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    # signoff sim ends with 1 when a row is missed, and the offset row is, at 0.2 V.
-    assert done.returncode in (0, 1), done.stdout[-2000:] + done.stderr[-2000:]
-    found = re.search(r"^offset tt_27 vin=0\.2 mismatch: vos_mv=\S+\(sigma (\S+)\)$", done.stdout, re.M)
-    assert found, done.stdout[-2000:]
-    bench = float(found.group(1)) * 1e-3
+def test_offset_sigma_against_the_equations():
+    # On the extracted netlist at tt_27, from the mismatch bench's 40 samples in the whole run. Its seeds
+    # draw the samples that signoff's offset bench draws, and the equations give the Pelgrom estimate.
+    recorded(["benches/mismatch.py", "benches/mismatch.sp", "designs/buffer_50p/sizing.toml", CONFIG])
+    sys.path.insert(0, str(ROOT / "benches"))
+    import mismatch
+    samples = mismatch.parse((ROOT / "tests/fixtures/mismatch/tt_27.txt").read_text())
+    mismatch.check(samples)
+    bench = mismatch.statistics_of(samples)["vos_0v2_mv"][1] * 1e-3
     design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
     target = spec.load(ROOT / "specs/buffer_50p.toml")
     equation = equations.offset_sigma(devices.load(ROOT, "tt_27"), design, target, 0.2,
@@ -163,3 +187,28 @@ def test_the_settling_figures_of_a_step_that_settles(step):
     # The schematic settles within the 30 us holds at tt_27.
     assert 0 < step["settle_rise"] < 30
     assert 0 < step["settle_fall"] < 30
+
+
+# THE RUN'S FIXTURE
+def test_an_input_changed_since_the_run_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/follower.sp").write_text((ROOT / "benches/follower.sp").read_text() + "\n")
+    recorded(["benches/follower.sp"])
+    with pytest.raises(AssertionError, match="benches/follower.sp changed since the run"):
+        recorded(["benches/follower.sp"], root=tmp_path)
+
+
+def test_an_input_that_the_run_did_not_record_fails():
+    with pytest.raises(AssertionError, match="benches/unrecorded.sp changed since the run"):
+        recorded(["benches/unrecorded.sp"])
+
+
+@pytest.mark.parametrize("lines, error", [
+    (["follower_error,sf_85,2.44,mV,layout", "follower_error,sf_85,2.45,mV,layout"], "2 times"),
+    (["follower_error,sf_27,2.44,mV,layout"], "0 times"),
+    (["follower_error,sf_85,fast,mV,layout"], "fast"),
+])
+def test_a_row_not_once_in_the_run_fails(tmp_path, lines, error):
+    (tmp_path / "values.csv").write_text("\n".join(["row,where,value,unit,netlist", *lines]) + "\n")
+    with pytest.raises((AssertionError, ValueError), match=error):
+        run_value("follower_error", "sf_85", tmp_path)

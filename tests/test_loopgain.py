@@ -375,8 +375,8 @@ FIXTURE = ROOT / "tests/fixtures/loopgain"
 # Inputs of the run that bear on the probe's figures, by their record in the fixture's tree.toml.
 RECORDED = ("benches/loopgain.py", "benches/loopgain.sp", "designs/buffer_50p/sizing.toml", CONFIG,
             "signoff/buffer_50p.limits.toml")
-# The run's header names the kit by its path on the machine of the run.
-RUN_KIT = "/opt/pdk/"
+# The fixture's header names the kit by a placeholder in place of the run's PDK_ROOT.
+RUN_KIT = "@PDK_ROOT@/"
 
 
 def fixture_is_current(root=ROOT):

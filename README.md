@@ -12,11 +12,13 @@ Build buffer_50p from its committed sizing and sign it off:
 make views signoff
 ```
 
-Run the tests. They build every view from source, run pytest, run `signoff run` on each design and print signoff/pending:
+Run the tests. They build every view from source, run pytest beside `signoff run` on each design, and print pytest's output and signoff/pending:
 
 ```
 make test
 ```
+
+The signoff runs of the designs run at the same time, one make target each. pytest holds its output in build/pytest.log until the runs end, and `make test` fails when either fails.
 
 `.ci/run` installs make and patch from Debian's packages, checks that python3, ngspice, magic, netgen, klayout, signoff and patch are on PATH and that PDK_ROOT holds sky130A, and runs `make test`, whose `make setup` installs the Python packages into .venv. It passes while `signoff run` ends in SIGNOFF OPEN, which is not signed off. Only SIGNOFF PASS signs a design off.
 
@@ -49,6 +51,7 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | doc/ | the note on the hand sizing and the project's table of the design review |
 | study/topology/NAME.toml | a candidate of the topology study, with its subcircuit NAME.spice written by `tahsize netlist` |
 | study/topology/results.md | the worst figure of each candidate over the corners, written by `tahsize study` |
+| tests/fixtures/ | files copied from whole runs and elsewhere that the tests read, each folder with a README naming its run |
 | tests/cases/run | runs one case deck at one corner and fails unless it prints every figure that the deck expects |
 | tests/cases/topology/ | schematic case decks of the topology study |
 | tests/cases/schematic/ | schematic case decks of buffer_50p, first written for the hand sizing of the first slice |
@@ -62,3 +65,32 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | data/devices/CORNER.csv | the kit's nfet and pfet at one corner, with VGS, gm/Id, gds/Id, Vth and n on a grid of drain current over W/L, written by `tahsize devices` (`make devices`) |
 
 The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction. `make mc SAMPLES=400` runs the offset and quiescent benches with 400 mismatch samples, outside CI. After a whole run of `make signoff`, `.venv/bin/tahsize datasheet buffer_50p` writes the datasheet from it. A run started by hand with `signoff run` leaves no record of the tree, and the datasheet refuses it.
+
+## CPU time
+
+The plan holds one design's whole CI to 60 CPU-minutes, so that three designs fit on 8 cores and near the limit on 2. Each figure below is user plus system time from /usr/bin/time on a clean clone with an empty HOME. A bench is `signoff sim signoff/buffer_50p.toml BENCH -j 1`, which runs every corner and sample of its rows and extracts the layout once, about 5 s. The whole `.ci/run` counts apt, the Python packages, the views, pytest, both signoff checks and the fault entry's rerun. The estimate for 2 cores is the CPU sum over 2.
+
+| item | runs | CPU at 84d7b33 | CPU at ef46697 |
+|---|---|---|---|
+| quiescent bench | 85 | 1,902 s | 322 s |
+| mismatch bench | 15, 40 samples each | 1,989 s | 610 s |
+| slewgain bench | 15 | 1,406 s | 319 s |
+| smallstep bench | 15 | 357 s | 363 s |
+| step bench | 15 | 309 s | 314 s |
+| follower bench | 15 | 342 s | 70 s |
+| loopgain bench | 75 | 212 s | 236 s |
+| offset bench | 120 | 199 s | 226 s |
+| powerup bench | 15 | 155 s | 37 s |
+| range bench | 15 | 44 s | 46 s |
+| psrr bench | 15 | 28 s | 29 s |
+| all benches | 400 | 6,943 s | 2,571 s |
+| pytest, run alone | | 1,279 s on 4 cores | 484 s on 2 cores |
+| layout build, `make views` | | 17 s | 16 s |
+| `.ci/run`, whole | | @BEFORE_CPU@ | 3,194 s, 53.2 min |
+| `.ci/run`, wall time on 8 cores | | @BEFORE_WALL@ | 7 min 10 s |
+| `.ci/run`, estimate for 2 cores from the CPU sum | | @BEFORE_TWO@ | about 27 min |
+
+- The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode ("Benches of the specification", section "The solver").
+- slewgain and powerup take longer steps in their holds.
+- step and smallstep keep their steps of 20 ns. Longer steps moved their boost and small-step figures by 1 to 7 %, and the figures at 20 ns already lie up to 4 % from those at 5 ns.
+- pytest reads the figures that signoff's whole run holds anyway from tests/fixtures and runs beside the signoff runs.

@@ -160,10 +160,10 @@ Extraction slows the small steps far more than the full ones. At tt_27 the extra
 - Each slew rate against the load current halfway along the same edge, C dV/dt, within 10 %. In `pytest -s tests/test_benches.py` at a311d47, on the schematic at tt_27, the load drew 128.9 uA rising and -274.9 uA falling, against 132 and 277 uA from 50 pF times the slew rates. A swapped edge or sign fails.
 - The quiescent current against the equations at tt_27, within 10 %. The same run gave 6.10 uA from the bench on the schematic and 5.92 uA from the equations.
 
-- The offset sigma against the equations' Pelgrom estimate at 0.2 V and tt_27, within 25 %. At 5cb964d `signoff sim` on the extracted netlist gave 3.84 mV over its 40 samples, and the equations 3.44 mV.
+- The offset sigma against the equations' Pelgrom estimate at 0.2 V and tt_27, within 25 %. At 5cb964d `signoff sim` on the extracted netlist gave 3.84 mV over its 40 samples, and the equations 3.44 mV. The test now reads the mismatch bench's 40 samples at tt_27 from the whole run of ef46697 (tests/fixtures/mismatch), which draw the same samples and gave 3.84 mV too.
 
-- The follower error against the equations' single-pair error at 0.15 and 1.65 V, within 25 %. In `pytest -s tests/test_benches.py` on the working tree of 082930f, on the extracted netlist at sf_85, the bench gave 2.40 mV and the equations -2.76 mV at 0.15 V and 1.45 mV at 1.65 V.
+- The follower error against the equations' single-pair error at 0.15 and 1.65 V, within 25 %. In `pytest -s tests/test_benches.py` on the working tree of 082930f, on the extracted netlist at sf_85, the bench gave 2.40 mV and the equations -2.76 mV at 0.15 V and 1.45 mV at 1.65 V. The test now reads the bench's figure at sf_85 from the whole run of ef46697 (tests/fixtures/benches), 2.444 mV from the ramp.
 - The phase margin against the closed-loop response and the overshoot of a small step, described above.
-- The rejection of supply ripple at 10 kHz against a hand estimate. We take the gate of MP as held by the loop, so a ripple on VDD drives a current gm_MP v_dd into OUT, and the closed loop's output impedance at 10 kHz is 1 / (gm_MP + gm_MN) over |1 + T|, with T = f_ugf / j f. In `pytest -s tests/test_benches.py` on the working tree of 082930f, at tt_27 and IN = 0.9 V, the device tables gave gm_MP / (gm_MP + gm_MN) = 0.426, and the loopgain bench a crossover of 148.6 kHz, so the gain from VDD to OUT is 0.426 / 14.9 and the rejection 30.9 dB. The psrr bench gave 30.2 dB. tests/test_benches.py asserts the two within 3 dB.
+- The rejection of supply ripple at 10 kHz against a hand estimate. We take the gate of MP as held by the loop, so a ripple on VDD drives a current gm_MP v_dd into OUT, and the closed loop's output impedance at 10 kHz is 1 / (gm_MP + gm_MN) over |1 + T|, with T = f_ugf / j f. In `pytest -s tests/test_benches.py` on the working tree of 082930f, at tt_27 and IN = 0.9 V, the device tables gave gm_MP / (gm_MP + gm_MN) = 0.426, and the loopgain bench a crossover of 148.6 kHz, so the gain from VDD to OUT is 0.426 / 14.9 and the rejection 30.9 dB. The psrr bench gave 30.2 dB, and the whole run of ef46697, which the test now reads, gives 30.2 dB too. tests/test_benches.py asserts the two within 3 dB.
 
-tests/test_benches.py runs the first two on the schematic through `signoff sim`, and the others on the extracted netlist, which is why `make test` builds the layout before pytest.
+tests/test_benches.py runs the first two on the schematic through `signoff sim`, each into a folder of its own. The loopgain bench at 0.9 V and the second methods of the phase margin run on the extracted netlist, which is why `make test` builds the layout before pytest. The figures that signoff's whole run holds anyway come from the fixtures.
