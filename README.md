@@ -86,9 +86,9 @@ The plan holds one design's whole CI to 60 CPU-minutes, so that three designs fi
 | all benches | 400 | 6,943 s | 2,571 s |
 | pytest, run alone | | 1,279 s on 4 cores | 484 s on 2 cores |
 | layout build, `make views` | | 17 s | 16 s |
-| `.ci/run`, whole | | @BEFORE_CPU@ | 3,194 s, 53.2 min |
-| `.ci/run`, wall time on 8 cores | | @BEFORE_WALL@ | 7 min 10 s |
-| `.ci/run`, estimate for 2 cores from the CPU sum | | @BEFORE_TWO@ | about 27 min |
+| `.ci/run`, whole | | 8,517 s, 141.9 min | 3,194 s, 53.2 min |
+| `.ci/run`, wall time on 8 cores | | 26 min 43 s | 7 min 10 s |
+| `.ci/run`, estimate for 2 cores from the CPU sum | | about 71 min | about 27 min |
 
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode ("Benches of the specification", section "The solver").
 - slewgain and powerup take longer steps in their holds.
