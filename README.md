@@ -68,7 +68,7 @@ The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing 
 
 ## CPU time
 
-The plan holds one design's whole CI to 60 CPU-minutes, so that three designs fit on 8 cores and near the limit on 2. Each figure below is user plus system time from /usr/bin/time on a clean clone with an empty HOME. A bench is `signoff sim signoff/buffer_50p.toml BENCH -j 1`, which runs every corner and sample of its rows and extracts the layout once, about 5 s. The whole `.ci/run` counts apt, the Python packages, the views, pytest, both signoff checks and the fault entry's rerun. The estimate for 2 cores is the CPU sum over 2.
+The plan holds one design's whole CI to 60 CPU-minutes, so that three designs fit on 8 cores and near the limit on 2. Each figure below is user plus system time from /usr/bin/time on a clean clone with an empty HOME. A bench is `signoff sim signoff/buffer_50p.toml BENCH -j 1`, which runs every corner and sample of its rows and extracts the layout once, about 5 s. The whole `.ci/run` counts apt, the Python packages, the views, pytest, every check of `signoff run` and the fault entry's rerun. The estimate for 2 cores is the CPU sum over 2.
 
 | item | runs | CPU at 84d7b33 | CPU at ef46697 |
 |---|---|---|---|
@@ -89,6 +89,8 @@ The plan holds one design's whole CI to 60 CPU-minutes, so that three designs fi
 | `.ci/run`, whole | | 8,517 s, 141.9 min | 3,194 s, 53.2 min |
 | `.ci/run`, wall time on 8 cores | | 26 min 43 s | 7 min 10 s |
 | `.ci/run`, estimate for 2 cores from the CPU sum | | about 71 min | about 27 min |
+
+The whole `.ci/run` on a clean clone of fa5e76d, whose pytest reads more from the fixtures than ef46697's, took 2,899 s of CPU, 48.3 min, and 6 min 39 s of wall time on 8 cores.
 
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode ("Benches of the specification", section "The solver").
 - slewgain and powerup take longer steps in their holds.
