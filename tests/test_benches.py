@@ -1,6 +1,4 @@
 import csv
-import hashlib
-import json
 import math
 import os
 import re
@@ -11,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import assert_recorded
 from tahsize import devices, equations, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,15 +18,6 @@ BENCHES = sorted(p.relative_to(ROOT).as_posix() for p in (ROOT / "benches").glob
 LOAD_F = 50e-12
 # Figures of a whole run, for the checks of benches that signoff runs anyway (tests/fixtures/benches).
 RUN = ROOT / "tests/fixtures/benches"
-
-
-def recorded(names, folder=RUN, root=ROOT):
-    """Fails unless each input has the digest that the run's report or tree record holds for it."""
-    inputs = json.loads((folder / "inputs.json").read_text())
-    inputs |= tomllib.loads((folder / "tree.toml").read_text())["inputs"]
-    stale = [name for name in names
-             if name not in inputs or hashlib.sha256((root / name).read_bytes()).hexdigest() != inputs[name]]
-    assert not stale, f"{', '.join(stale)} changed since the run of {folder}, copy its files from a new whole run"
 
 
 def run_value(row, where, folder=RUN):
@@ -111,7 +101,7 @@ def test_follower_error_against_the_single_pair_equation():
     target = spec.load(ROOT / "specs/buffer_50p.toml")
     table = devices.load(ROOT, "sf_85")
     ends = [equations.single_pair_error(table, design, target, vin) * 1e3 for vin in (0.15, 1.65)]
-    recorded(["benches/follower.sp", "designs/buffer_50p/sizing.toml", CONFIG])
+    assert_recorded(["benches/follower.sp", "designs/buffer_50p/sizing.toml", CONFIG])
     bench = run_value("follower_error", "sf_85")
     print(f"follower error at sf_85: equation {ends[0]:.3f} mV at 0.15 V and {ends[1]:.3f} mV at 1.65 V, "
           f"bench {bench:.3f} mV")
@@ -136,7 +126,7 @@ def test_supply_rejection_against_a_hand_estimate(tmp_path):
     found = re.search(r"^loopgain tt_27 vin=0\.9: pm_deg=\S+, ugf_hz=(\S+)$", done.stdout, re.M)
     assert done.returncode == 0 and found, done.stdout[-2000:] + done.stderr[-2000:]
     ugf = float(found.group(1))
-    recorded(["benches/psrr.sp", "designs/buffer_50p/sizing.toml", CONFIG])
+    assert_recorded(["benches/psrr.sp", "designs/buffer_50p/sizing.toml", CONFIG])
     hand = 20 * math.log10((gm_p + gm_n) / gm_p * math.hypot(1, ugf / 10e3))
     bench = run_value("psrr", "tt_27")
     print(f"psrr at tt_27: hand {hand:.1f} dB from gm_MP share {gm_p / (gm_p + gm_n):.3f} and "
@@ -148,7 +138,7 @@ def test_supply_rejection_against_a_hand_estimate(tmp_path):
 def test_offset_sigma_against_the_equations():
     # On the extracted netlist at tt_27, from the mismatch bench's 40 samples in the whole run. Its seeds
     # draw the samples that signoff's offset bench draws, and the equations give the Pelgrom estimate.
-    recorded(["benches/mismatch.py", "benches/mismatch.sp", "designs/buffer_50p/sizing.toml", CONFIG])
+    assert_recorded(["benches/mismatch.py", "benches/mismatch.sp", "designs/buffer_50p/sizing.toml", CONFIG])
     sys.path.insert(0, str(ROOT / "benches"))
     import mismatch
     samples = mismatch.parse((ROOT / "tests/fixtures/mismatch/tt_27.txt").read_text())
@@ -193,14 +183,14 @@ def test_the_settling_figures_of_a_step_that_settles(step):
 def test_an_input_changed_since_the_run_fails(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches/follower.sp").write_text((ROOT / "benches/follower.sp").read_text() + "\n")
-    recorded(["benches/follower.sp"])
+    assert_recorded(["benches/follower.sp"])
     with pytest.raises(AssertionError, match="benches/follower.sp changed since the run"):
-        recorded(["benches/follower.sp"], root=tmp_path)
+        assert_recorded(["benches/follower.sp"], root=tmp_path)
 
 
 def test_an_input_that_the_run_did_not_record_fails():
     with pytest.raises(AssertionError, match="benches/unrecorded.sp changed since the run"):
-        recorded(["benches/unrecorded.sp"])
+        assert_recorded(["benches/unrecorded.sp"])
 
 
 @pytest.mark.parametrize("lines, error", [

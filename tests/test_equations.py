@@ -42,10 +42,6 @@ def table(corner):
 
 
 # SIMULATIONS
-# One ngspice process a corner runs the four levels, so that the models load once a corner.
-LEVELS_DECK = "tests/cases/equations/operating_points.sp"
-
-
 def figures_of(command):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
@@ -53,25 +49,21 @@ def figures_of(command):
     return {m.group(1): float(m.group(2)) for m in map(LINE.match, done.stdout.splitlines()) if m}
 
 
-def _operating_points(corner):
+def _operating_point(job):
+    corner, vin = job
     process, temp = CORNERS[corner]
-    places = ("FIRST", "SECOND", "THIRD", "FOURTH")
-    found = figures_of(["tests/cases/run", LEVELS_DECK, process, str(temp), f"NETLIST={NETLIST}", "CELL=buffer_50p",
-                        *(f"{place}={vin:g}" for place, vin in zip(places, LEVELS))])
-    by_level = {}
-    for index, vin in enumerate(LEVELS, start=1):
-        suffix = f"_{index}"
-        by_level[corner, vin] = {name[:-len(suffix)]: value for name, value in found.items() if name.endswith(suffix)}
-    return by_level
+    return job, figures_of(["tests/cases/run", DECK, process, str(temp), f"NETLIST={NETLIST}", "CELL=buffer_50p",
+                            f"VIN={vin:g}", "SCALE=1"])
 
 
 @pytest.fixture(scope="module")
 def simulated():
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
+    jobs = [(corner, vin) for corner in CORNERS for vin in LEVELS]
     # Under taskset the process may use fewer cores than os.cpu_count() gives.
-    with ThreadPoolExecutor(min(len(CORNERS), len(os.sched_getaffinity(0)))) as pool:
-        return {key: values for found in pool.map(_operating_points, CORNERS) for key, values in found.items()}
+    with ThreadPoolExecutor(min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
+        return dict(pool.map(_operating_point, jobs))
 
 
 @pytest.fixture(scope="module")

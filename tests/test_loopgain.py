@@ -1,15 +1,14 @@
-import hashlib
 import importlib.util
 import math
 import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import assert_recorded
 from tahsize import devices, equations, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -372,23 +371,16 @@ def test_hand_margin_of_known_dampings():
 
 # The probe's figures come from a whole run, since signoff runs the bench at these points anyway.
 FIXTURE = ROOT / "tests/fixtures/loopgain"
-# Inputs of the run that bear on the probe's figures, by their record in the fixture's tree.toml.
+# Inputs of the run that bear on the probe's figures, by the run's records in tests/fixtures/benches.
 RECORDED = ("benches/loopgain.py", "benches/loopgain.sp", "designs/buffer_50p/sizing.toml", CONFIG,
             "signoff/buffer_50p.limits.toml")
 # The fixture's header names the kit by a placeholder in place of the run's PDK_ROOT.
 RUN_KIT = "@PDK_ROOT@/"
 
 
-def fixture_is_current(root=ROOT):
-    record = tomllib.loads((FIXTURE / "tree.toml").read_text())
-    stale = [name for name in RECORDED
-             if hashlib.sha256((root / name).read_bytes()).hexdigest() != record["inputs"][name]]
-    assert not stale, f"{', '.join(stale)} changed since the run of {FIXTURE}, copy its files from a new whole run"
-
-
 def bench_at(corner, vin):
     """pm_deg, ugf_hz and the run folder of the loopgain bench at one corner and input level."""
-    fixture_is_current()
+    assert_recorded(RECORDED)
     folder = FIXTURE / f"{corner}_vin_{vin:g}"
     log = (folder / "command.txt").read_text()
     found = [re.findall(rf"^{name} = (\S+)$", log, re.M) for name in ("pm_deg", "ugf_hz")]
@@ -401,11 +393,11 @@ def test_a_fixture_older_than_an_input_fails(tmp_path, name):
     for each in RECORDED:
         (tmp_path / each).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / each, tmp_path / each)
-    fixture_is_current(tmp_path)
+    assert_recorded(RECORDED, root=tmp_path)
     with (tmp_path / name).open("a") as handle:
         handle.write("\n")
     with pytest.raises(AssertionError, match=f"{name} changed since the run"):
-        fixture_is_current(tmp_path)
+        assert_recorded(RECORDED, root=tmp_path)
 
 
 def equation_loop(corner, vin):
@@ -423,7 +415,7 @@ def test_probe_against_closed_loop_and_overshoot(tmp_path):
     probe_pm, probe_ugf, run = bench_at("fs_m40", 0.2)
     # SECOND METHODS ON A FRESH EXTRACTION
     # The extracted netlist is not committed. The layout of the run and the built one come from the same
-    # sizing, which fixture_is_current checks, and differ only in the netlist's title line.
+    # sizing, which assert_recorded checks, and differ only in the netlist's title line.
     folder = tmp_path
     header = (run / "header.spice").read_text()
     assert RUN_KIT in header

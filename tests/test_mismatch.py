@@ -1,15 +1,14 @@
 import csv
-import hashlib
-import json
 import math
 import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from conftest import assert_recorded
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches/mismatch.py"
@@ -166,11 +165,7 @@ def test_whole_run_at_tt_27_gives_the_figures_that_the_run_printed():
 def test_offsets_agree_with_signoffs_offset_bench_at_tt_m40():
     # signoff's offset bench solves one operating point a sample at tt_m40, and its seeds draw the same
     # samples as this bench's. The bench reads 0.9 and 1.6 V at the end of a transient hold.
-    # The fixture is stale once a bench changes, and the run's records in tests/fixtures/benches say so.
-    record = json.loads((ROOT / "tests/fixtures/benches/inputs.json").read_text())
-    record |= tomllib.loads((ROOT / "tests/fixtures/benches/tree.toml").read_text())["inputs"]
-    for name in ("benches/mismatch.py", "benches/mismatch.sp", "benches/offset.sp"):
-        assert hashlib.sha256((ROOT / name).read_bytes()).hexdigest() == record[name], f"{name} changed since the run"
+    assert_recorded(["benches/mismatch.py", "benches/mismatch.sp", "benches/offset.sp"])
     sys.path.insert(0, str(ROOT / "benches"))
     import mismatch
     samples = mismatch.parse((FIXTURES / "tt_m40.txt").read_text())

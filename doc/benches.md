@@ -101,9 +101,9 @@ signoff runs ngspice in its HSPICE mode, and the configuration sets `options = "
 
 In that mode ngspice solves every point of a DC sweep as a new operating point from the devices' start values, and not from the point before. We found this in ngspice's DC transfer-curve source, read through the search tool in a public copy that may differ from the installed version, and the runs agree with it.
 
-- On the extracted netlist at tt_27, the quiescent bench's 31-point sweep fell back to gmin stepping at every point and took 23.6 s. The same deck without the HSPICE mode took 2.5 s, with gmin stepping at the first point only.
+- The quiescent bench's deck at tt_27 from the whole run at 604467f, run again outside signoff on the extracted netlist, fell back to gmin stepping at all 31 points and took 23.6 s. The same deck without the HSPICE mode took 2.5 s, with gmin stepping at the first point only.
 - A sweep of 0.1 mV from a converged point still fell back to gmin stepping, and neither 1000 iterations a point, gmin, rshunt, abstol, vntol nor reltol changed that.
-- The schematic behaves the same. With OUT held by a source the sweep converged directly, and with the loop closed through the NMOS pair alone 24 of 31 points stepped gmin. The cold start of the whole loop is what fails.
+- The schematic of 84d7b33 behaves the same in runs of cut-down copies. With OUT held by a source the sweep converged directly, and with the loop closed through the NMOS pair alone 24 of 31 points stepped gmin. The cold start of the whole loop is what fails.
 
 The quiescent and follower benches therefore ramp IN slowly in a transient, which carries each point over from the one before, and the mismatch bench starts each sample from nodesets. In `signoff sim` runs on the working tree on top of 84d7b33, with `--samples 0`, against the whole run at 604467f, the figures moved as follows.
 

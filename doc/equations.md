@@ -38,7 +38,7 @@ The comparators' holding ratios at rest differ from their W/L ratios, because th
 
 ## Against simulation
 
-`pytest -s tests/test_equations.py` compares each figure at tt_27 and ff_85 with tests/cases/equations/operating_points.sp on designs/buffer_50p at IN = 1.2, 0.4, 1.65 and 0.15 V in one ngspice process, and with study/design/buffer_50p/results.md. Its run at 7dcf224, when each level was a run of tests/cases/topology/operating_point.sp of its own, printed these figures. The one-process deck gave the same operating points to all six printed digits in a run on the working tree on top of 84d7b33.
+`pytest -s tests/test_equations.py` compares each figure at tt_27 and ff_85 with tests/cases/topology/operating_point.sp on designs/buffer_50p at IN = 1.2, 0.4, 1.65 and 0.15 V, and with study/design/buffer_50p/results.md. Its run at 7dcf224 printed these figures.
 
 | figure | corner | equation | simulation |
 |---|---|---|---|
