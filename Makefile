@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 DESIGNS := buffer_50p
 
-.PHONY: setup views signoff cases compare devices test mc
+.PHONY: setup views signoff cases compare crossings devices test mc
 
 # PYTHON PACKAGES
 setup: $(VENV)/installed
@@ -48,6 +48,14 @@ compare: views
 	@for design in $(DESIGNS); do \
 	  signoff extract signoff/$$design.toml && $(BIN)/tahsize compare $$design tt_27 sf_m40 || exit 1; \
 	done
+
+# CROSSINGS OUTSIDE CI
+# The quiescent, step, hold and loopgain benches at the crossings of supply, corner and passives,
+# one signoff sim a core, as in make crossings CORES=8.
+CORES ?= 1
+
+crossings: views
+	@for design in $(DESIGNS); do $(BIN)/tahsize crossings $$design -j $(CORES) || exit 1; done
 
 # MISMATCH SAMPLES OUTSIDE CI
 # The offset and quiescent benches with more samples than the rows', as in make mc SAMPLES=400.

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tahsize import corners, datasheet, devices, drawing, equations, extraction, netlist, placement, sizing, spec, start, study
+from tahsize import corners, crossings, datasheet, devices, drawing, equations, extraction, netlist, placement, sizing, spec, start, study
 
 
 def _design(name):
@@ -60,6 +60,9 @@ def main(argv=None):
     recording = commands.add_parser("record", help="write the commit, the state of the tree and the digests that a signoff run leaves out")
     recording.add_argument("design", metavar="DESIGN", help="design name under designs/")
     recording.add_argument("path", metavar="FILE", help="the record to write, tree.toml of the run's folder after the run")
+    crossing = commands.add_parser("crossings", help="run the quiescent, step, hold and loopgain benches of a design at the crossings")
+    crossing.add_argument("design", metavar="DESIGN", help="design name under designs/, with signoff/DESIGN.toml")
+    crossing.add_argument("-j", dest="workers", type=int, default=1, help="signoff runs at the same time, one core each")
     check = commands.add_parser("spec", help="read and check a specification file")
     check.add_argument("path")
     arguments = parser.parse_args(argv)
@@ -111,12 +114,25 @@ def main(argv=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
             print(f"wrote {path}")
+        elif arguments.command == "crossings":
+            if arguments.workers < 1:
+                raise crossings.CrossingError(f"-j {arguments.workers} names no worker")
+            target, rows, figures, failures = crossings.run(".", arguments.design, arguments.workers)
+            command = f"tahsize crossings {arguments.design} -j {arguments.workers}"
+            path, misses = crossings.write(".", target, rows, figures, failures, command)
+            print(f"wrote {path}")
+            for row in misses:
+                print(f"{row['crossing']} {row['row']}: {row['worst']} {row['unit']} at {row['where']}, {row['status']}")
+            for failure in failures:
+                print(f"tahsize: {failure}", file=sys.stderr)
+            if failures:
+                return 1
         elif arguments.command == "spec":
             target = spec.load(arguments.path)
             print(f"{target.name}: {target.load_pf:g} pF at {target.vdd_v:g} V, "
                   f"{target.quiescent_max_ua:g} uA, sha256 {target.sha256}")
     except (spec.SpecError, sizing.SizingError, drawing.LayoutError, placement.PlacementError, study.StudyError, corners.CornerError, devices.DeviceError,
-            equations.EquationError, start.StartError, datasheet.DatasheetError) as error:
+            equations.EquationError, start.StartError, datasheet.DatasheetError, crossings.CrossingError) as error:
         print(f"tahsize: {error}", file=sys.stderr)
         return 1
     return 0

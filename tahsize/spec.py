@@ -5,12 +5,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "sky130"
+# The kit's 1.8 V devices are rated from 1.62 to 1.98 V.
+KIT_SUPPLY_V = (1.62, 1.98)
 
 # LAYOUT OF A SPEC FILE
 TEXTS = {"name": "name", "kit": "kit"}
 TABLES = {
     "load": {"capacitance_pf": "load_pf"},
-    "supply": {"vdd_v": "vdd_v"},
+    "supply": {"vdd_v": "vdd_v", "min_v": "vdd_min_v", "max_v": "vdd_max_v"},
     "current": {"quiescent_max_ua": "quiescent_max_ua", "ibn_ua": "ibn_ua", "ibp_ua": "ibp_ua"},
     "input": {"min_v": "input_min_v", "max_v": "input_max_v"},
     "bias_range": {"scale_min": "bias_scale_min", "scale_max": "bias_scale_max"},
@@ -29,6 +31,8 @@ class Spec:
     kit: str
     load_pf: float
     vdd_v: float
+    vdd_min_v: float
+    vdd_max_v: float
     quiescent_max_ua: float
     ibn_ua: float
     ibp_ua: float
@@ -109,6 +113,17 @@ def load(path):
     for where in POSITIVE:
         if values[where] <= 0:
             raise SpecError(f"{path}: {where} must be positive, got {values[where]:g}")
+
+    # SUPPLY RANGE
+    # The locked table is at the nominal supply, and the crossings run at both ends of this range.
+    least, most = fields["vdd_min_v"], fields["vdd_max_v"]
+    if least < KIT_SUPPLY_V[0]:
+        raise SpecError(f"{path}: supply.min_v {least:g} is below the kit's {KIT_SUPPLY_V[0]:g} V")
+    if most > KIT_SUPPLY_V[1]:
+        raise SpecError(f"{path}: supply.max_v {most:g} is above the kit's {KIT_SUPPLY_V[1]:g} V")
+    if not least <= fields["vdd_v"] <= most:
+        raise SpecError(f"{path}: supply.vdd_v {fields['vdd_v']:g} must lie between supply.min_v {least:g}"
+                        f" and supply.max_v {most:g}")
 
     # INPUT RANGE
     low, high, vdd = fields["input_min_v"], fields["input_max_v"], fields["vdd_v"]

@@ -28,16 +28,18 @@ def run_value(row, where, folder=RUN):
     return found[0]
 
 
-def simulate(bench, out, corner="tt_27", netlist="--schematic"):
+def simulate(bench, out, corner="tt_27", netlist="--schematic", vdd=None):
     """Figures of one bench at one corner on the schematic, or on the extracted netlist with netlist=None."""
     # Each run writes into a folder of its own, since signoff sim empties its output folder first.
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
     command += [netlist] if netlist else []
+    command += ["--at", f"vdd={vdd}"] if vdd else []
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    line = next((x for x in done.stdout.splitlines() if x.startswith(f"{bench} {corner}: ")), None)
+    where = f"{corner} vdd={vdd}" if vdd else corner
+    line = next((x for x in done.stdout.splitlines() if x.startswith(f"{bench} {where}: ")), None)
     assert line, f"signoff sim printed no figures of {bench} at {corner}:\n{done.stdout[-2000:]}"
     return {name: float(value) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(": ", 1)[1])}
 
@@ -81,6 +83,16 @@ def test_edges_are_in_their_order(step):
     assert step["rise10"] < step["rise50"] < step["rise90"] < step["fall90"] < step["fall50"] < step["fall10"]
     # signoff sim prints five digits.
     assert step["slew_rise"] == pytest.approx(1.12e-6 / (step["rise90"] - step["rise10"]), rel=1e-3)
+
+
+def test_step_levels_follow_the_supply(tmp_path):
+    # At 1.98 V the top of the step is 1.78 V, and the slew is read over 80 % of the 1.58 V swing.
+    # The edges' times print to 1 ns in about 0.5 us, so the quotient holds to 0.5 %, and the
+    # 1.4 V swing of 1.8 V would be 13 % off.
+    high = simulate("step", tmp_path, vdd=1.98)
+    assert high["end_high"] == pytest.approx(1.78, abs=5e-3)
+    assert high["slew_rise"] == pytest.approx(0.8 * 1.58e-6 / (high["rise90"] - high["rise10"]), rel=5e-3)
+    assert high["slew_fall"] == pytest.approx(0.8 * 1.58e-6 / (high["fall10"] - high["fall90"]), rel=5e-3)
 
 
 # QUIESCENT CURRENT AGAINST THE EQUATIONS
@@ -156,8 +168,8 @@ def test_offset_sigma_against_the_equations():
 def test_a_step_that_does_not_settle_voids_only_the_settling_rows(tmp_path):
     # The copy narrows the settling band to 1 nV, which no step reaches, and changes nothing else.
     deck = (ROOT / "benches/step.sp").read_text()
-    assert deck.count("=2.8m cross=last") == 2
-    (tmp_path / "step.sp").write_text(deck.replace("=2.8m cross=last", "=1n cross=last"))
+    assert deck.count("let band = 0.002*swing\n") == 1
+    (tmp_path / "step.sp").write_text(deck.replace("let band = 0.002*swing\n", "let band = 1e-9\n"))
     configuration = (ROOT / CONFIG).read_text()
     assert configuration.count('deck = "benches/step.sp"') == 1
     path = tmp_path / "step_unsettled.toml"
@@ -177,6 +189,45 @@ def test_the_settling_figures_of_a_step_that_settles(step):
     # The schematic settles within the 30 us holds at tt_27.
     assert 0 < step["settle_rise"] < 30
     assert 0 < step["settle_fall"] < 30
+
+
+# THE HOLD BENCH
+def hold_with_wobble(tmp_path, amplitude, gate):
+    """The hold bench with a sine of 40 kHz on IN while the gate holds, two periods in each window of 50 us."""
+    deck = (ROOT / "benches/hold.sp").read_text()
+    line = next(x for x in deck.splitlines() if x.startswith("VIN in 0 "))
+    wobble = line.replace("VIN in 0 ", "VIN steps 0 ") + f"\nBWOBBLE in steps V = {amplitude}*sin(2*pi*40k*time)*({gate})"
+    (tmp_path / "hold.sp").write_text(deck.replace(line, wobble))
+    configuration = (ROOT / CONFIG).read_text()
+    assert configuration.count('deck = "benches/hold.sp"') == 1
+    path = tmp_path / "hold_wobble.toml"
+    path.write_text(configuration.replace('deck = "benches/hold.sp"', f'deck = "{tmp_path / "hold.sp"}"'))
+    command = ["signoff", "sim", str(path), "hold", "--corner", "tt_27", "--samples", "0", "--schematic", "--out",
+               str(tmp_path / "out")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    line = next((x for x in done.stdout.splitlines() if x.startswith("hold tt_27: ")), None)
+    assert line, done.stdout[-2000:] + done.stderr[-2000:]
+    figures = {name: float(value) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(": ", 1)[1])}
+    rows = dict(re.findall(r"^row (\w+), (.*)$", done.stdout, re.M))
+    return figures, rows["hold_ripple"], done.returncode
+
+
+@pytest.mark.parametrize("gate, amplitude, hold, verdict, code", [
+    ("time<120u", 0.6e-3, "high", "missed", 1),
+    ("time>220u", 0.4e-3, "mid", "met", 0),
+])
+def test_hold_ripple_reads_a_sine_in_one_hold(tmp_path, gate, amplitude, hold, verdict, code):
+    # The loop crosses unity near 135 kHz, so OUT follows 40 kHz within a few percent and the hold
+    # with the sine reads twice its amplitude, 1.2 mV just past the row's 1 mV or 0.8 mV within it.
+    # The sine sits in the first hold in one case and the last in the other, so the largest is
+    # picked in both orders.
+    figures, row, returncode = hold_with_wobble(tmp_path, amplitude, gate)
+    ripples = {name: figures[f"ripple_{name}_mv"] for name in ("high", "low", "mid")}
+    assert ripples[hold] == pytest.approx(2e3 * amplitude, rel=0.1), ripples
+    assert all(value < 0.2 for name, value in ripples.items() if name != hold), ripples
+    assert figures["ripple_mv"] == ripples[hold]
+    assert row.startswith(verdict), row
+    assert returncode == code
 
 
 # THE RUN'S FIXTURE

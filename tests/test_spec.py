@@ -29,6 +29,7 @@ def test_committed():
     loaded = spec.load(COMMITTED)
     assert (loaded.name, loaded.kit) == ("buffer_50p", "sky130")
     assert loaded.load_pf == 50 and loaded.vdd_v == 1.8
+    assert (loaded.vdd_min_v, loaded.vdd_max_v) == (1.62, 1.98)
     assert (loaded.quiescent_max_ua, loaded.ibn_ua, loaded.ibp_ua) == (10, 0.5, 0.5)
     assert (loaded.input_min_v, loaded.input_max_v) == (0.15, 1.65)
     assert (loaded.bias_scale_min, loaded.bias_scale_max) == (0.78, 1.19)
@@ -144,7 +145,7 @@ def test_just_positive(tmp_path, old, new, field):
 
 def test_section_that_is_not_a_table(tmp_path):
     path = tmp_path / "case.toml"
-    path.write_text(COMMITTED.read_text().replace("[supply]\nvdd_v = 1.8\n", "").replace(
+    path.write_text(COMMITTED.read_text().replace("[supply]\nvdd_v = 1.8\nmin_v = 1.62\nmax_v = 1.98\n", "").replace(
         'kit = "sky130"', 'kit = "sky130"\nsupply = 1.8'))
     fails(path, "supply must be a table")
 
@@ -172,6 +173,42 @@ def test_bias_range_just_past_one(tmp_path):
 
 def test_bias_range_missing(tmp_path):
     fails(write(tmp_path, "scale_max = 1.19", ""), "bias_range.scale_max")
+
+
+# SUPPLY RANGE
+@pytest.mark.parametrize("old, new, field", [
+    ("min_v = 1.62", "min_v = 1.62", "vdd_min_v"),
+    ("max_v = 1.98", "max_v = 1.98", "vdd_max_v"),
+    ("min_v = 1.62", "min_v = 1.8", "vdd_min_v"),
+    ("max_v = 1.98", "max_v = 1.8", "vdd_max_v"),
+])
+def test_supply_range_at_its_limits(tmp_path, old, new, field):
+    value = float(new.split(" = ")[1])
+    assert getattr(spec.load(write(tmp_path, old, new)), field) == value
+
+
+@pytest.mark.parametrize("old, new, where", [
+    ("min_v = 1.62", "min_v = 1.619", "supply.min_v"),
+    ("max_v = 1.98", "max_v = 1.981", "supply.max_v"),
+    ("min_v = 1.62", "min_v = 1.801", "supply.vdd_v"),
+    ("max_v = 1.98", "max_v = 1.799", "supply.vdd_v"),
+    ("min_v = 1.62", "min_v = 0", "supply.min_v"),
+    ("max_v = 1.98", "max_v = nan", "supply.max_v"),
+    ("min_v = 1.62", 'min_v = "1.62"', "supply.min_v"),
+])
+def test_supply_range_past_its_limits(tmp_path, old, new, where):
+    fails(write(tmp_path, old, new), where)
+
+
+@pytest.mark.parametrize("key", ["min_v = 1.62\n", "max_v = 1.98\n"])
+def test_supply_range_missing(tmp_path, key):
+    fails(write(tmp_path, key), "supply." + key.split(" = ")[0])
+
+
+def test_every_specification_carries_the_kit_range():
+    for path in sorted(COMMITTED.parent.glob("*.toml")):
+        loaded = spec.load(path)
+        assert (loaded.vdd_min_v, loaded.vdd_v, loaded.vdd_max_v) == (1.62, 1.8, 1.98), path.name
 
 
 # SIGNOFF ROW OF THE BIAS RANGE
