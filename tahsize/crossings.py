@@ -102,7 +102,10 @@ def _run(root, job):
     log = out.parent / f"{part}.txt"
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as stream:
-        status = subprocess.run(command, cwd=root, stdout=stream, stderr=subprocess.STDOUT).returncode
+        try:
+            status = subprocess.run(command, cwd=root, stdout=stream, stderr=subprocess.STDOUT).returncode
+        except OSError as error:
+            raise CrossingError(f"cannot start {command[0]}: {error}") from None
     return case, part, status, log, out
 
 

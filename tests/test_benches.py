@@ -164,21 +164,29 @@ def test_offset_sigma_against_the_equations():
     assert equation == pytest.approx(bench, rel=0.25)
 
 
+# COPIES OF A DECK
+def simulate_copy(tmp_path, bench, deck):
+    """signoff sim of a bench on the schematic at tt_27 with its deck replaced by a copy."""
+    configuration = (ROOT / CONFIG).read_text()
+    entry = f'deck = "benches/{bench}.sp"'
+    assert configuration.count(entry) == 1
+    (tmp_path / f"{bench}.sp").write_text(deck)
+    path = tmp_path / f"{bench}_copy.toml"
+    path.write_text(configuration.replace(entry, f'deck = "{tmp_path / bench}.sp"'))
+    command = ["signoff", "sim", str(path), bench, "--corner", "tt_27", "--samples", "0", "--schematic", "--out",
+               str(tmp_path / "out")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    rows = dict(re.findall(r"^row (\w+), (.*)$", done.stdout, re.M))
+    return done, rows
+
+
 # A STEP THAT DOES NOT SETTLE
 def test_a_step_that_does_not_settle_voids_only_the_settling_rows(tmp_path):
     # The copy narrows the settling band to 1 nV, which no step reaches, and changes nothing else.
     deck = (ROOT / "benches/step.sp").read_text()
     assert deck.count("let band = 0.002*swing\n") == 1
-    (tmp_path / "step.sp").write_text(deck.replace("let band = 0.002*swing\n", "let band = 1e-9\n"))
-    configuration = (ROOT / CONFIG).read_text()
-    assert configuration.count('deck = "benches/step.sp"') == 1
-    path = tmp_path / "step_unsettled.toml"
-    path.write_text(configuration.replace('deck = "benches/step.sp"', f'deck = "{tmp_path / "step.sp"}"'))
-    command = ["signoff", "sim", str(path), "step", "--corner", "tt_27", "--samples", "0", "--schematic", "--out",
-               str(tmp_path / "out")]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    done, rows = simulate_copy(tmp_path, "step", deck.replace("let band = 0.002*swing\n", "let band = 1e-9\n"))
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    rows = dict(re.findall(r"^row (\w+), (.*)$", done.stdout, re.M))
     for name in ("settle_rise", "settle_fall"):
         assert rows[name].startswith("not measured"), rows
     for name in ("slew_rise", "slew_fall", "boost_rise", "boost_fall", "step_final_error"):
@@ -197,18 +205,10 @@ def hold_with_wobble(tmp_path, amplitude, gate):
     deck = (ROOT / "benches/hold.sp").read_text()
     line = next(x for x in deck.splitlines() if x.startswith("VIN in 0 "))
     wobble = line.replace("VIN in 0 ", "VIN steps 0 ") + f"\nBWOBBLE in steps V = {amplitude}*sin(2*pi*40k*time)*({gate})"
-    (tmp_path / "hold.sp").write_text(deck.replace(line, wobble))
-    configuration = (ROOT / CONFIG).read_text()
-    assert configuration.count('deck = "benches/hold.sp"') == 1
-    path = tmp_path / "hold_wobble.toml"
-    path.write_text(configuration.replace('deck = "benches/hold.sp"', f'deck = "{tmp_path / "hold.sp"}"'))
-    command = ["signoff", "sim", str(path), "hold", "--corner", "tt_27", "--samples", "0", "--schematic", "--out",
-               str(tmp_path / "out")]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    done, rows = simulate_copy(tmp_path, "hold", deck.replace(line, wobble))
     line = next((x for x in done.stdout.splitlines() if x.startswith("hold tt_27: ")), None)
     assert line, done.stdout[-2000:] + done.stderr[-2000:]
     figures = {name: float(value) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(": ", 1)[1])}
-    rows = dict(re.findall(r"^row (\w+), (.*)$", done.stdout, re.M))
     return figures, rows["hold_ripple"], done.returncode
 
 

@@ -33,7 +33,7 @@ def test_unreadable_sizing_fails_with_a_message(tmp_path, capsys):
 
 # SPECIFICATION HASH
 def test_views_refuse_a_sizing_of_another_specification(tmp_path, monkeypatch):
-    root = project(tmp_path, 'spec_sha256 = "9', 'spec_sha256 = "8')
+    root = project(tmp_path, 'spec_sha256 = "c', 'spec_sha256 = "d')
     monkeypatch.chdir(root)
     with pytest.raises(SystemExit, match="sized for another version of specs/buffer_50p.toml"):
         cli.main(["views", "buffer_50p"])

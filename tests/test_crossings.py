@@ -92,7 +92,7 @@ def test_jobs_give_each_crossing_its_own_folders(target, tmp_path):
 # SIGNOFF'S TABLE
 def test_table_of_a_crossing(names):
     rows = {row["row"]: row for row in crossings.read_table(FIXTURES / "table.md", names)}
-    assert rows["hold_ripple"]["worst"] == "373.62" and rows["hold_ripple"]["status"] == "missed"
+    assert rows["hold_ripple"]["worst"] == "297.61" and rows["hold_ripple"]["status"] == "missed"
     assert rows["slew_rise"]["status"] == "met"
     assert rows["settle_rise"]["status"] == "missed (stretch)"
 
@@ -117,7 +117,7 @@ def test_garbled_table_fails(names, case, error):
 def test_figures_of_a_crossing():
     figures = crossings.read_figures(FIXTURES / "transient.txt", crossings.TRANSIENT_BENCHES)
     found = {(bench, where, name): value for bench, where, name, value in figures}
-    assert found[("hold", "ss_m40_1v62", "overshoot_mid_mv")] == 463.53
+    assert found[("hold", "ss_m40_1v62", "ripple_mid_mv")] == 297.61
     assert found[("quiescent", "ss_m40_1v62 ibscale=1.19", "iq_ua")] == 5.4465
     loop = crossings.read_figures(FIXTURES / "loopgain.txt", (crossings.LOOP_BENCH,))
     assert ("loopgain", "ss_m40_1v62 vin=0.65", "pm_deg", 43.56) in loop
@@ -139,22 +139,24 @@ def test_figures_missing_fail(tmp_path):
 
 
 # WHOLE STUDY
-def test_a_signoff_that_writes_nothing_fails_every_job(tmp_path, target):
+def test_a_signoff_that_writes_nothing_fails_every_job(tmp_path, monkeypatch):
     # A stand-in signoff on PATH exits with an error and writes no table, as a crashed run would.
     tools = tmp_path / "tools"
     tools.mkdir()
     (tools / "signoff").write_text("#!/bin/sh\necho 'stand-in signoff'\nexit 2\n")
     (tools / "signoff").chmod(0o755)
-    old = os.environ["PATH"]
-    os.environ["PATH"] = f"{tools}:{old}"
-    try:
-        found, rows, figures, failures = crossings.run(ROOT, "buffer_50p", 2, folder=tmp_path / "study")
-    finally:
-        os.environ["PATH"] = old
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    found, rows, figures, failures = crossings.run(ROOT, "buffer_50p", 2, folder=tmp_path / "study")
     assert (rows, figures) == ([], [])
     assert len(failures) == 26 and all("exit 2" in failure for failure in failures)
     path, misses = crossings.write(ROOT, found, rows, figures, failures, "test", folder=tmp_path / "study")
     assert path.read_text().count("- run failed: ") == 26
+
+
+def test_a_missing_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(crossings.CrossingError, match="cannot start signoff"):
+        crossings.run(ROOT, "buffer_50p", 1, folder=tmp_path / "study")
 
 
 def test_misses_are_the_rows_not_met(tmp_path, target, names):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests/fixtures/datasheet"
 CASES = ROOT / "tests/cases/datasheet"
 # The fixture's run was made at RUN_COMMIT, and the case records carry the made-up COMMIT.
-RUN_COMMIT = "604467f8a97db34a78f3a41f69b4e35140acd85f"
+RUN_COMMIT = "44069038f960a6d064ca9d5b6bbff0bc4f0693a7"
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
 IQ_LINE = "| total supply current at rest, largest over a DC sweep of the input from 0.15 to 1.65 V |"
 
@@ -67,7 +67,7 @@ def test_datasheet_says_it_is_generated_and_names_the_run(tmp_path):
     assert "| configuration | signoff/buffer_50p.toml |" in text
     assert "| verdict | SIGNOFF OPEN, not signed off |" in text
     assert "| signoff version | 1.6c |" in text
-    assert "| benches/step.sp | 45708b841169 | report.json | missing |" in text
+    assert "| benches/step.sp | 45ecdf8caf2c | report.json | missing |" in text
     assert "| benches/slewgain.py | ad0e2d247db3 | tree.toml | missing |" in text
 
 
@@ -213,16 +213,16 @@ def test_every_row_once_binding_then_stretch_then_project(tmp_path):
     text = text_of(project(tmp_path))
     results = text.split("## Results")[1].split("## Open items")[0]
     names = [line.split(" | ")[0][2:] for line in results.splitlines() if line.startswith("| ") and not line.startswith("| row |")]
-    assert len(names) == len(set(names)) == 25
+    assert len(names) == len(set(names)) == 29
     assert names.index("area") < names.index("settle_rise") < names.index("psrr") < names.index("boost_rise")
     assert results.index("### Binding rows") < results.index("### Stretch rows") < results.index("### Project rows")
 
 
 def test_rows_keep_the_run_s_worst_where_and_status(tmp_path):
     text = text_of(project(tmp_path))
-    assert row_line(text, "iq") == "| iq | at most 10 uA | 6.3523 uA | ff_m40 | 15 | met |"
+    assert row_line(text, "iq") == "| iq | at most 10 uA | 6.3531 uA | ff_m40 | 15 | met |"
     assert row_line(text, "offset") == "| offset | -10 to 10 mV | -12.827 mV | tt_m40 vin=0.2, 3sigma of 40 samples | 6 | missed |"
-    assert row_line(text, "iq_mismatch") == "| iq_mismatch | at most 10 uA | 6.6745 uA | tt_m40 sample 17 | 40 | met |"
+    assert row_line(text, "iq_mismatch") == "| iq_mismatch | at most 10 uA | 6.6753 uA | tt_m40 sample 17 | 40 | met |"
     assert row_line(text, "settle_fall") == "| settle_fall | at most 2 us | 21.139 us | fs_85 | 15 | missed (stretch) |"
 
 

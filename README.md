@@ -1,6 +1,6 @@
 # tahsize
 
-tahsize sizes, draws and signs off a rail-to-rail output buffer with dynamic current biasing on sky130, after the letter "Compact low-power high-slew-rate buffer for LCD driver applications". One specification file (load, supply, current budget, bias currents, input range) goes in. A sized SPICE subcircuit, a Magic layout script with its built layout, a LEF view and a datasheet come out. The xschem schematic, symbol and Verilog-A model follow in later releases.
+tahsize sizes, draws and signs off a rail-to-rail output buffer with dynamic current biasing on sky130, after the letter "Compact low-power high-slew-rate buffer for LCD driver applications". One specification file (load, supply and its range, current budget, bias currents, input range) goes in. A sized SPICE subcircuit, a Magic layout script with its built layout, a LEF view and a datasheet come out. The xschem schematic, symbol and Verilog-A model follow in later releases.
 
 The first design is buffer_50p, a 50 pF buffer at 1.8 V. Its sizing is the hand sizing that the topology study chose, folded for the layout.
 
@@ -62,9 +62,11 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | specs/buffer_20p.toml, specs/buffer_200p.toml | the 20 pF and 200 pF specifications, which have start points and no design yet |
 | designs/NAME/start.toml | the start sizing of a specification from the hand equations, written by `tahsize start specs/NAME.toml` |
 | doc/equations.md | the hand equations of revision 2, compared with simulation, and the start points |
+| doc/crossings.md | the crossing study of buffer_50p, its figures at the crossings of supply, corner and passives, and the cause of its limit cycle |
+| build/crossings/NAME/ | the runs of `make crossings`, with results.md, each row at each crossing, and figures.csv, every printed figure (not committed) |
 | data/devices/CORNER.csv | the kit's nfet and pfet at one corner, with VGS, gm/Id, gds/Id, Vth and n on a grid of drain current over W/L, written by `tahsize devices` (`make devices`) |
 
-The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction. `make mc SAMPLES=400` runs the offset and quiescent benches with 400 mismatch samples, outside CI. After a whole run of `make signoff`, `.venv/bin/tahsize datasheet buffer_50p` writes the datasheet from it. A run started by hand with `signoff run` leaves no record of the tree, and the datasheet refuses it.
+The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction. `make mc SAMPLES=400` runs the offset and quiescent benches with 400 mismatch samples, outside CI. `make crossings CORES=8` runs the quiescent, step, hold and loopgain benches of each design at the 13 crossings of its supply range, the fet corners and the resistor and capacitor sections, one `signoff sim` a core, outside CI, and writes build/crossings/NAME/results.md. After a whole run of `make signoff`, `.venv/bin/tahsize datasheet buffer_50p` writes the datasheet from it. A run started by hand with `signoff run` leaves no record of the tree, and the datasheet refuses it.
 
 ## CPU time
 

@@ -6,8 +6,9 @@ This note describes the benches of the specification, which `signoff run signoff
 
 | bench | deck | prints |
 |---|---|---|
-| quiescent | benches/quiescent.sp | iq_ua, the largest total supply current while IN ramps from 0.15 to 1.65 V in 100 ms, with the load in place |
-| step | benches/step.sp | slew_rise and slew_fall (10 to 90 % of the 1.4 V swing), settle_rise and settle_fall (to within 0.2 % of the step), boost_rise and boost_fall, final_error_mv, and the load current halfway up and down each edge |
+| quiescent | benches/quiescent.sp | iq_ua, the largest total supply current while IN ramps from 0.15 V to 0.15 V below VDD (1.65 V at 1.8 V) in 100 ms, with the load in place |
+| step | benches/step.sp | slew_rise and slew_fall (10 to 90 % of the 1.4 V swing), settle_rise and settle_fall (to within 0.2 % of the step), boost_rise and boost_fall, final_error_mv, the overshoot of each of the three steps past its level, and the load current halfway up and down each edge |
+| hold | benches/hold.sp | ripple_mv, the largest peak to peak of OUT over the last 50 us of three holds of 100 us after full steps to the top of the range, to the bottom and to mid-range, each hold's own ripple and its mean supply current |
 | smallstep | benches/smallstep.sp | slew_rise of the 0.2 to 0.4 V step and slew_fall of the 1.6 to 1.0 V step, 10 to 90 % |
 | powerup | benches/powerup.sp | error_mv, the magnitude of OUT - IN 50 us after VDD ramps up in 10 us with IN at 0.7 V and every node at 0 V |
 | follower | benches/follower.sp | error_mv, the largest magnitude of OUT - IN while IN ramps from 0.15 to 1.65 V in 100 ms and back |
@@ -19,9 +20,19 @@ This note describes the benches of the specification, which `signoff run signoff
 | slewgain | benches/slewgain.py with benches/slewgain.sp | rise_ratio and fall_ratio, the full step's slew rates over those of the same cell without M8ar, M8af, M8br and M8bf |
 
 - The quiescent bench feeds IBN from VDD and sinks IBP to ground with ideal sources, so the supply current counts both. It takes the parameter ibscale, which the row iq_bias_range sets to the ends of the bias range.
-- The step bench steps IN from 0.2 to 1.6 V at 20 us, back at 50 us and up to 0.7 V at 80 us. The block's VDD and VSS pins have their own sources and IBN hangs from a separate supply, so boost_rise is the peak current in the VSS pin over its rest value and boost_fall the same in the VDD pin. The load's own current passes neither pin directly. final_error_mv is the largest error at the end of the three holds.
+- The step bench steps IN from 0.2 to 1.6 V at 20 us, back at 50 us and up to 0.7 V at 80 us. The top of the step sits 0.2 V below VDD, so at the crossings of the supply range it is 1.42 V at 1.62 V and 1.78 V at 1.98 V, and the slew's 10 and 90 % levels and the settling band follow the swing. The quiescent bench's ramp ends 0.15 V below VDD in the same way. The block's VDD and VSS pins have their own sources and IBN hangs from a separate supply, so boost_rise is the peak current in the VSS pin over its rest value and boost_fall the same in the VDD pin. The load's own current passes neither pin directly. final_error_mv is the largest error at the end of the three holds.
 - The configuration adds the plan's two binding rows, boost_rise and boost_fall, each at 10 or more.
 - settle_rise and settle_fall are measures of their own, which no other line of the deck uses, and the bench lists them in `may_fail`. A step that does not settle within its hold then voids only the two settling rows, where a failed measure that other figures rest on voids the whole run of the deck (review R17). The plan puts settling in a deck of its own, but signoff takes one deck a bench name and the locked rows read step.settle_rise and step.settle_fall, so tahsize:tool:settle_deck records that limit. tests/test_benches.py narrows the settling band of a copy of the deck to 1 nV at tt_27 on the schematic, and the slew, boost and final error rows stay met while only the settling rows go unmeasured.
+
+## The hold bench
+
+The hold bench holds OUT after each full step for 100 us, about 13 periods of the loop's crossover and 30 of the limit cycle that the crossing study found near 300 kHz ("The crossing study of buffer_50p"). The project row hold_ripple holds the largest peak to peak over the last 50 us of the three holds at 1 mV. The overshoot of each step stands beside it as the stretch rows overshoot_top, overshoot_bottom and overshoot_mid, with no bound, read by the step bench.
+
+- The hold bench takes steps of at most 100 ns with trtol=1. With the default trtol of 7 the same steps read the cycle at ss_m40 and 1.62 V as 373.6 mV where steps of 5 ns give 296.5 mV, and showed a cycle of 57 mV with the capacitors low at ss_m40 and 1.8 V that steps of 5 to 50 ns do not show. With trtol=1 they read 297.6 mV and no cycle, at 58 s and 16 s of CPU for the two runs. The runs are in "The crossing study of buffer_50p", section "Step control".
+- Those steps do not resolve the overshoot, which moved from 177 to 273 mV between steps of 100 and 20 ns at ff_85 and 1.98 V. The step bench reads the overshoots with its steps of 20 ns.
+- signoff takes a figure printed in mV as lacking its prefix when it is as small as a settled hold's 0.03 mV, so the configuration lists ripple_mv and the overshoots in the benches' `as_printed`.
+
+tests/test_benches.py adds a sine of 40 kHz to IN during one hold of a copy of the deck, on the schematic at tt_27. A sine of 0.6 mV in the first hold reads 1.2 mV within 10 % and misses the row, and one of 0.4 mV in the last hold reads 0.8 mV and meets it. Each case also holds the other two holds below 0.2 mV, so the largest of the three is picked in both orders.
 
 ## A wrapper that signoff does not take
 
@@ -121,7 +132,7 @@ The quiescent and follower benches therefore ramp IN slowly in a transient, whic
 
 ## Results
 
-From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, on the extracted netlist with rc parasitics. The run started ngspice 411 times and took 13 min 19 s of wall time on 8 cores. It ended in SIGNOFF FAIL only because two pending rows, phase_margin and iq_mismatch_every_corner, had nothing left under them. With both rows removed, a second whole run on 082930f ended in SIGNOFF OPEN with the same figures. So did the whole run of `.ci/run` on a clean clone of 985ce92, and the whole run of `make signoff` in the working tree at 604467f with no uncommitted changes, which took 15 min 51 s of wall time on 8 cores beside one `signoff sim` of the slewgain bench. The whole run of `.ci/run` on a clean clone of ef46697, after the quiescent, follower, mismatch, slewgain and powerup benches changed as "The solver" describes, gave the same rows met and missed. Its worst figures moved only where those benches read them, to 6.3531 uA for iq, 2.444 mV for follower_error, 6.9444 uA for iq_mismatch_every_corner and 44.57 for slew_gain_fall, and the table below keeps those of 604467f. designs/buffer_50p/datasheet.md is written from the whole run of `.ci/run` on a clean clone of fa5e76d. Its step bench, with the settling figures as measures of their own, gave the same settling figures as the run on 082930f.
+From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, on the extracted netlist with rc parasitics. The run started ngspice 411 times and took 13 min 19 s of wall time on 8 cores. It ended in SIGNOFF FAIL only because two pending rows, phase_margin and iq_mismatch_every_corner, had nothing left under them. With both rows removed, a second whole run on 082930f ended in SIGNOFF OPEN with the same figures. So did the whole run of `.ci/run` on a clean clone of 985ce92, and the whole run of `make signoff` in the working tree at 604467f with no uncommitted changes, which took 15 min 51 s of wall time on 8 cores beside one `signoff sim` of the slewgain bench. The whole run of `.ci/run` on a clean clone of ef46697, after the quiescent, follower, mismatch, slewgain and powerup benches changed as "The solver" describes, gave the same rows met and missed. Its worst figures moved only where those benches read them, to 6.3531 uA for iq, 2.444 mV for follower_error, 6.9444 uA for iq_mismatch_every_corner and 44.57 for slew_gain_fall, and the table below keeps those of 604467f. The whole run of `.ci/run` on a clean clone of 4406903 added the hold bench and the overshoots, whose rows in the table below come from it, and gave every other row's worst figure as ef46697 did. designs/buffer_50p/datasheet.md is written from the whole run of `.ci/run` on a clean clone of fa5e76d. Its step bench, with the settling figures as measures of their own, gave the same settling figures as the run on 082930f.
 
 | row | worst | where | limit | status |
 |---|---|---|---|---|
@@ -140,11 +151,15 @@ From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, o
 | slew_gain_rise, stretch | 29.2 | ff_m40 | at least 4 | met |
 | slew_gain_fall, stretch | 44.7 | sf_m40 | at least 4 | met |
 | psrr, stretch | 29.1 dB | least of the corners | no bound | measured, 29.1 to 30.8 dB |
+| overshoot_top, stretch | 206.2 mV | ss_m40 | no bound | measured, 198.2 to 206.2 mV |
+| overshoot_bottom, stretch | 28.6 mV | fs_m40 | no bound | measured, 7.8 to 28.6 mV |
+| overshoot_mid, stretch | 330.4 mV | sf_27 | no bound | measured, 171.0 to 330.4 mV |
 | boost_rise | 24.2 | fs_m40 | at least 10 | met |
 | boost_fall | 73.9 | ss_m40 | at least 10 | met |
 | slew_small_rise | 0.148 V/us | ss_m40 | at least 2 V/us | missed at all 15 corners |
 | slew_small_fall | 0.433 V/us | fs_85 | at least 2 V/us | missed at 9 corners |
 | step_final_error | 2.01 mV | ff_85 | at most 5 mV | met |
+| hold_ripple | 0.132 mV | ss_m40 | at most 1 mV | met |
 | powerup_error | 0.336 mV | fs_85 | at most 5 mV | met |
 | iq_mismatch_every_corner | 6.94 uA | ff_m40 | at most 10 uA | met |
 | iq_bias_range | 7.36 uA | ff_m40, ibscale 1.19 | at most 10 uA | met |

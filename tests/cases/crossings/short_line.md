@@ -8,8 +8,8 @@
 | peak current in the block's VSS pin during the rising edge of the full step, over its rest value | at least 10 | 32.975 |  | ss_m40_1v62 | 32.975 | 32.975 | met |
 | peak current in the block's VDD pin during the falling edge of the full step, over its rest value | at least 10 | 2.8562 |  | ss_m40_1v62 | 2.8562 | 2.8562 | missed |
 | largest magnitude of output minus input at the end of each step, including a step that ends at 0.7 V, so that a detector left on is seen | at most 5 | 74.081 | mV | ss_m40_1v62 | 74.081 | 74.081 | missed |
-| largest peak to peak of the output over the last 50 us of each 100 us hold, after full steps to the top of the range, to the bottom and to mid-range | at most 1 | 373.62 | mV | ss_m40_1v62 | 373.62 | 373.62 | missed |
-| overshoot of the output past the top of the range after the full rising step | no limit | 210.47 | mV | ss_m40_1v62 | 210.47 | 210.47 | measured (stretch) |
-| overshoot of the output below the bottom of the range after the full falling step | no limit | 55.325 | mV | ss_m40_1v62 | 55.325 | 55.325 | measured (stretch) |
-| overshoot of the output past mid-range after the step from the bottom of the range | no limit | 463.53 | mV | ss_m40_1v62 | 463.53 | 463.53 | measured (stretch) |
+| largest peak to peak of the output over the last 50 us of each 100 us hold, after full steps to the top of the range, to the bottom and to mid-range | at most 1 | 297.61 | mV | ss_m40_1v62 | 297.61 | 297.61 | missed |
+| overshoot of the output past the top of the range after the full rising step | no limit | 214.95 | mV | ss_m40_1v62 | 214.95 | 214.95 | measured (stretch) |
+| overshoot of the output below the bottom of the range after the full falling step | no limit | 44.303 | mV | ss_m40_1v62 | 44.303 | 44.303 | measured (stretch) |
+| overshoot of the output past 0.7 V after the step from the bottom of the range | no limit | 282.03 | mV | ss_m40_1v62 | 282.03 | 282.03 | measured (stretch) |
 | the quiescent row with IBN and IBP scaled to the ends of the bias block's range in the specification file | at most 10 | 5.4465 | uA | ss_m40_1v62 ibscale=1.19 | 4.1033 | 5.4465 | met |
