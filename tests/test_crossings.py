@@ -169,3 +169,9 @@ def test_misses_are_the_rows_not_met(tmp_path, target, names):
         ("ff_85_1v62", "hold_ripple"), ("ss_m40_1v62", "boost_fall"), ("ss_m40_1v62", "hold_ripple"),
         ("ss_m40_1v62", "slew_fall"), ("ss_m40_1v62", "step_final_error")]
     assert f"5 of {len(rows)} rows missed" in path.read_text()
+
+
+def test_no_worker_fails(capsys):
+    from tahsize import cli
+    assert cli.main(["crossings", "buffer_50p", "-j", "0"]) == 1
+    assert "-j 0 names no worker" in capsys.readouterr().err

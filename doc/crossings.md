@@ -66,7 +66,80 @@ The default step control read the cycle 26 % large at 100 ns and made one of 57 
 
 ## The limit cycle
 
-CAUSE_TO_COME
+We took the hold bench's deck of the crossing ss_m40_1v62 from the first `make crossings`, in the working tree based on f173485, whose extracted netlist is the one at 4406903. We ran changed copies of the deck and of its extracted netlist, one ngspice process each with signoff's settings and steps of 10 ns unless a line says otherwise. These runs were made outside the project's commands and are not committed. The extracted devices were mapped back to the schematic by type, gate, bulk, source and drain nets, W and L. 135 of the 155 matched one to one and the other 20 are the dummies.
+
+### The cycle
+
+| level | OUT | peak to peak | period | supply mean, peak |
+|---|---|---|---|---|
+| top, 1.42 V | 1.318 to 1.576 V | 257.8 mV | 3.76 us | 9.12 uA, 82.1 uA |
+| mid-range, 0.81 V | 0.679 to 0.976 V | 296.6 mV | 3.41 us | 10.38 uA, 96.2 uA |
+
+Steps of 5 ns, started inside the cycle, gave 296.5 mV and 3.39 us at mid-range, and reltol=1e-4 gave 297.2 mV. An operating point at 0.81 V followed by 200 us with IN constant stays quiet, within 0.1 mV at 4.60 uA. Current pulses into OUT that moved it by up to +204 and -254 mV did not start the cycle either. Only the full steps start it, and then it lasts as long as the input is held. The fall to 0.2 V does not start it, since the PMOS pair conducts there.
+
+### Which devices switch
+
+At mid-range and at the top of the range at 1.62 V only the NMOS half conducts. The PMOS pair carries 3 nA at 0.81 V and nothing at 1.42 V. The upper half holds OUT alone on its static tail of 122 nA, with its two comparators on XR and XF and the boost M7ar and M7af into TA, whose current MLA caps.
+
+Over one period at mid-range these devices go from off to microamperes.
+
+| devices | least and largest current over a period |
+|---|---|
+| M6ar, M6af, the comparators' diodes | below 1e-14 A, 3.0 and 3.5 uA |
+| M7ar, M7af, the boost | below 1e-11 A, 4.7 and 4.9 uA |
+| MLA, the boost's cap | 0.013 nA, 4.84 uA |
+| M8ar, M8af, the on-side copies | 1.4 and 2.3 nA, 3.1 and 3.6 uA |
+| MKar, MKaf, the other side's copies | 0.09 and 0.66 nA, 2.2 and 3.7 uA |
+| M9a, M9c, the followers of A and C | cut off, 3.0 and 4.2 uA |
+| MP, MN | 14 and 4.4 nA, 84 and 140 uA |
+
+The lower half's comparators and boost M8br, M8bf, M6br, M6bf, M7br and M7bf stay below 10 nA throughout.
+
+One period runs in four phases. OUT sits 166 mV above IN for about 1.5 us while XF charges from 0 to 0.8 V at about half the tail. M6af and M7af then turn on, the boost of 4.8 uA flows into M2a, GC falls and MFC and MRP1 turn MP off and MN on, and OUT falls in about 0.2 us. MKaf, fed from GA through MFA and Y, resets XF and ends the boost. OUT then sits 131 mV below IN while XR charges, and the rising comparator fires the same sequence through M1a, MFX and MRP2, with MP carrying 84 uA into the load.
+
+### Mechanism
+
+The cycle is a relaxation oscillation of the upper half's comparators and boost, and not the small-signal follower loop. Each boosted edge ends when the other side's copy outgrows the on-side copy. By then A or C has fallen far enough to cut off M9a or M9c, and GA or GC slews back only on the 0.48 uA of M10a or M10c. After the boost only the static tail pulls GP and B back, so the output device that is still on carries OUT 130 to 165 mV past IN. The opposite comparator then sees a pair unbalanced by that error, charges its node to its diode's threshold in about 1.5 us and fires the next edge. That is shorter than the linear loop needs to take back 150 mV on 122 nA into the compensation capacitors, so each boosted edge sets up the next.
+
+It shows only at low supply and cold, where the output stage's rest current is least. At ss_m40 and 1.62 V, GP - B = VDD - VSG_MP - VGS_MN is 19 to 22 mV, below the plan's floor of 4 Ut (about 80 mV) for MCN, and MP and MN rest at 1.67 uA against 2.6 to 2.9 uA at 1.8 V. At mid-range the cycle stops where that rest current reaches about 2.5 uA. MSR doubled at 1.70 V raised MN's rest current from 2.43 to 3.93 uA and removed the cycle, while at 1.62 V MSR doubled or four times wider reached only 1.92 and 2.06 uA and left it. At 1.62 V and cold the output stage has no headroom for more rest current.
+
+### Which extracted nets set the onset
+
+The schematic does not cycle at ss_m40 at any supply from 1.62 to 1.80 V in steps of 20 mV, nor at tt_m40, sf_m40 or fs_m40 at 1.62 V (`signoff sim ... hold --schematic`, at most 0.07 mV). The extracted netlist cycles at all four at 1.62 V. Started inside the cycle, the schematic's excursions of OUT - IN decay as -150, +174, -50, +51, -36 and +8 mV, so it lies within a few femtofarads of the cycle.
+
+We started each copy from a state inside the cycle and read the peak to peak at mid-range 40 to 60 us later.
+
+| change | peak to peak |
+|---|---|
+| extracted netlist as it is | 296.6 mV |
+| every wiring capacitance removed | 0.0 mV |
+| every wiring capacitance halved, doubled | 283.5, 294.5 mV |
+| every wiring resistance set to 1 mOhm | 294.0 mV |
+| junction areas and perimeters removed | 296.8 mV |
+| only C's 9.9 fF to the rails kept | 173.6 mV |
+| only the 23.9 fF between XR and XF kept | 209.7 mV |
+| only XR's and XF's 32.5 fF to the rails kept | 0.0 mV |
+| C, XR and XF without capacitance, the rest kept | 0.0 mV |
+| schematic with 5, 10, 20 fF from C to VSS | 0.0, 132.0, 186.5 mV |
+| schematic with 10, 20, 40 fF between XR and XF | 0.0, 0.0, 203.1 mV |
+| schematic with 50, 100, 200 fF from each of XR and XF to VSS | 222.7, 251.2, 0.0 mV |
+
+The nets that set the onset are C, the drain of M2a whose fall cuts off M9c, and the comparators' outputs XR and XF with their coupling. These capacitances time the end of each boosted edge. 10 fF on C, or 40 fF between XR and XF, lets the overshoot repeat where the schematic's dies out. The effect is not monotonic, since 200 fF on XR and XF removes the cycle again by slowing the comparators.
+
+### Range in supply and temperature
+
+| ss, cold | mid-range | top of the range |
+|---|---|---|
+| VDD at -40 C, extracted, from the step | cycles up to 1.745 V, dies slowly at 1.75 V, gone at 1.755 V | cycles up to 1.70 V with steps of 10 ns, up to 1.66 V in `signoff sim` |
+| temperature at 1.62 V | cycles at -40, -30, -20 and 0 C, not at 27 C | cycles at -20 C, not at 0 C |
+
+At 1.8 V the margin is therefore about 45 mV of supply at ss_m40, and the locked corners hold only 0.13 mV at worst.
+
+### What would remove it
+
+One trial halved MLA, removing two of its four fingers from a copy of the extracted netlist, at ss_m40 and 1.62 V. The cycle was gone at 1.62, 1.66, 1.70 and 1.74 V, and the mid-range overshoot fell to 177 mV. The rising 10 to 90 % time of the full step doubled from 0.43 to 0.85 us, about 1.4 V/us on the 1.22 V swing, which would miss slew_rise. Adding 200 fF from each of XR and XF to VSS also removed the cycle. A static tail twice as large, or on-side copies M8ar and M8af of half width, left it.
+
+The levers for the sizing of the following issues are the boost's cap against what the static loop can take back, the comparators' set and reset time, and the output stage's headroom at 1.62 V and -40 C, GP - B above 4 Ut with a rest current near 2.5 uA. In the layout C's wiring and the coupling of XR to XF move the margin, but the schematic alone is within 10 fF of the cycle.
 
 ## What is left open
 
