@@ -92,7 +92,15 @@ The plan holds one design's whole CI to 60 CPU-minutes, so that three designs fi
 | `.ci/run`, wall time on 8 cores | | 26 min 43 s | 7 min 10 s |
 | `.ci/run`, estimate for 2 cores from the CPU sum | | about 71 min | about 27 min |
 
-The whole `.ci/run` on a clean clone of fa5e76d, whose pytest reads more from the fixtures than ef46697's, took 2,899 s of CPU, 48.3 min, and 6 min 39 s of wall time on 8 cores.
+The whole `.ci/run` on a clean clone of fa5e76d, whose pytest reads more from the fixtures than ef46697's, took 2,899 s of CPU, 48.3 min, and 6 min 39 s of wall time on 8 cores. The whole `.ci/run` on a clean clone of 88a665b, which adds the hold bench, the step bench's overshoots and their tests, took 3,556 s of CPU, 59.3 min, and 8 min 1 s of wall time on 8 cores with nothing else running. That leaves under a minute of the budget. In it four tests of the topology candidates failed on a digest of the specification, mended in the commit after it, and they take well under a second.
+
+| item | runs | CPU at 4406903 or 88a665b |
+|---|---|---|
+| hold bench | 15 | 259 s, `signoff sim` at 4406903 beside other simulations |
+| step bench, with the overshoots | 15 | 362 s, the same |
+| pytest, run alone | | 412 s on 2 cores, on the clean clone of 88a665b after its `.ci/run` |
+| `make crossings CORES=5`, outside CI | 26 | 1,597 s and 14 min 29 s of wall time at 4406903, with the Python packages and the layout build, beside a whole `.ci/run` |
+
 
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode ("Benches of the specification", section "The solver").
 - slewgain and powerup take longer steps in their holds.

@@ -132,7 +132,7 @@ The quiescent and follower benches therefore ramp IN slowly in a transient, whic
 
 ## Results
 
-From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, on the extracted netlist with rc parasitics. The run started ngspice 411 times and took 13 min 19 s of wall time on 8 cores. It ended in SIGNOFF FAIL only because two pending rows, phase_margin and iq_mismatch_every_corner, had nothing left under them. With both rows removed, a second whole run on 082930f ended in SIGNOFF OPEN with the same figures. So did the whole run of `.ci/run` on a clean clone of 985ce92, and the whole run of `make signoff` in the working tree at 604467f with no uncommitted changes, which took 15 min 51 s of wall time on 8 cores beside one `signoff sim` of the slewgain bench. The whole run of `.ci/run` on a clean clone of ef46697, after the quiescent, follower, mismatch, slewgain and powerup benches changed as "The solver" describes, gave the same rows met and missed. Its worst figures moved only where those benches read them, to 6.3531 uA for iq, 2.444 mV for follower_error, 6.9444 uA for iq_mismatch_every_corner and 44.57 for slew_gain_fall, and the table below keeps those of 604467f. The whole run of `.ci/run` on a clean clone of 4406903 added the hold bench and the overshoots, whose rows in the table below come from it, and gave every other row's worst figure as ef46697 did. designs/buffer_50p/datasheet.md is written from the whole run of `.ci/run` on a clean clone of fa5e76d. Its step bench, with the settling figures as measures of their own, gave the same settling figures as the run on 082930f.
+From one `signoff run signoff/buffer_50p.toml` on the working tree of 082930f, on the extracted netlist with rc parasitics. The run started ngspice 411 times and took 13 min 19 s of wall time on 8 cores. It ended in SIGNOFF FAIL only because two pending rows, phase_margin and iq_mismatch_every_corner, had nothing left under them. With both rows removed, a second whole run on 082930f ended in SIGNOFF OPEN with the same figures. So did the whole run of `.ci/run` on a clean clone of 985ce92, and the whole run of `make signoff` in the working tree at 604467f with no uncommitted changes, which took 15 min 51 s of wall time on 8 cores beside one `signoff sim` of the slewgain bench. The whole run of `.ci/run` on a clean clone of ef46697, after the quiescent, follower, mismatch, slewgain and powerup benches changed as "The solver" describes, gave the same rows met and missed. Its worst figures moved only where those benches read them, to 6.3531 uA for iq, 2.444 mV for follower_error, 6.9444 uA for iq_mismatch_every_corner and 44.57 for slew_gain_fall, and the table below keeps those of 604467f. The whole run of `.ci/run` on a clean clone of 4406903 added the hold bench and the overshoots, whose rows in the table below come from it, and gave every other row's worst figure as ef46697 did. designs/buffer_50p/datasheet.md is written from the whole run of `.ci/run` on a clean clone of 88a665b. Its step bench, with the settling figures as measures of their own, gave the same settling figures as the run on 082930f.
 
 | row | worst | where | limit | status |
 |---|---|---|---|---|
