@@ -92,7 +92,7 @@ The plan holds one design's whole CI to 60 CPU-minutes, so that three designs fi
 | `.ci/run`, wall time on 8 cores | | 26 min 43 s | 7 min 10 s |
 | `.ci/run`, estimate for 2 cores from the CPU sum | | about 71 min | about 27 min |
 
-The whole `.ci/run` on a clean clone of fa5e76d, whose pytest reads more from the fixtures than ef46697's, took 2,899 s of CPU, 48.3 min, and 6 min 39 s of wall time on 8 cores. The whole `.ci/run` on a clean clone of 88a665b, which adds the hold bench, the step bench's overshoots and their tests, took 3,556 s of CPU, 59.3 min, and 8 min 1 s of wall time on 8 cores with nothing else running. That leaves under a minute of the budget. In it four tests of the topology candidates failed on a digest of the specification, mended in the commit after it, and they take well under a second.
+The whole `.ci/run` on a clean clone of fa5e76d, whose pytest reads more from the fixtures than ef46697's, took 2,899 s of CPU, 48.3 min, and 6 min 39 s of wall time on 8 cores. The whole `.ci/run` on a clean clone of 88a665b, which adds the hold bench, the step bench's overshoots and their tests, took 3,556 s of CPU, 59.3 min, and 8 min 1 s of wall time on 8 cores with nothing else running. In it four tests of the topology candidates failed on a digest of the specification, mended in the commit after it, and they take well under a second. The whole `.ci/run` on a clean clone of e8a08d6, green, took 3,107 s of CPU, 51.8 min, and 7 min 4 s of wall time on 8 cores with nothing else running. The two runs differ by 7.5 min of CPU for nearly the same work, so one run is not a tight measure, and the budget's margin is between 0.7 and 8 min.
 
 | item | runs | CPU at 4406903 or 88a665b |
 |---|---|---|
