@@ -122,7 +122,10 @@ def rows_by_about(root, design_config):
         if "include" in data:
             pending += [data["include"]] if isinstance(data["include"], str) else list(data["include"])
         for row in data.get("spec", []):
-            found[row.get("about", row["name"])] = row["name"]
+            about = row.get("about", row["name"])
+            if found.get(about, row["name"]) != row["name"]:
+                raise CrossingError(f"rows {found[about]} and {row['name']} share the text '{about}'")
+            found[about] = row["name"]
     return found
 
 

@@ -113,6 +113,18 @@ def test_garbled_table_fails(names, case, error):
         crossings.read_table(CASES / case, names)
 
 
+def test_two_rows_of_one_text_fail(tmp_path):
+    # signoff's table names a row by its text, so a text that two rows share cannot be read.
+    (tmp_path / "signoff").mkdir()
+    text = (ROOT / CONFIG).read_text().replace('include = "signoff/buffer_50p.limits.toml"\n', "")
+    assert 'name = "boost_fall"' in text
+    text += '\n[[spec]]\nname = "boost_twice"\nfigure = "step.boost_fall"\nmin = 10\n' \
+            'about = "peak current in the block\'s VDD pin during the falling edge of the full step, over its rest value"\n'
+    (tmp_path / CONFIG).write_text(text)
+    with pytest.raises(crossings.CrossingError, match="rows boost_fall and boost_twice share"):
+        crossings.rows_by_about(tmp_path, CONFIG)
+
+
 # PRINTED FIGURES
 def test_figures_of_a_crossing():
     figures = crossings.read_figures(FIXTURES / "transient.txt", crossings.TRANSIENT_BENCHES)

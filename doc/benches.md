@@ -29,7 +29,7 @@ This note describes the benches of the specification, which `signoff run signoff
 The hold bench holds OUT after each full step for 100 us, about 13 periods of the loop's crossover and 30 of the limit cycle that the crossing study found near 300 kHz ("The crossing study of buffer_50p"). The project row hold_ripple holds the largest peak to peak over the last 50 us of the three holds at 1 mV. The overshoot of each step stands beside it as the stretch rows overshoot_top, overshoot_bottom and overshoot_mid, with no bound, read by the step bench.
 
 - The hold bench takes steps of at most 100 ns with trtol=1. With the default trtol of 7 the same steps read the cycle at ss_m40 and 1.62 V as 373.6 mV where steps of 5 ns give 296.5 mV, and showed a cycle of 57 mV with the capacitors low at ss_m40 and 1.8 V that steps of 5 to 50 ns do not show. With trtol=1 they read 297.6 mV and no cycle, at 58 s and 16 s of CPU for the two runs. The runs are in "The crossing study of buffer_50p", section "Step control".
-- Those steps do not resolve the overshoot, which moved from 177 to 273 mV between steps of 100 and 20 ns at ff_85 and 1.98 V. The step bench reads the overshoots with its steps of 20 ns.
+- Those steps do not resolve the overshoot, which moved from 177 to 273 mV between steps of 100 and 20 ns at ff_85 and 1.98 V, in the hold deck of the first `make crossings` in the working tree based on f173485 with its overshoot measures, run again with each step limit. The step bench reads the overshoots with its steps of 20 ns.
 - signoff takes a figure printed in mV as lacking its prefix when it is as small as a settled hold's 0.03 mV, so the configuration lists ripple_mv and the overshoots in the benches' `as_printed`.
 
 tests/test_benches.py adds a sine of 40 kHz to IN during one hold of a copy of the deck, on the schematic at tt_27. A sine of 0.6 mV in the first hold reads 1.2 mV within 10 % and misses the row, and one of 0.4 mV in the last hold reads 0.8 mV and meets it. Each case also holds the other two holds below 0.2 mV, so the largest of the three is picked in both orders.

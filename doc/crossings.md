@@ -133,7 +133,7 @@ The nets that set the onset are C, the drain of M2a whose fall cuts off M9c, and
 | VDD at -40 C, extracted, from the step | cycles up to 1.745 V, dies slowly at 1.75 V, gone at 1.755 V | cycles up to 1.70 V with steps of 10 ns, up to 1.66 V in `signoff sim` |
 | temperature at 1.62 V | cycles at -40, -30, -20 and 0 C, not at 27 C | cycles at -20 C, not at 0 C |
 
-At 1.8 V the margin is therefore about 45 mV of supply at ss_m40, and the locked corners hold only 0.13 mV at worst.
+At 1.8 V the margin is therefore about 45 mV of supply at ss_m40, and the locked corners hold 0.13 mV at worst in the whole run of `.ci/run` on a clean clone of 4406903.
 
 ### What would remove it
 
