@@ -14,6 +14,12 @@ FETS = tuple(MODELS.values())
 OTHER_FET = re.compile(r"sky130_fd_pr__[np]fet", re.I)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# ngspice 45 prints its errors as "Error: ..." or "ERROR: ...", a model's parameter check as
+# "Fatal: ..." and "Fatal error: ...", and an analysis that gives up as "doAnalyses: AC:  Timestep too
+# small; ...", "ac simulation(s) aborted" or "Simulation interrupted due to error!". After an aborted
+# analysis it goes on with the next command of the deck, so the exit code alone is not enough.
+FAILED = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|simulation interrupted|timestep too small", re.I)
+
 # BOUNDS
 # The 75 runs of `signoff sim signoff/buffer_50p.toml loopgain` at the row's five levels start within
 # 1.2 deg of 0 at 0.01 Hz, and a loop of the wrong sense starts at 180 deg, so 45 deg parts the two.
@@ -215,6 +221,16 @@ def margin(points):
     return pm, ugf
 
 
+# LOG
+def check_log(log, code, path):
+    """Fails on a line of the ngspice log that reports a failure, then on a non-zero exit."""
+    failed = next((line.strip() for line in log.splitlines() if FAILED.search(line)), None)
+    if failed:
+        raise BenchError(f"ngspice reports '{failed}', see {path}")
+    if code != 0:
+        raise BenchError(f"ngspice failed with exit {code}, see {path}")
+
+
 # RUN
 def main():
     try:
@@ -240,6 +256,8 @@ def main():
     (folder / "loopgain.sp").write_text("\n".join(deck) + "\n")
 
     # SIMULATION
+    # AC data left in the folder by an earlier run must not stand for this one.
+    (folder / "loop.txt").unlink(missing_ok=True)
     try:
         done = subprocess.run(["ngspice", "-b", "loopgain.sp"], cwd=folder, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL)
@@ -247,8 +265,7 @@ def main():
         raise BenchError("ngspice not found")
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^Error", log, re.M | re.I):
-        raise BenchError(f"ngspice failed with exit {done.returncode}, see {folder / 'ngspice.log'}")
+    check_log(log, done.returncode, folder / "ngspice.log")
 
     # CHECKS
     out, vin = read_operating_point(log)

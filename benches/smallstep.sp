@@ -7,7 +7,8 @@ X1 vdd 0 in out ibn ibp buffer_50p
 CL out 0 {cload}
 .control
 set num_threads=1
-tran 20n 130u
+* Steps of 10 ns read both slews within 0.5 % of steps of 5 ns, and steps of 20 ns read slew_fall up to 4.3 % low.
+tran 10n 130u
 * 10 TO 90 % OF EACH STEP
 meas tran rise10 when v(out)=0.22 rise=1 from=20u to=50u
 meas tran rise90 when v(out)=0.38 rise=1 from=20u to=50u

@@ -15,7 +15,8 @@ VLOAD out load 0
 CL load 0 {cload}
 .control
 set num_threads=1
-tran 20n 110u
+* Steps of 10 ns read boost_rise up to 1.3 % and overshoot_low_mv up to 2.1 % from steps of 5 ns.
+tran 5n 110u
 let vdd_ua = -1e6*i(vdd)
 let vss_ua = 1e6*i(vss)
 let load_ua = 1e6*i(vload)

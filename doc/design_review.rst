@@ -106,7 +106,7 @@ Two runs recur in the table.
      - The step bench prints boost_rise and boost_fall, each held at 10 or
        more. The fault names boost_fall, and a second entry names lvs.
      - ``tests/test_m8b_open.py::test_boost_fall_drops_below_its_row_with_the_drain_open``
-       covers the case on the schematic, 7.88 at tt_27 and 7.95 at sf_m40,
+       covers the case on the schematic, 7.40 at tt_27 and 7.43 at sf_m40,
        and ``tests/test_m8b_open.py::test_clean_netlist_meets_the_row`` the
        sound netlist. Both rows are met in the whole run. The [[fault]]
        entries stand in tahsize:fault:m8b_drain_open.
@@ -188,11 +188,15 @@ Two runs recur in the table.
      - With MSA fed from IBP and MSB from IBN, each percent of ratio error
        gives 0.66 mV of offset.
      - MSA and MSB are both fed from IBP, MSB through MSP and MSN.
-     - In part. The cases run scales IBN alone by 0.9 and 1.1 and keeps the
-       follower error within 2.42 mV at all 15 corners, and
+     - The case ``tests/cases/offset/ibn_ratio.sp`` runs the offset bench's
+       conditions on the extracted netlist at tt_27 with IBN alone scaled by
+       0.9 and 1.1. The offset moves by 0.038 mV at most over IN = 0.2, 0.9
+       and 1.6 V, against 6.6 mV for review R14's arrangement, as the
+       section "The bias ratio case" of the note "Benches of the
+       specification" gives. The cases run keeps the follower error within
+       2.42 mV at all 15 corners with the same scaling, and
        ``tests/test_topology_cases.py::test_every_bound_is_met_at_tt_27``
-       holds that sweep at tt_27. The offset bench with IBN alone scaled is
-       not built, pending tahsize:case:ibn_ratio_offset.
+       holds that sweep at tt_27. The case runs outside CI.
    * - R15
      - serious
      - M4a four times wider moves the supply current only from 6.10 to
@@ -217,10 +221,11 @@ Two runs recur in the table.
      - Holds and stop times are a per-design parameter of the script that
        types out each design's decks, and settling stands in a deck of its
        own.
-     - In part. signoff takes one deck a bench name and the locked rows read
-       step.settle_rise and step.settle_fall, so the settling figures stay in
-       benches/step.sp as measures that nothing else uses, in the bench's
-       may_fail, and tahsize:tool:settle_deck records the tool's limit.
+     - In part. The locked rows read step.settle_rise and step.settle_fall,
+       so the settling figures stay in benches/step.sp as measures that
+       nothing else uses, in the bench's may_fail, which the review's
+       corrections after the crossing study accept in place of a deck of its
+       own.
        ``tests/test_benches.py::test_a_step_that_does_not_settle_voids_only_the_settling_rows``
        covers that half on the schematic at tt_27. The per-design decks and
        buffer_200p's step bench stand in tahsize:design:buffer_200p.
@@ -252,8 +257,71 @@ Two runs recur in the table.
        replay and the longer holds are counted.
      - A budget of 60 CPU-minutes a design counting all of them, pytest
        beside signoff, and the three designs' runs at the same time.
-     - Not built, pending tahsize:tool:cpu_budget. The whole run of one
-       design took 13 min 19 s of wall time on 8 cores.
+     - Not met. The review's corrections set 110 CPU-minutes for all of CI.
+       The whole ``.ci/run`` of buffer_50p, its only design so far, took
+       159.5 CPU-minutes on a clean clone of d7b45a1, pending
+       tahsize:budget:ci_cpu. The README's table gives each bench.
+
+Repairs after the review of the benches and crossings
+------------------------------------------------------
+
+A review of the project's work on the benches, the mismatch bench and the
+crossings listed defects that the batch simulation would inherit. Three of
+the repairs move figures, and the table gives what moved, the case that
+shows it and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 28 34
+
+   * - repair
+     - failing case
+     - fix
+     - covered by
+   * - junctions
+     - The written subcircuits carried W and L alone, so every schematic
+       figure left out the drain and source junctions that the extracted
+       netlist carries.
+     - Each finger carries AD, AS, PD and PS as Magic's generator draws its
+       unit, with a strip between two fingers split between them. LVS stays
+       clean. ``tahsize cases buffer_50p -j 3`` and ``tahsize study`` of the
+       four candidates ran again on the new subcircuits, in the working tree
+       over 5bd67c8 with this change, against the committed results of
+       8b2530f and of the first study run. In the cases run
+       the full fall slows from 5.61 to 4.58 V/us at tt_27 and from 5.91 to
+       4.81 V/us at ff_27, its worst falls from 4.47 V/us at ss_85 to
+       4.33 V/us at sf_85, the least small rise falls from 0.571 to
+       0.490 V/us at fs_m40, and the small rise at sf_m40 falls from 3.04 to
+       1.09 V/us. The largest supply current at the end of the high hold
+       moves by up to 9 % at one corner, and the follower, headroom and
+       power-up figures by less
+       than 1 %. In the study's run fold_pair cycles after power-up at
+       ss_m40, 176 mV peak to peak, as the note "Topology study of revision
+       2" says.
+     - ``tests/test_netlist.py`` compares every finger of buffer_50p with the
+       netlist that ``signoff extract`` writes from the built layout within
+       5 %, and the committed subcircuits must be fresh.
+   * - time step
+     - The step and smallstep benches read slew with steps of 20 ns, which
+       read the small fall up to 4.3 % low at tt_27.
+     - The step bench steps at 5 ns and the smallstep bench at 10 ns, the
+       largest steps that read every figure within 0.5 % of steps of 5 ns
+       at tt_27, ss_m40 and ff_85, as the section "Steps of the step and
+       smallstep benches" of the note "Benches of the specification" gives.
+       The small fall now misses 2 V/us at 6 corners where it missed at 9.
+     - The rows of the whole run. ``tests/test_slewgain.py`` holds the
+       slewgain bench's boosted fall within 1 % of steps of 5 ns at tt_27.
+   * - corner limits
+     - The corner reduction read buffer_50p's locked limits for every
+       design, so pointing it at buffer_20p's left every test green.
+     - Each design reads its corners and rows from its own configuration and
+       the limits files that it includes, or from the lock's limits file
+       while it has no configuration. No committed figure moved, since
+       buffer_50p's corners are the same, and the three start points came
+       out unchanged.
+     - ``tests/test_corners.py`` reduces one set of figures over two designs
+       whose limits list different corners, and fails a missing or garbled
+       file and a row without a limit, naming the file.
 
 Cases of the second review
 --------------------------

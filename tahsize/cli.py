@@ -35,6 +35,16 @@ def _views(name):
     print(f"{name}: built {gds}")
 
 
+def _workers(arguments):
+    if arguments.workers is not None and arguments.workers < 1:
+        raise study.StudyError(f"-j {arguments.workers} names no worker")
+    return arguments.workers
+
+
+def _worker_option(arguments):
+    return [] if arguments.workers is None else ["-j", str(arguments.workers)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tahsize", description="Sizes, draws and checks the tahsize buffers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -46,11 +56,15 @@ def main(argv=None):
     topology.add_argument("candidates", nargs="+", help="candidate names under study/topology/")
     cases = commands.add_parser("cases", help="run the topology case decks on a design's subcircuit at every corner")
     cases.add_argument("design", help="design name under designs/")
+    for subcommand in (topology, cases):
+        subcommand.add_argument("-j", dest="workers", type=int, help="ngspice runs at the same time, one core each, "
+                             "one for each core that the process may use when not given")
     compare = commands.add_parser("compare", help="run the full step on a design's schematic and extracted netlists")
     compare.add_argument("design", help="design name under designs/, with build/extracted/NAME.spice made")
-    compare.add_argument("corners", nargs="+", help="corner names of the specification, such as tt_27")
+    compare.add_argument("corners", nargs="+", help="corner names of the design's configuration, such as tt_27")
     tables = commands.add_parser("devices", help="sweep the kit's nfet and pfet at each corner and write data/devices/CORNER.csv")
-    tables.add_argument("corners", nargs="*", help="corner names of the specification, every corner when none is given")
+    tables.add_argument("corners", nargs="*", help="corner names of the design, every corner when none is given")
+    tables.add_argument("--design", default="buffer_50p", help="design whose corners are swept, buffer_50p when not given")
     starting = commands.add_parser("start", help="write the start sizing of a specification from the hand equations")
     starting.add_argument("spec", help="specification file, such as specs/buffer_50p.toml")
     starting.add_argument("--folder", help="folder of start.toml, designs/NAME/ when not given")
@@ -74,9 +88,9 @@ def main(argv=None):
             for source in arguments.sizings:
                 _netlist(source)
         elif arguments.command == "study":
-            names, values, failures = study.run_all(".", arguments.candidates)
-            command = "tahsize study " + " ".join(arguments.candidates)
-            print(f"wrote {study.write('.', arguments.candidates, names, values, failures, command)}")
+            names, values, failures = study.run_all(".", study.DESIGN, arguments.candidates, workers=_workers(arguments))
+            command = " ".join(["tahsize study", *arguments.candidates, *_worker_option(arguments)])
+            print(f"wrote {study.write('.', study.DESIGN, arguments.candidates, names, values, failures, command)}")
             for candidate, corner, error in failures:
                 print(f"{candidate} {corner}: {error}", file=sys.stderr)
         elif arguments.command == "cases":
@@ -84,8 +98,10 @@ def main(argv=None):
             netlist = f"designs/{name}/{name}.spice"
             if not Path(netlist).is_file():
                 raise study.StudyError(f"no subcircuit {netlist}")
-            names, values, failures = study.run_all(".", [name], netlists={name: netlist})
-            path = study.write(".", [name], names, values, failures, f"tahsize cases {name}",
+            names, values, failures = study.run_all(".", name, [name], workers=_workers(arguments),
+                                                    netlists={name: netlist})
+            command = " ".join(["tahsize cases", name, *_worker_option(arguments)])
+            path = study.write(".", name, [name], names, values, failures, command,
                                folder=f"study/design/{name}", title=f"{name} at every corner")
             print(f"wrote {path}")
             for candidate, corner, error in failures:
@@ -96,7 +112,7 @@ def main(argv=None):
             command = " ".join(["tahsize compare", arguments.design, *arguments.corners])
             print(f"wrote {extraction.write('.', arguments.design, table, command)}")
         elif arguments.command == "devices":
-            for corner, (process, temp, rows) in devices.run_all(".", arguments.corners).items():
+            for corner, (process, temp, rows) in devices.run_all(".", arguments.design, arguments.corners).items():
                 print(f"wrote {devices.write('.', corner, process, temp, rows)}")
         elif arguments.command == "start":
             path, worst, missed = start.write(".", arguments.spec, arguments.folder)

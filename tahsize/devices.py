@@ -7,7 +7,7 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tahsize import corners, sizing
+from tahsize import affinity, corners, sizing
 
 FOLDER = "data/devices"
 SIZINGS = ("designs/*/sizing.toml",)
@@ -243,25 +243,25 @@ def run_corner(name, process, temp, curves, model_library):
 
 
 # ALL CORNERS
-def run_all(root, corner_names=None, workers=None):
-    """Rows of each corner, as {corner: rows}. Any failed corner fails the run."""
-    table = corners.spec_corners(root)
+def run_all(root, design, corner_names=None, workers=None):
+    """Rows of each corner of the design, as {corner: rows}. Any failed corner fails the run."""
+    table = corners.of_specification(root, design).corners
     names = list(table) if not corner_names else list(corner_names)
     for name in names:
         if name not in table:
-            raise DeviceError(f"no corner {name} in the specification")
+            raise DeviceError(f"no corner {name} in the specification of {design}")
     model_library = library()
     curves = biases(shapes(root))
 
     def one(name):
-        process, temp = table[name]
+        process, temp = table[name].process, table[name].temp
         try:
             return name, run_corner(name, process, temp, curves, model_library), None
         except DeviceError as error:
             return name, None, str(error)
 
     found, failures = {}, []
-    with ThreadPoolExecutor(workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(affinity.workers(workers)) as pool:
         for name, rows, error in pool.map(one, names):
             if error:
                 failures.append(error)
@@ -269,7 +269,7 @@ def run_all(root, corner_names=None, workers=None):
                 found[name] = rows
     if failures:
         raise DeviceError("no table written, since corners failed:\n" + "\n".join(failures))
-    return {name: (*table[name], found[name]) for name in names}
+    return {name: (table[name].process, table[name].temp, found[name]) for name in names}
 
 
 # FILES

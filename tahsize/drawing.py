@@ -90,10 +90,11 @@ def _magic(script, folder, magic):
     rcfile = Path(pdk_root) / "sky130A/libs.tech/magic/sky130A.magicrc"
     if not rcfile.is_file():
         raise LayoutError(f"no Magic rcfile at {rcfile}")
+    # Magic writes GDS dates in local time.
     try:
         return subprocess.run(
             [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(Path(script).resolve())],
-            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+            cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL, env=os.environ | {"TZ": "UTC"},
         )
     except FileNotFoundError:
         raise LayoutError(f"{magic} not found") from None
@@ -149,6 +150,8 @@ def _errors(log):
 
 
 # MAGIC SCRIPT
+# Creation date of every GDS structure, in seconds from 1970, so that one source gives one file.
+GDS_DATE = 0
 
 PORT_USE = {"VDD": ("power", "inout"), "VSS": ("ground", "inout"), "IN": ("signal", "input"),
             "OUT": ("signal", "output"), "IBN": ("signal", "input"), "IBP": ("signal", "input")}
@@ -187,6 +190,7 @@ def script(sizing, layout, source):
         "",
         "# WRITE",
         "writeall force",
+        f"gds datestamp {GDS_DATE}",
         f"gds write {name}.gds",
         f"lef write {name}.lef -hide",
         "quit -noprompt",
@@ -224,4 +228,46 @@ def build(tcl, folder, magic="magic"):
     for ending in ("gds", "mag", "lef"):
         if not (folder / f"{name}.{ending}").exists():
             raise LayoutError(f"magic wrote no {name}.{ending}; see {folder / 'magic.log'}\n{_errors(log)}")
-    return folder / f"{name}.gds"
+    gds = folder / f"{name}.gds"
+    gds.write_bytes(fixed_dates(gds.read_bytes(), gds))
+    return gds
+
+
+# GDS DATES
+# gds datestamp sets each structure's creation date, but Magic 8.3 still writes the time of writing
+# as the access date of the library and of every structure. The access date is set to the
+# creation date here, so that two builds of one script give one file.
+BGNLIB = 0x0102
+BGNSTR = 0x0502
+ENDLIB = 0x0400
+DATES = 24
+
+
+def fixed_dates(data, source="GDS"):
+    """The GDS stream with each access date of BGNLIB and BGNSTR set to its creation date."""
+    out = bytearray(data)
+    offset, libraries = 0, 0
+    while offset < len(out):
+        if offset + 4 > len(out):
+            raise LayoutError(f"{source}: record header cut short at byte {offset}")
+        length = int.from_bytes(out[offset:offset + 2], "big")
+        kind = int.from_bytes(out[offset + 2:offset + 4], "big")
+        if length < 4 or offset + length > len(out):
+            raise LayoutError(f"{source}: record of {length} bytes at byte {offset} runs past the end or is too short")
+        if kind in (BGNLIB, BGNSTR):
+            if length != 4 + DATES:
+                raise LayoutError(f"{source}: date record of {length} bytes at byte {offset}, {4 + DATES} expected")
+            start = offset + 4
+            out[start + DATES // 2:start + DATES] = out[start:start + DATES // 2]
+            libraries += kind == BGNLIB
+        offset += length
+        # A stream may be padded with zeros after its end.
+        if kind == ENDLIB:
+            if any(out[offset:]):
+                raise LayoutError(f"{source}: data after the end of the library at byte {offset}")
+            break
+    else:
+        raise LayoutError(f"{source}: no end of library")
+    if libraries != 1:
+        raise LayoutError(f"{source}: {libraries} library headers, one expected")
+    return bytes(out)

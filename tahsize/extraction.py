@@ -1,10 +1,9 @@
 import csv
 import io
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tahsize import corners, study
+from tahsize import affinity, corners, study
 
 FOLDER = "study/extraction"
 VIEWS = {
@@ -32,21 +31,20 @@ def run(root, cell, corner_names, workers=None):
 
     A comparison with a failed run compares nothing, so any failure is an error.
     """
-    table = corners.spec_corners(root)
+    table = corners.design(root, cell).corners
     for name in corner_names:
         if name not in table:
-            raise study.StudyError(f"no corner {name} in the specification")
+            raise study.StudyError(f"no corner {name} in the configuration of {cell}")
     paths = netlists(root, cell)
     jobs = [(view, deck, start, name) for view in paths for deck, start in CASES for name in corner_names]
 
     def one(job):
         view, deck, start, name = job
-        process, temp = table[name]
-        return job, *study.run_case(root, deck, paths[view], cell, process, temp, start)
+        return job, *study.run_case(root, deck, paths[view], cell, table[name].process, table[name].temp, start)
 
     values = {}
     failures = []
-    with ThreadPoolExecutor(workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(affinity.workers(workers)) as pool:
         for (view, deck, start, name), figures, error in pool.map(one, jobs):
             if error:
                 failures.append(f"{view} {name} {error}")

@@ -254,6 +254,11 @@ def _row(sizing, shapes, row, kind, groups, counters):
     return placed, x
 
 
+def strip_terminal(index):
+    """Terminal of a unit's diffusion strip, counted from the left: sources at even strips, drains at odd."""
+    return "s" if index % 2 == 0 else "d"
+
+
 def _points(placed, rail, tap_x):
     gates = []
     sides = []
@@ -262,7 +267,7 @@ def _points(placed, rail, tap_x):
         gates.append((cell.nets["g"], (bar[0] + bar[2]) // 2, bar))
         for index, strip in enumerate(cell.shape.strips):
             strip = cell.offset(strip)
-            net = cell.nets["s"] if index % 2 == 0 else cell.nets["d"]
+            net = cell.nets[strip_terminal(index)]
             sides.append((net, (strip[0] + strip[2]) // 2, strip))
     sides.append((rail, tap_x, None))
     return gates, sides

@@ -66,7 +66,7 @@ def start(root, spec_path):
     template = sizing.load(root / TEMPLATE)
     table = devices.load(root, DESIGN_CORNER)
     # LEVEL SHIFT
-    tables = {name: devices.load(root, name) for name in corners.spec_corners(root)}
+    tables = {name: devices.load(root, name) for name in corners.of_specification(root, target.name).corners}
     for length, multiple in LEVEL_SHIFTS:
         candidate = level_shift(template, length, multiple)
         room, _ = loads_room(tables, candidate, target)
@@ -116,7 +116,7 @@ FIGURES = (*equations.Headroom._fields, "upper_k", "lower_k")
 
 def corner_figures(root, result, target, corner_names=None):
     """Headroom margins and detector ratios of the result at each corner, from the device tables."""
-    names = corner_names or list(corners.spec_corners(root))
+    names = corner_names or list(corners.of_specification(root, target.name).corners)
     per_corner = {}
     for name in names:
         table = devices.load(root, name)

@@ -1,15 +1,16 @@
 import csv
 import io
 import math
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from tahsize import corners
+from tahsize import affinity, corners
 
+# The design whose corners the topology study runs at.
+DESIGN = "buffer_50p"
 RUN = "tests/cases/run"
 CASES_DIR = "tests/cases/topology"
 CANDIDATES_DIR = "study/topology"
@@ -136,27 +137,25 @@ def key(deck, start, figure):
 
 
 # ALL RUNS
-def run_all(root, candidates, corner_names=None, workers=None, netlists=None):
-    """Figures of each candidate at each corner.
+def run_all(root, design, candidates, corner_names=None, workers=None, netlists=None):
+    """Figures of each candidate at each corner of the design.
 
     A candidate's subcircuit is study/topology/NAME.spice unless netlists names another file for it.
     """
-    table = corners.spec_corners(root)
+    table = corners.design(root, design).corners
     names = list(table) if corner_names is None else list(corner_names)
     jobs = [(c, deck, start, name) for c in candidates for deck, start in CASES for name in names]
-    workers = workers or os.cpu_count() or 1
     paths = {c: (netlists or {}).get(c, f"{CANDIDATES_DIR}/{c}.spice") for c in candidates}
 
     def one(job):
         candidate, deck, start, name = job
-        process, temp = table[name]
         try:
-            return (job, *run_case(root, deck, paths[candidate], candidate, process, temp, start))
+            return (job, *run_case(root, deck, paths[candidate], candidate, table[name].process, table[name].temp, start))
         except StudyError as error:
             return job, {}, f"{deck}@{start}: {error}"
 
     values, failures = {}, []
-    with ThreadPoolExecutor(workers) as pool:
+    with ThreadPoolExecutor(affinity.workers(workers)) as pool:
         for (candidate, deck, start, name), figures, error in pool.map(one, jobs):
             if error:
                 failures.append((candidate, name, error))
@@ -227,8 +226,8 @@ def table_markdown(candidate, rows, failures):
     return "\n".join(lines) + "\n"
 
 
-def write(root, candidates, names, values, failures, command, folder=CANDIDATES_DIR, title="Topology study results"):
-    temperatures = {name: temp for name, (_, temp) in corners.spec_corners(root).items()}
+def write(root, design, candidates, names, values, failures, command, folder=CANDIDATES_DIR, title="Topology study results"):
+    temperatures = {name: corner.temp for name, corner in corners.design(root, design).corners.items()}
     folder = Path(root) / folder
     folder.mkdir(parents=True, exist_ok=True)
     parts = [f"# {title}\n\nWritten by `{command}` from the case decks in {CASES_DIR}. "

@@ -68,9 +68,24 @@ def test_command_benches_run_their_script_on_the_cell():
 
 
 # STEP AGAINST ITS OWN LOAD CURRENT
+def logged(log, names):
+    """The last value that the run's ngspice log prints under each name, with its full digits."""
+    text = log.read_text()
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*$", text, re.M)
+        assert found, f"{log} prints no {name}"
+        figures[name] = float(found[-1])
+    return figures
+
+
 @pytest.fixture(scope="module")
 def step(tmp_path_factory):
-    return simulate("step", tmp_path_factory.mktemp("step"))
+    # signoff sim prints five digits, which leave the 0.42 us between two edge times 0.2 % coarse,
+    # so the figures come from the run's log.
+    out = tmp_path_factory.mktemp("step")
+    printed = simulate("step", out)
+    return logged(out / "spec/step/tt_27/run.log", printed)
 
 
 def test_slew_against_the_load_current_halfway(step):
@@ -81,8 +96,20 @@ def test_slew_against_the_load_current_halfway(step):
 
 def test_edges_are_in_their_order(step):
     assert step["rise10"] < step["rise50"] < step["rise90"] < step["fall90"] < step["fall50"] < step["fall10"]
-    # signoff sim prints five digits.
     assert step["slew_rise"] == pytest.approx(1.12e-6 / (step["rise90"] - step["rise10"]), rel=1e-3)
+
+
+def test_the_log_is_read_to_its_full_digits(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("rise10              =  2.040375e-05\nvss_peak            =  1.443338e+02 at=  2.323313e-05\n"
+                   "slew_rise = 2.6382738151e+00\n")
+    assert logged(log, ["rise10", "vss_peak", "slew_rise"]) == {"rise10": 2.040375e-05, "vss_peak": 144.3338,
+                                                                 "slew_rise": 2.6382738151}
+    with pytest.raises(AssertionError, match="prints no rise90"):
+        logged(log, ["rise90"])
+    log.write_text("rise90 = 2.08e-\n")
+    with pytest.raises(ValueError):
+        logged(log, ["rise90"])
 
 
 def test_step_levels_follow_the_supply(tmp_path):

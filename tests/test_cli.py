@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tahsize import cli
+from tahsize import cli, study
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -46,3 +46,34 @@ def test_netlist_of_a_sizing_of_its_specification(tmp_path, monkeypatch):
     assert cli.main(["netlist", "designs/buffer_50p/sizing.toml"]) == 0
     written = (root / "designs/buffer_50p/buffer_50p.spice").read_text()
     assert written == (ROOT / "designs/buffer_50p/buffer_50p.spice").read_text()
+
+
+# WORKERS OF THE STUDIES
+@pytest.mark.parametrize("argv", [["study", "fold_pair", "-j", "0"], ["cases", "buffer_50p", "-j", "0"]])
+def test_study_without_a_worker_fails(argv, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(argv) == 1
+    assert "-j 0 names no worker" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize(("argv", "workers", "command"), [
+    (["cases", "buffer_50p", "-j", "3"], 3, "tahsize cases buffer_50p -j 3"),
+    (["cases", "buffer_50p"], None, "tahsize cases buffer_50p"),
+    (["study", "fold_pair", "fold_gate", "-j", "2"], 2, "tahsize study fold_pair fold_gate -j 2"),
+])
+def test_study_passes_its_worker_count(argv, workers, command, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    seen = {}
+
+    def run_all(root, design, candidates, corner_names=None, workers=None, netlists=None):
+        seen["workers"], seen["design"] = workers, design
+        return [], {}, []
+
+    def write(root, design, candidates, names, values, failures, command, **options):
+        seen["command"] = command
+        return "results.md"
+
+    monkeypatch.setattr(study, "run_all", run_all)
+    monkeypatch.setattr(study, "write", write)
+    assert cli.main(argv) == 0
+    assert seen == {"workers": workers, "design": "buffer_50p", "command": command}

@@ -107,14 +107,15 @@ def test_width_not_in_the_table_fails():
 
 # REDUCTION OF ONE CURVE
 def test_curve_gives_only_the_densities_it_reaches():
-    thermal_v = devices.BOLTZMANN * 300.15 / devices.CHARGE
+    thermal_v = 1.380649e-23 * 300.15 / 1.602176634e-19
     gate = [index * devices.GATE_STEP_V for index in range(devices.GATE_POINTS)]
     # A floor of 1e-10 A up to 0.1 V with a gm/Id that no curve has, then an exponential of n = 1.5.
     current = [1e-10 * math.exp((max(v, 0.1) - 0.1) / (1.5 * thermal_v)) for v in gate]
     gm = [i * (100 if v < 0.1 else 1 / (1.5 * thermal_v)) for v, i in zip(gate, current)]
     points, slope = devices.reduce(gate, current, gm, gm, [0.5] * len(gate), 4, 2, 27)
     assert slope == pytest.approx(1.5)
-    assert [point[0] for point in points] == list(devices.DENSITIES[2:])
+    # The grid's half decades from 1e-10 to 1e-5 A, above the floor's 5e-11 A over W/L.
+    assert [point[0] for point in points] == pytest.approx([10 ** (exponent / 2) for exponent in range(-20, -9)], rel=1e-12)
     assert points[4][1] == pytest.approx(0.1 + 1.5 * thermal_v * math.log(1e-8 * 2 / 1e-10))
 
 

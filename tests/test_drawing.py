@@ -1,3 +1,4 @@
+import hashlib
 import shutil
 from pathlib import Path
 
@@ -94,9 +95,11 @@ def test_committed_script_is_fresh(design, shapes):
 
 def test_every_port_is_labelled_on_metal(design, shapes):
     layout = placement.place(design, shapes, shapes)
-    assert sorted(label[0] for label in layout.labels) == sorted(sizing.PORTS)
+    # The ports of the cell in its signoff configuration.
+    ports = ["VDD", "VSS", "IN", "OUT", "IBN", "IBP"]
+    assert sorted(label[0] for label in layout.labels) == sorted(ports)
     text = drawing.script(design, layout, SOURCE)
-    for port in sizing.PORTS:
+    for port in ports:
         assert f"label {port} c metal3" in text
 
 
@@ -112,6 +115,71 @@ def test_build_writes_views(tmp_path):
     for ending in ("gds", "mag", "lef"):
         assert (tmp_path / f"buffer_50p.{ending}").stat().st_size > 0
     assert gds.name == "buffer_50p.gds"
+
+
+def test_two_builds_of_one_script_give_one_gds(tmp_path):
+    # make views built the first, from the same script, before pytest.
+    first = ROOT / "build/buffer_50p/buffer_50p.gds"
+    assert first.is_file(), "run make views first"
+    second = drawing.build(SCRIPT, tmp_path)
+    assert hashlib.sha256(second.read_bytes()).hexdigest() == hashlib.sha256(first.read_bytes()).hexdigest()
+    dates = [record[4:] for record in records(second.read_bytes()) if record[2:4] in (b"\x01\x02", b"\x05\x02")]
+    assert len(dates) > 10
+    assert all(date == EPOCH + EPOCH for date in dates)
+
+
+# GDS DATES
+# 1970-01-01 00:00:00 as GDS writes a date, the year counted from 1900.
+EPOCH = bytes.fromhex("0046 0001 0001 0000 0000 0000")
+WRITTEN = bytes.fromhex("007e 000c 0019 0001 0002 0003")
+
+
+def record(kind, data=b""):
+    return (4 + len(data)).to_bytes(2, "big") + bytes.fromhex(kind) + data
+
+
+def records(data):
+    found, offset = [], 0
+    while offset < len(data):
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        if length == 0:
+            break
+        found.append(data[offset:offset + length])
+        offset += length
+    return found
+
+
+def stream(*middle, end=None):
+    head = [record("0002", b"\x02\x58"), record("0102", EPOCH + WRITTEN), record("0206", b"buffer")]
+    cell = [record("0502", EPOCH + WRITTEN), record("0606", b"cell"), record("0700")]
+    return b"".join(head + cell + list(middle) + [record("0400") if end is None else end])
+
+
+def test_access_dates_take_the_creation_date():
+    fixed = drawing.fixed_dates(stream())
+    assert fixed == stream().replace(WRITTEN, EPOCH)
+    assert WRITTEN not in fixed
+
+
+def test_padding_after_the_end_passes():
+    assert drawing.fixed_dates(stream() + bytes(2048)).endswith(bytes(2048))
+
+
+@pytest.mark.parametrize("data, says", [
+    (stream()[:-2], "cut short"),
+    (stream(b"\x00\x02\x00\x02"), "too short"),
+    (stream()[:-4] + b"\x00\x08\x04\x00", "runs past the end"),
+    (stream(record("0502", EPOCH)), "date record of 16 bytes"),
+    (stream(end=b""), "no end of library"),
+    (stream() + b"\x00\x04", "data after the end"),
+    (stream(record("0102", EPOCH + WRITTEN)), "2 library headers"),
+    (stream().replace(record("0102", EPOCH + WRITTEN), b""), "0 library headers"),
+    (b"", "no end of library"),
+], ids=["cut", "short_record", "past_end", "short_date", "no_end", "after_end", "two_headers", "no_header",
+        "empty"])
+def test_a_garbled_gds_fails(data, says):
+    with pytest.raises(drawing.LayoutError, match=says):
+        drawing.fixed_dates(data, "test.gds")
 
 
 def test_build_fails_on_a_magic_error(tmp_path):

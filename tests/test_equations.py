@@ -261,7 +261,9 @@ def test_pair_starved_at_its_end_fails(design, target, table):
 def test_missing_corner_fails():
     with pytest.raises(devices.DeviceError, match="nocorner"):
         devices.load(ROOT, "nocorner")
-    assert set(corners.spec_corners(ROOT)) == {p.stem for p in (ROOT / "data/devices").glob("*.csv")}
+    tables = {p.stem for p in (ROOT / "data/devices").glob("*.csv")}
+    for target in (ROOT / "specs").glob("*.toml"):
+        assert set(corners.of_specification(ROOT, target.stem).corners) == tables, target
 
 
 def test_comparator_thresholds(design, target, table):

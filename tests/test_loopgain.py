@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from conftest import assert_recorded
-from tahsize import devices, equations, sizing, spec
+from conftest import assert_recorded, repository
+from tahsize import datasheet, devices, equations, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/loopgain"
@@ -307,21 +307,31 @@ def test_a_margin_just_outside_its_range_fails(phase):
 # WHOLE SCRIPT WITH A STAND-IN NGSPICE
 # A shell script in place of ngspice prints a given log and copies a given loop.txt, so the
 # script's own wiring of the checks runs without a simulation.
-def run_bench(tmp_path, log=LOG, loop=LOOP, netlist=None):
+def run_bench(tmp_path, log=LOG, loop=LOOP, netlist=None, code=0, old=None):
+    """The bench's run with a stand-in ngspice that prints the log, writes the loop and exits with the code.
+
+    A loop given as text is written as it stands, and None writes no loop.txt. old is a loop.txt
+    left in the run's folder before the run.
+    """
     stand_in = tmp_path / "bin"
     stand_in.mkdir()
     (stand_in / "log.txt").write_text(log)
-    (stand_in / "loop.txt").write_text(data(loop))
+    copy = ""
+    if loop is not None:
+        (stand_in / "loop.txt").write_text(loop if isinstance(loop, str) else data(loop))
+        copy = f"cp {stand_in / 'loop.txt'} loop.txt\n"
     (stand_in / "ngspice").write_text(
         "#!/bin/sh\n"
         "grep -qx 'X1 vdd 0 in out ibn ibp loop_fb buffer_50p_open' loopgain.sp || exit 3\n"
         "grep -qx '.include opened.spice' loopgain.sp || exit 3\n"
         f"cat {stand_in / 'log.txt'}\n"
-        f"cp {stand_in / 'loop.txt'} loop.txt\n")
+        f"{copy}exit {code}\n")
     (stand_in / "ngspice").chmod(0o755)
     (tmp_path / "cells.spice").write_text(netlist or (CASES / "fingers.spice").read_text())
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "run").mkdir()
+    if old is not None:
+        (tmp_path / "run/loop.txt").write_text(data(old))
     environment = {"PATH": f"{stand_in}:{os.environ['PATH']}", "SIGNOFF_DIR": str(tmp_path / "run"),
                    "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
                    "SIGNOFF_HEADER": str(tmp_path / "header.spice")}
@@ -356,6 +366,102 @@ def test_the_bench_exits_non_zero_on_each_fault(tmp_path, given, says):
     assert "pm_deg" not in done.stdout and "ugf_hz" not in done.stdout
 
 
+# NGSPICE LOG
+# Each case is a log of the loopgain deck with one kind of failure line added, in the words that
+# ngspice 45 printed for small decks on this machine. The operating point and the AC data stay good,
+# so only the log check stops the bench.
+FAILED_LOGS = [
+    ("ngspice_fatal.txt", "Fatal: Number of finger = 0 is smaller than one."),
+    ("ngspice_timestep.txt", "doAnalyses: AC:  Timestep too small; frequency = 0: cause unrecorded."),
+    ("ngspice_ac_aborted.txt", r"ac simulation\(s\) aborted"),
+    ("ngspice_run_aborted.txt", r"run simulation\(s\) aborted"),
+    ("ngspice_interrupted.txt", "Simulation interrupted due to error!"),
+    ("ngspice_fatal_exit.txt", r"ERROR: fatal error in ngspice, exit\(1\)"),
+]
+
+
+@pytest.mark.parametrize("name", ["ngspice_clean.txt", "ngspice_warnings.txt"])
+def test_a_clean_log_passes(name):
+    loopgain.check_log((CASES / name).read_text(), 0, "ngspice.log")
+
+
+@pytest.mark.parametrize("name, line", FAILED_LOGS)
+def test_a_failure_line_fails_the_log(name, line):
+    with pytest.raises(loopgain.BenchError, match=f"^ngspice reports '{line}', see ngspice.log$"):
+        loopgain.check_log((CASES / name).read_text(), 0, "ngspice.log")
+
+
+@pytest.mark.parametrize("code", [1, 2, -9])
+def test_a_clean_log_with_an_exit_code_fails(code):
+    with pytest.raises(loopgain.BenchError, match=f"ngspice failed with exit {code}"):
+        loopgain.check_log((CASES / "ngspice_clean.txt").read_text(), code, "ngspice.log")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_first_failure_line_is_named(order):
+    lines = ["ac simulation(s) aborted", "Fatal: Number of finger = 0 is smaller than one."][::order]
+    log = (CASES / "ngspice_clean.txt").read_text() + "\n".join(lines) + "\n"
+    with pytest.raises(loopgain.BenchError, match=re.escape(f"ngspice reports '{lines[0]}'")):
+        loopgain.check_log(log, 1, "ngspice.log")
+
+
+@pytest.mark.parametrize("name, line", FAILED_LOGS)
+def test_the_bench_fails_on_a_failure_line_with_exit_0(tmp_path, name, line):
+    done = run_bench(tmp_path, log=(CASES / name).read_text())
+    assert done.returncode == 1
+    assert re.search(f"ngspice reports '{line}'", done.stderr), done.stderr
+    assert "pm_deg" not in done.stdout and "ugf_hz" not in done.stdout
+
+
+@pytest.mark.parametrize("code", [0, 1])
+def test_the_bench_on_a_clean_log_fails_only_on_its_exit_code(tmp_path, code):
+    done = run_bench(tmp_path, log=(CASES / "ngspice_clean.txt").read_text(), code=code)
+    assert done.returncode == (1 if code else 0), done.stderr
+    assert ("ngspice failed with exit 1" in done.stderr) == bool(code)
+
+
+def test_the_bench_fails_on_a_deck_that_ngspice_aborts(tmp_path):
+    # The header's nfet has no fingers, which BSIM4's parameter check of ngspice stops at. The run
+    # takes about 0.3 s.
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice not found")
+    (tmp_path / "run").mkdir()
+    environment = {"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(tmp_path / "run"),
+                   "SIGNOFF_NETLIST": str(CASES / "fingers.spice"),
+                   "SIGNOFF_HEADER": str(CASES / "abort_header.spice")}
+    done = subprocess.run(["python3", str(ROOT / "benches/loopgain.py")], cwd=ROOT, capture_output=True, text=True,
+                          env=environment, stdin=subprocess.DEVNULL)
+    assert done.returncode == 1
+    assert "ngspice reports 'Fatal: Number of finger = 0 is smaller than one.'" in done.stderr, done.stderr
+    assert "pm_deg" not in done.stdout and "ugf_hz" not in done.stdout
+
+
+# NO CROSSING
+@pytest.mark.parametrize("name, says", [
+    ("loop_above.txt", "stays above unity up to 1e\\+09 Hz"),
+    ("loop_below.txt", "below unity from the start"),
+    ("loop_empty.txt", "fewer than two points"),
+    ("loop_blank.txt", "fewer than two points"),
+    ("loop_one_point.txt", "fewer than two points"),
+])
+def test_ac_data_without_a_crossing_fails(tmp_path, name, says):
+    with pytest.raises(loopgain.BenchError, match=says):
+        loopgain.margin(loopgain.read_loop((CASES / name).read_text()))
+    done = run_bench(tmp_path, loop=(CASES / name).read_text())
+    assert done.returncode == 1
+    assert re.search(says, done.stderr), done.stderr
+    assert "pm_deg" not in done.stdout and "ugf_hz" not in done.stdout
+
+
+@pytest.mark.parametrize("old", [None, LOOP])
+def test_a_run_that_writes_no_ac_data_fails(tmp_path, old):
+    # A loop.txt left from an earlier run in the folder must not stand for this run's.
+    done = run_bench(tmp_path, loop=None, old=old)
+    assert done.returncode == 1
+    assert "ngspice wrote no AC data" in done.stderr, done.stderr
+    assert "pm_deg" not in done.stdout and "ugf_hz" not in done.stdout
+
+
 # SECOND METHODS AT 0.2 V AND FS_M40
 def hand_margin(overshoot):
     """Phase margin of a two-pole unity-gain loop with the given fractional overshoot."""
@@ -373,7 +479,7 @@ def test_hand_margin_of_known_dampings():
 FIXTURE = ROOT / "tests/fixtures/loopgain"
 # Inputs of the run that bear on the probe's figures, by the run's records in tests/fixtures/benches.
 RECORDED = ("benches/loopgain.py", "benches/loopgain.sp", "designs/buffer_50p/sizing.toml", CONFIG,
-            "signoff/buffer_50p.limits.toml")
+            "signoff/buffer_50p.limits.toml", "tahsize/placement.py", "tahsize/drawing.py", "tahsize/netlist.py")
 # The fixture's header names the kit by a placeholder in place of the run's PDK_ROOT.
 RUN_KIT = "@PDK_ROOT@/"
 
@@ -398,6 +504,21 @@ def test_a_fixture_older_than_an_input_fails(tmp_path, name):
         handle.write("\n")
     with pytest.raises(AssertionError, match=f"{name} changed since the run"):
         assert_recorded(RECORDED, root=tmp_path)
+
+
+@pytest.mark.parametrize("name", ["tahsize/placement.py", "tahsize/drawing.py", "tahsize/netlist.py"])
+def test_a_record_of_the_tree_goes_stale_with_each_view_source(tmp_path, name):
+    # The record that tahsize record writes now, in place of the committed fixture's.
+    root, _ = repository(tmp_path / "project")
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "inputs.json").write_text("{}")
+    (run / "tree.toml").write_text(datasheet.record(root, "buffer_50p"))
+    assert_recorded(RECORDED, root=root, folder=run)
+    with (root / name).open("a") as handle:
+        handle.write("\n")
+    with pytest.raises(AssertionError, match=f"^{name} changed since the run"):
+        assert_recorded(RECORDED, root=root, folder=run)
 
 
 def equation_loop(corner, vin):

@@ -175,3 +175,20 @@ def test_device_that_is_not_a_table(tmp_path):
 def test_device_named_twice(tmp_path):
     with pytest.raises(sizing.SizingError, match="named twice"):
         sizing.load(changed(tmp_path, 'name = "M2a"', 'name = "M1a"'))
+
+
+# NOTE OF THE HAND SIZING
+def test_hand_sizing_note_lists_the_committed_devices():
+    design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
+    rows = {}
+    for line in (ROOT / "doc/hand_sizing.md").read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if line.startswith("| M") and len(cells) == 6:
+            assert cells[0] not in rows, f"{cells[0]} listed twice"
+            rows[cells[0]] = cells[1:5]
+        elif line.startswith("| CC") and len(cells) == 5:
+            rows[cells[0]] = cells[1:4]
+    devices = {d.name: [d.kind, f"{d.d}, {d.g}, {d.s}", f"{d.w:g} / {d.l:g}", f"{d.fingers} x {d.units}"]
+               for d in design.devices}
+    capacitors = {c.name: [f"{c.top}, {c.bottom}", f"{c.w:g} / {c.l:g}", str(c.units)] for c in design.capacitors}
+    assert rows == devices | capacitors

@@ -225,8 +225,24 @@ def test_a_missing_netlist_fails(tmp_path):
     assert done.stderr.splitlines() == [f"slewgain: [Errno 2] No such file or directory: '{tmp_path / 'none.spice'}'"]
 
 
+# THE BENCH AT TT_27
+@pytest.fixture(scope="module")
+def bench_run(tmp_path_factory):
+    """Figures and output folder of `signoff sim` of the bench at tt_27 on the extracted netlist."""
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    out = tmp_path_factory.mktemp("slewgain")
+    command = ["signoff", "sim", "signoff/buffer_50p.toml", "slewgain", "--corner", "tt_27", "-j", "1",
+               "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    line = next((x for x in done.stdout.splitlines() if x.startswith("slewgain tt_27: ")), None)
+    assert line, f"signoff sim printed no figures of slewgain at tt_27:\n{done.stdout[-2000:]}"
+    return dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(": ", 1)[1])), out
+
+
 # ONE POINT AGAINST THE REST TAILS
-def test_unboosted_slews_against_the_rest_tails(tmp_path):
+def test_unboosted_slews_against_the_rest_tails(bench_run):
     # Without the detectors each edge slews on the rest tail of the pair that drives it, over the
     # capacitor of that pair's node, as equations.slew takes it. The NMOS pair's tail M5a over CCA on GP
     # gives 0.0644 V/us rising at tt_27, and the PMOS pair's tail M5b over CCB on B gives 0.0788 V/us
@@ -234,21 +250,125 @@ def test_unboosted_slews_against_the_rest_tails(tmp_path):
     # Itail / (CCA + CCB) gives half of each, 2.5 times below the bench.
     # The bench runs here rather than from a fixture of its log, since a fixture would keep its figures
     # if the rising and falling measures of benches/slewgain.sp were swapped.
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
     design = sizing.load(ROOT / "designs/buffer_50p/sizing.toml")
     target = spec.load(ROOT / "specs/buffer_50p.toml")
     upper, lower = equations.tails(devices.load(ROOT, "tt_27"), design, target)
     rise = upper / equations.compensation(design, "CCA") * 1e-6
     fall = lower / equations.compensation(design, "CCB") * 1e-6
-    command = ["signoff", "sim", "signoff/buffer_50p.toml", "slewgain", "--corner", "tt_27", "-j", "1",
-               "--out", str(tmp_path)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    line = next((x for x in done.stdout.splitlines() if x.startswith("slewgain tt_27: ")), None)
-    assert line, f"signoff sim printed no figures of slewgain at tt_27:\n{done.stdout[-2000:]}"
-    bench = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(": ", 1)[1]))
+    bench, _ = bench_run
     print(f"slew without the detectors at tt_27: hand {rise:.4f} V/us rising and {fall:.4f} V/us falling, "
           f"bench {bench['slew_rise_unboosted']} and {bench['slew_fall_unboosted']} V/us")
     assert float(bench["slew_rise_unboosted"]) == pytest.approx(rise, rel=0.30)
     assert float(bench["slew_fall_unboosted"]) == pytest.approx(fall, rel=0.30)
+
+
+# STEP CONTROL OF THE BENCH
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+CASE_STOP = "6u"
+FINE = "tran 5n 6u"
+
+
+def seconds(text):
+    found = re.fullmatch(r"(\d+\.?\d*(?:e[-+]?\d+)?)([fpnum]?)s?", text, re.I)
+    if not found:
+        raise ValueError(f"cannot read the time '{text}'")
+    return float(found.group(1)) * UNITS[found.group(2).lower()]
+
+
+def bench_control(deck, stop=CASE_STOP):
+    """The deck's option lines and its tran line, ending at stop with the deck's step and step limit."""
+    lines = deck.splitlines()
+    options = ["option " + x.split(None, 1)[1] for x in lines if re.match(r"\s*\.?options?\s+\S", x, re.I)]
+    trans = [x.split() for x in lines if re.match(r"\s*\.?tran\s", x, re.I)]
+    if len(trans) != 1:
+        raise ValueError(f"the deck has {len(trans)} tran lines, one expected")
+    fields = trans[0][1:]
+    if not 2 <= len(fields) <= 4:
+        raise ValueError(f"cannot read the line '{' '.join(trans[0])}'")
+    # The step and the limit keep the deck's own spelling. Written as 2e-08 and 2e-07 in place of 20n
+    # and 200n, they moved the case's slew by 0.01 %. Without a limit ngspice takes the step, or a
+    # fiftieth of the run where that is shorter.
+    step, end = seconds(fields[0]), seconds(fields[1])
+    start = seconds(fields[2]) if len(fields) > 2 else 0.0
+    if len(fields) > 3 and seconds(fields[3]) > 0:
+        limit = fields[3]
+    elif step < (end - start) / 50:
+        limit = fields[0]
+    else:
+        limit = f"{(end - start) / 50:g}"
+    return "\n".join(options + [f"tran {fields[0]} {stop} 0 {limit}"])
+
+
+def within(value, reference, share):
+    return abs(value - reference) <= share * abs(reference)
+
+
+def test_the_bench_control_keeps_its_options_step_and_limit():
+    deck = "V1 a 0 1\n.control\noption trtol=1\ntran 20n 220u 0 200n\nmeas tran x find v(a) at=1u\n.endc\n"
+    assert bench_control(deck) == "option trtol=1\ntran 20n 6u 0 200n"
+
+
+def test_the_bench_control_without_a_limit_takes_ngspice_default():
+    assert bench_control("tran 20n 220u\n") == "tran 20n 6u 0 20n"
+    assert bench_control(".options reltol=1e-4\ntran 10u 220u\n") == "option reltol=1e-4\ntran 10u 6u 0 4.4e-06"
+    assert bench_control("tran 20n 220u 0 0\n") == "tran 20n 6u 0 20n"
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("option trtol=1\n", "the deck has 0 tran lines"),
+    ("tran 20n 220u\ntran 5n 220u\n", "the deck has 2 tran lines"),
+    ("tran 20n 220u 0 200n uic\n", "cannot read the line 'tran 20n 220u 0 200n uic'"),
+    ("tran 20x 220u\n", "cannot read the time '20x'"),
+    ("tran 20n 220u 0 200meg\n", "cannot read the time '200meg'"),
+    ("tran 20n\n", "cannot read the line 'tran 20n'"),
+])
+def test_a_garbled_bench_control_fails(deck, message):
+    with pytest.raises(ValueError, match=message):
+        bench_control(deck)
+
+
+@pytest.mark.parametrize("value, inside", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+def test_within_one_percent_just_inside_and_past(value, inside):
+    assert within(value, 1.0, 0.01) is inside
+
+
+def run_case(folder, run, control):
+    """slew_fall of tests/cases/slewgain/boosted_fall.sp on the run's header and netlist."""
+    # The case reads signoff's .spiceinit as the bench does, so it runs in signoff's HSPICE mode.
+    source = run / "spec/slewgain/tt_27"
+    init = run / "spice/.spiceinit"
+    for path in (source / "header.spice", source / "cells.spice", init):
+        if not path.is_file():
+            pytest.fail(f"the run of the bench left no {path}")
+    folder.mkdir()
+    shutil.copy(source / "header.spice", folder / "header.spice")
+    shutil.copy(source / "cells.spice", folder / "cells.spice")
+    deck = (CASES / "boosted_fall.sp").read_text()
+    assert deck.count("@CONTROL@") == 1
+    (folder / "case.sp").write_text(deck.replace("@CONTROL@", control))
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(init.parent)}
+    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    fatal = slewgain.fatal_line(log)
+    assert done.returncode == 0 and not fatal, log[-2000:]
+    return slewgain.read_figures(log, ["slew_fall"])["slew_fall"]
+
+
+def test_the_bench_steps_read_the_boosted_fall_as_steps_of_5_ns(bench_run, tmp_path):
+    # benches/slewgain.sp takes trtol=1 with steps of at most 200 ns. The case runs the boosted cell's
+    # falling step under the bench's own option and tran lines and again with steps of 5 ns at the
+    # default trtol of 7. The falling edge is the faster of the two, so it needs the finest steps.
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice not found")
+    bench, run = bench_run
+    control = bench_control((ROOT / "benches/slewgain.sp").read_text())
+    coarse = run_case(tmp_path / "bench", run, control)
+    fine = run_case(tmp_path / "fine", run, FINE)
+    lines = control.replace("\n", "; ")
+    print(f"boosted fall at tt_27: {coarse:.5g} V/us with the bench's '{lines}', {fine:.5g} V/us with '{FINE}', "
+          f"{100 * (coarse / fine - 1):+.2f} %, the bench itself {bench['slew_fall_boosted']} V/us")
+    assert within(coarse, fine, 0.01)
+    # The case starts from the operating point at 1.6 V, and the bench after its hold there. The two
+    # stay within 1 % while the case keeps the bench's cell, supplies and levels.
+    assert within(coarse, float(bench["slew_fall_boosted"]), 0.01)

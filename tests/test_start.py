@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tahsize import corners, equations, sizing, start
+from tahsize import corners, equations, sizing, spec, start
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECS = ("buffer_20p", "buffer_50p", "buffer_200p")
@@ -20,7 +20,8 @@ def test_capacitor_units_split_past_the_largest_side():
 
 
 def test_capacitor_side_stays_at_the_generator_minimum():
-    assert start.capacitor_units(1e-15) == (1, start.SIDE_MIN_UM)
+    # Magic's generator draws a MIM unit of 2 um on a side at the least.
+    assert start.capacitor_units(1e-15) == (1, 2.0)
 
 
 def test_level_shift_changes_only_the_followers_and_their_sinks():
@@ -88,8 +89,8 @@ def test_judge_refuses_missing_unknown_and_absent_figures():
 
 # CORNERS
 def test_start_reads_the_corners_without_the_study(tmp_path):
-    with pytest.raises(corners.CornerError, match="cannot read corners"):
-        start.corner_figures(tmp_path, None, None)
+    with pytest.raises(corners.CornerError, match="signoff/buffer_20p.toml, signoff/buffer_20p.limits.toml"):
+        start.corner_figures(tmp_path, None, spec.load(ROOT / "specs/buffer_20p.toml"))
     done = subprocess.run([sys.executable, "-c", "import sys, tahsize.start; print(*sorted(sys.modules))"],
                           cwd=ROOT, capture_output=True, text=True, check=True)
     assert "tahsize.corners" in done.stdout.split() and "tahsize.study" not in done.stdout.split()

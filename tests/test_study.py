@@ -62,11 +62,11 @@ def test_missing_corner_and_unknown_figure_fail():
         study.judge(NAMES, {"sweep@0:gain_db": {"tt_27": 9.0, "ss_m40": 1.0, "ff_85": 8.0}}, TEMPERATURES)
 
 
-def test_runs_and_tables_fail_without_the_locked_limits(tmp_path):
-    with pytest.raises(corners.CornerError, match="cannot read corners"):
-        study.run_all(tmp_path, ["fold_pair"])
-    with pytest.raises(corners.CornerError, match="cannot read corners"):
-        study.write(tmp_path, ["fold_pair"], NAMES, {}, [], "tahsize study fold_pair")
+def test_runs_and_tables_fail_without_the_configuration(tmp_path):
+    with pytest.raises(corners.CornerError, match="signoff/buffer_50p.toml: cannot read"):
+        study.run_all(tmp_path, "buffer_50p", ["fold_pair"])
+    with pytest.raises(corners.CornerError, match="signoff/buffer_50p.toml: cannot read"):
+        study.write(tmp_path, "buffer_50p", ["fold_pair"], NAMES, {}, [], "tahsize study fold_pair")
 
 
 def test_figure_of_a_failed_run_is_a_failed_row():

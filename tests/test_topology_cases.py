@@ -87,7 +87,7 @@ def committed(name, corner="tt_27"):
 
 @pytest.fixture(scope="module")
 def simulated():
-    names, values, failures = study.run_all(ROOT, [SIMULATED], ["tt_27"], workers=len(os.sched_getaffinity(0)),
+    names, values, failures = study.run_all(ROOT, study.DESIGN, [SIMULATED], ["tt_27"], workers=len(os.sched_getaffinity(0)),
                                             netlists={SIMULATED: BUFFERS[SIMULATED]})
     assert not failures, failures
     return names, values[SIMULATED]

@@ -4026,6 +4026,7 @@ port class inout
 
 # WRITE
 writeall force
+gds datestamp 0
 gds write buffer_50p.gds
 lef write buffer_50p.lef -hide
 quit -noprompt

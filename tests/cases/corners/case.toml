@@ -1,0 +1,1 @@
+include = "signoff/case.limits.toml"

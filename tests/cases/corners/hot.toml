@@ -1,0 +1,1 @@
+include = "signoff/hot.limits.toml"

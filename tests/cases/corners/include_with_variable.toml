@@ -1,0 +1,4 @@
+include = "signoff/$top.limits.toml"
+
+[vars]
+top = "case"

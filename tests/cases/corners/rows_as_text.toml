@@ -1,0 +1,7 @@
+spec = "gain"
+
+[[corner]]
+name = "tt_27"
+process = "tt"
+vdd = 1.8
+temp = 27

@@ -39,7 +39,7 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 |---|---|
 | specs/NAME.toml | the specification that a sizing is made for |
 | designs/NAME/sizing.toml | the sizing, with the hash of its specification |
-| designs/NAME/NAME.spice | the block's subcircuit, written by `tahsize views`, the schematic for LVS |
+| designs/NAME/NAME.spice | the block's subcircuit, written by `tahsize views`, the schematic for LVS. It lists one instance a drawn finger, with W, L and the drain and source diffusion (AD, AS, PD, PS) that Magic's generator draws for it |
 | designs/NAME/NAME.tcl | the Magic script of the layout, written by `tahsize views` from the floorplan in tahsize/placement.py |
 | designs/NAME/NAME.lef | the LEF from the built layout, compared with a fresh one by signoff |
 | build/NAME/ | the built .mag, GDS and LEF (not committed) |
@@ -48,7 +48,7 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | designs/NAME/datasheet.md | the datasheet, written by `tahsize datasheet NAME` from the last whole signoff run and the record of its tree |
 | build/signoff/NAME/tree.toml | the commit and state of the working tree when `make signoff` started the run, with the digests of the inputs that signoff's report.json leaves out, written by `tahsize record NAME` |
 | signoff/pending | every row, design and fault not met or not built yet |
-| doc/ | the note on the hand sizing and the project's table of the design review |
+| doc/ | the notes on the hand sizing of revision 2, the topology study, the layout, the benches, the equations and the crossings, and the project's table of the design review |
 | study/topology/NAME.toml | a candidate of the topology study, with its subcircuit NAME.spice written by `tahsize netlist` |
 | study/topology/results.md | the worst figure of each candidate over the corners, written by `tahsize study` |
 | tests/fixtures/ | files copied from whole runs and elsewhere that the tests read, each folder with a README naming its run |
@@ -70,39 +70,31 @@ The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing 
 
 ## CPU time
 
-The plan holds one design's whole CI to 60 CPU-minutes, so that three designs fit on 8 cores and near the limit on 2. Each figure below is user plus system time from /usr/bin/time on a clean clone with an empty HOME. A bench is `signoff sim signoff/buffer_50p.toml BENCH -j 1`, which runs every corner and sample of its rows and extracts the layout once, about 5 s. The whole `.ci/run` counts apt, the Python packages, the views, pytest, every check of `signoff run` and the fault entry's rerun. The estimate for 2 cores is the CPU sum over 2.
+All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 cores (the design review's corrections after the crossing study). Each figure below is user plus system time from /usr/bin/time. A bench is `signoff sim signoff/buffer_50p.toml BENCH -j 1` on a clean clone of 8ad5474, whose benches are those of a3b2f92, which runs every corner and sample of its rows and extracts the layout once. The twelve benches ran five at a time on 8 cores. The whole `.ci/run` ran on a clean clone of d7b45a1 with an empty HOME and nothing else on the machine, and counts apt, the Python packages, the views, pytest, every check of `signoff run` and the fault entry's rerun. The estimate for 2 cores is the CPU sum over 2.
 
-| item | runs | CPU at 84d7b33 | CPU at ef46697 |
-|---|---|---|---|
-| quiescent bench | 85 | 1,902 s | 322 s |
-| mismatch bench | 15, 40 samples each | 1,989 s | 610 s |
-| slewgain bench | 15 | 1,406 s | 319 s |
-| smallstep bench | 15 | 357 s | 363 s |
-| step bench | 15 | 309 s | 314 s |
-| follower bench | 15 | 342 s | 70 s |
-| loopgain bench | 75 | 212 s | 236 s |
-| offset bench | 120 | 199 s | 226 s |
-| powerup bench | 15 | 155 s | 37 s |
-| range bench | 15 | 44 s | 46 s |
-| psrr bench | 15 | 28 s | 29 s |
-| all benches | 400 | 6,943 s | 2,571 s |
-| pytest, run alone | | 1,279 s on 4 cores | 484 s on 2 cores |
-| layout build, `make views` | | 17 s | 16 s |
-| `.ci/run`, whole | | 8,517 s, 141.9 min | 3,194 s, 53.2 min |
-| `.ci/run`, wall time on 8 cores | | 26 min 43 s | 7 min 10 s |
-| `.ci/run`, estimate for 2 cores from the CPU sum | | about 71 min | about 27 min |
-
-The whole `.ci/run` on a clean clone of fa5e76d, whose pytest reads more from the fixtures than ef46697's, took 2,899 s of CPU, 48.3 min, and 6 min 39 s of wall time on 8 cores. The whole `.ci/run` on a clean clone of 88a665b, which adds the hold bench, the step bench's overshoots and their tests, took 3,556 s of CPU, 59.3 min, and 8 min 1 s of wall time on 8 cores with nothing else running. In it four tests of the topology candidates failed on a digest of the specification, mended in the commit after it, and they take well under a second. The whole `.ci/run` on a clean clone of e8a08d6, green, took 3,107 s of CPU, 51.8 min, and 7 min 4 s of wall time on 8 cores with nothing else running. The two runs differ by 7.5 min of CPU for nearly the same work, so one run is not a tight measure, and the budget's margin is between 0.7 and 8 min.
-
-| item | runs | CPU at 4406903 or 88a665b |
+| item | runs | CPU |
 |---|---|---|
-| hold bench | 15 | 259 s, `signoff sim` at 4406903 beside other simulations |
-| step bench, with the overshoots | 15 | 362 s, the same |
-| pytest, run alone | | 412 s on 2 cores, on the clean clone of 88a665b after its `.ci/run` |
-| `make crossings CORES=5`, outside CI | 26 | 1,597 s and 14 min 29 s of wall time at 4406903, with the Python packages and the layout build, beside a whole `.ci/run` |
+| step bench, steps of 5 ns | 15 | 2,512 s |
+| smallstep bench, steps of 10 ns | 15 | 1,682 s |
+| mismatch bench | 15, 40 samples each | 1,423 s |
+| quiescent bench | 85 | 801 s, and 533 s run alone |
+| slewgain bench | 15 | 649 s |
+| hold bench | 15 | 589 s |
+| loopgain bench | 75 | 531 s |
+| offset bench | 120 | 455 s |
+| follower bench | 15 | 166 s |
+| range bench | 15 | 116 s |
+| powerup bench | 15 | 86 s |
+| psrr bench | 15 | 60 s |
+| all benches | 400 | 9,070 s |
+| `.ci/run`, whole | | 9,571 s, 159.5 min |
+| `.ci/run`, wall time on 8 cores | | 20 min 49 s, with pytest's 10 min 9 s beside the signoff run |
+| `.ci/run`, estimate for 2 cores from the CPU sum | | about 80 min |
 
+The whole run misses the budget, as did the run at a3b2f92 with 183.9 CPU-minutes, and on 2 cores it would miss CI's 60 minutes too, as the row tahsize:budget:ci_cpu in signoff/pending records.
 
-- The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode ("Benches of the specification", section "The solver").
-- slewgain and powerup take longer steps in their holds.
-- step and smallstep keep their steps of 20 ns. Longer steps moved their boost and small-step figures by 1 to 7 %, and the figures at 20 ns already lie up to 4 % from those at 5 ns.
+- The machine of these runs is slower than that of the earlier sessions. The quiescent bench alone took 533 s here against 322 s at ef46697 on the same deck, and a clean clone of 5bd67c8 took about 43 CPU-minutes there.
+- The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away.
+- The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode (same note, section "The solver").
+- slewgain, powerup and hold take longer steps in their holds.
 - pytest reads the figures that signoff's whole run holds anyway from tests/fixtures and runs beside the signoff runs.

@@ -4,7 +4,7 @@ This note describes tahsize/equations.py, the hand analysis of the buffer that t
 
 ## Device tables
 
-`tahsize devices` sweeps nfet_01v8 and pfet_01v8 at the 15 corners of the specification and writes data/devices/CORNER.csv. Each row holds VGS, gm/Id, gds/Id, Vth and the slope factor n at one current density (drain current over W/L) for one finger width, length, drain voltage and source-bulk voltage.
+`tahsize devices` sweeps nfet_01v8 and pfet_01v8 at the 15 corners of buffer_50p, or of the design that `--design NAME` names, and writes data/devices/CORNER.csv. Each row holds VGS, gm/Id, gds/Id, Vth and the slope factor n at one current density (drain current over W/L) for one finger width, length, drain voltage and source-bulk voltage.
 
 - The widths and lengths are every finger of designs/*/sizing.toml, and w = 4 um at every length from 0.15 to 20 um. The kit's models are binned by each instance's width, so a table answers only for the finger widths it holds.
 - The grid is 13 densities from 1e-11 to 1e-5 A at half decades, drain voltages of 0.03, 0.1, 0.3, 0.9 and 1.8 V and source-bulk voltages of 0, 0.6 and 1.2 V. The reader interpolates in log density and linearly in both voltages, and refuses anything outside the grid.
@@ -114,3 +114,5 @@ The comparators' trip thresholds have no simulation to compare with yet, and the
 | buffer_200p | 12.45 pF, eight units of 27.9 um | 14, 7 | 4.9 mV, the upper loads at fs_85 | 5.3e-3 at sf_85 |
 
 The rest point does not depend on the load, so the margins and k are the same for all three. Every start point meets the headroom and k bounds at every corner. The start of buffer_50p has less compensation than the drawn design's 3.94 pF, because the equation's phase margin is high. A [[rebuilt]] entry in signoff/buffer_50p.toml compares its committed start with the one that `make views` writes, and a test does the same for all three.
+
+Each start point is judged at the corners of its own design. A design takes them from its signoff configuration signoff/NAME.toml and the locked limits that it includes. buffer_20p and buffer_200p have no configuration yet, so their start points take the corners of the shared lock's copy signoff/NAME.limits.toml alone, the file that their configurations will include. A design with neither file fails.

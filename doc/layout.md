@@ -41,6 +41,8 @@ The room is the source-gate voltage of M3a less the gate-source voltage of its f
 
 The design misses the same two bounds as fold_pair, the rising path at rest and the small rising step, and meets every other bound that the cases reach.
 
+The table comes from the runs made before the subcircuits carried each finger's drain and source diffusion. study/design/buffer_50p/results.md now comes from `tahsize cases buffer_50p -j 3` on the subcircuit with them, on the working tree over 5bd67c8. There the worst full fall is 4.33 V/us at sf_85, the worst small rise 0.49 V/us at fs_m40 and the overshoot at 0.65 V 18.2 % at sf_m40, and the design misses the same two bounds.
+
 ## Floorplan
 
 The upper half sits at the n-well side on top with MP, and the lower half at the substrate side at the bottom with MN. MP and MN end their rows at the output edge on the right, next to the spines. Rows run from the top edge down. D is a dummy of the size of the unit beside it, tied to the row's rail.
@@ -87,7 +89,7 @@ From `signoff run signoff/buffer_50p.toml` at cc01c7e, with `parasitics = "rc"`,
 | error at the end of the low hold | tt_27 | -1.91 mV | -1.87 mV |
 | supply current at the end of the high hold | tt_27 | 5.95 uA | 5.94 uA |
 
-The figures are those of the step from OUT at 0 V. The rise moves by 2.7 to 4.0 ns. The fall slows by 44 ns at tt_27 and by 101 ns at sf_m40, and still slews at twice the 2 V/us of the specification. The errors and the supply currents at rest move by at most 0.35 mV and 0.33 uA. The schematic's fingers bin as the extracted transistors do, which is why the rise agrees so closely. The fall's loss is wiring, and we have not yet found which node carries it.
+The figures are those of the step from OUT at 0 V. The rise moves by 2.7 to 4.0 ns. The fall slows by 44 ns at tt_27 and by 101 ns at sf_m40, and still slews at twice the 2 V/us of the specification. The errors and the supply currents at rest move by at most 0.35 mV and 0.33 uA. The schematic's fingers bin as the extracted transistors do, which is why the rise agrees so closely. The fall's loss was taken for wiring. Since the subcircuit carries each finger's drain and source diffusion, `tahsize cases buffer_50p -j 3` on the working tree over 5bd67c8 gives a schematic fall from OUT at 0 V of 244.6 ns, 4.58 V/us, at tt_27 and 169.9 ns, 6.59 V/us, at sf_m40. The junctions thus carry the whole loss at tt_27, while the loss at sf_m40 is the wiring's, and we have not yet found which node carries it.
 
 One extracted full step of tests/cases/run, with ngspice's default solver, takes about 5 min 40 s of one core against 11 s for the schematic. signoff's step bench runs the same netlist with KLU in about 22 s, as the note Quiescent and step benches says.
 

@@ -4,6 +4,8 @@ This note settles the topology of the revision 2 buffer at schematic level. It c
 
 Every figure below comes from one run of `tahsize study fold_pair fold_copy_pair fold_gate shift_gate` on the candidates committed with this note, at the 15 corners of signoff/buffer_50p.limits.toml. That run wrote study/topology/results.md, which gives the worst value of every figure with its corner, and study/topology/results.csv, which gives every value. The mismatch figures come from a separate run named in their section.
 
+The candidates' subcircuits now carry each finger's drain and source diffusion, and study/topology/results.md and results.csv come from `tahsize study fold_pair fold_copy_pair fold_gate shift_gate -j 3` on them, on the working tree over 5bd67c8. The figures of this note are those of the first run. In the new run fold_pair cycles after power-up at ss_m40, 176 mV peak to peak with the output 66 mV below the input, where fold_copy_pair does not, and the least small rise of both falls from 0.37 to 0.33 V/us at fs_m40.
+
 ## The chosen circuit
 
 fold_pair keeps the two complementary input pairs of the letter and adds three things, as the plan's section "Revision 2" asks.
