@@ -70,30 +70,54 @@ The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing 
 
 ## CPU time
 
-All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 cores (the design review's corrections after the crossing study). Each figure below is user plus system time from /usr/bin/time. A bench is `signoff sim signoff/buffer_50p.toml BENCH -j 1` on a clean clone of 8ad5474, whose benches are those of a3b2f92, which runs every corner and sample of its rows and extracts the layout once. The twelve benches ran five at a time on 8 cores. The whole `.ci/run` ran on a clean clone of d7b45a1 with an empty HOME and nothing else on the machine, and counts apt, the Python packages, the views, pytest, every check of `signoff run` and the fault entry's rerun. The estimate for 2 cores is the CPU sum over 2.
+All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 cores (the design review's corrections after the crossing study). Each figure below is user plus system time from /usr/bin/time, on a clean clone of 4d6f098 on a machine with 8 cores that ran nothing else.
+
+- The whole `.ci/run` ran with an empty HOME under `taskset -c 0,1`, so on 2 cores. It counts apt, the Python packages, the views, pytest, every check of `signoff run` and the fault entry's rerun.
+- A bench is `signoff sim signoff/buffer_50p.toml BENCH -j 1`, which runs every corner and sample of its rows and extracts the layout once. The twelve benches ran four at a time on 4 cores.
+- A test file is `pytest -q -s FILE`, one file at a time on 1 core, after `make views`. Tests that read a whole run's figures read them from tests/fixtures.
 
 | item | runs | CPU |
 |---|---|---|
-| step bench, steps of 5 ns | 15 | 2,512 s |
-| smallstep bench, steps of 10 ns | 15 | 1,682 s |
-| mismatch bench | 15, 40 samples each | 1,423 s |
-| quiescent bench | 85 | 801 s, and 533 s run alone |
-| slewgain bench | 15 | 649 s |
-| hold bench | 15 | 589 s |
-| loopgain bench | 75 | 531 s |
-| offset bench | 120 | 455 s |
-| follower bench | 15 | 166 s |
-| range bench | 15 | 116 s |
-| powerup bench | 15 | 86 s |
-| psrr bench | 15 | 60 s |
-| all benches | 400 | 9,070 s |
-| `.ci/run`, whole | | 9,571 s, 159.5 min |
-| `.ci/run`, wall time on 8 cores | | 20 min 49 s, with pytest's 10 min 9 s beside the signoff run |
-| `.ci/run`, estimate for 2 cores from the CPU sum | | about 80 min |
+| step bench, steps of 5 ns | 15 | 801 s |
+| smallstep bench, steps of 10 ns | 15 | 487 s |
+| mismatch bench | 15, 40 samples each | 466 s |
+| quiescent bench | 85 | 234 s |
+| slewgain bench | 15 | 222 s |
+| loopgain bench | 75 | 175 s |
+| hold bench | 15 | 169 s |
+| offset bench | 120 | 163 s |
+| follower bench | 15 | 57 s |
+| range bench | 15 | 39 s |
+| powerup bench | 15 | 30 s |
+| psrr bench | 15 | 23 s |
+| all benches | 400 | 2,867 s |
+| tests/test_topology_cases.py | 1 | 123.5 s |
+| tests/test_equations.py | 1 | 84.6 s |
+| tests/test_benches.py | 1 | 51.2 s |
+| tests/test_start.py | 1 | 30.7 s |
+| tests/test_m8b_open.py | 1 | 27.2 s |
+| tests/test_slewgain.py | 1 | 22.9 s |
+| tests/test_loopgain.py | 1 | 14.9 s |
+| tests/test_drawing.py | 1 | 5.2 s |
+| tests/test_devices.py | 1 | 4.5 s |
+| tests/test_netlist.py | 1 | 4.1 s |
+| tests/test_placement.py | 1 | 0.9 s |
+| tests/test_mismatch.py | 1 | 0.9 s |
+| tests/test_crossings.py | 1 | 0.8 s |
+| tests/test_datasheet.py | 1 | 0.7 s |
+| tests/test_affinity.py | 1 | 0.4 s |
+| tests/test_study.py | 1 | 0.4 s |
+| tests/test_sizing.py | 1 | 0.4 s |
+| tests/test_cli.py | 1 | 0.3 s |
+| tests/test_spec.py | 1 | 0.3 s |
+| tests/test_corners.py | 1 | 0.3 s |
+| tests/test_extraction.py | 1 | 0.2 s |
+| all tests, one file at a time | 21 files, 648 tests | 374 s |
+| `.ci/run`, whole, on 2 cores | | 3,460 s, 57.7 min |
+| `.ci/run`, wall time on 2 cores | | 29 min 11 s |
 
-The whole run misses the budget, as did the run at a3b2f92 with 183.9 CPU-minutes, and on 2 cores it would miss CI's 60 minutes too, as the row tahsize:budget:ci_cpu in signoff/pending records.
+The whole run meets the budget with 52 CPU-minutes to spare. Runs of the same twelve benches five at a time beside other work, before this table, took 9,070 CPU-s, so CPU time read on a loaded machine does not compare with these figures.
 
-- The machine of these runs is slower than that of the earlier sessions. The quiescent bench alone took 533 s here against 322 s at ef46697 on the same deck, and a clean clone of 5bd67c8 took about 43 CPU-minutes there.
 - The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away.
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode (same note, section "The solver").
 - slewgain, powerup and hold take longer steps in their holds.

@@ -95,7 +95,7 @@ The figures come from `signoff sim CONFIG step smallstep --corner tt_27,ss_m40,f
 
 Steps of 5 ns cost the step bench about 3.3 times the CPU of steps of 20 ns, and steps of 10 ns cost the smallstep bench about 1.8 times.
 
-With the new steps `signoff sim signoff/buffer_50p.toml step smallstep -j 3`, in the working tree over 7188785 whose only changes were in tests/, ran both benches at all 15 corners in 4,424 s of CPU and 24 min 57 s of wall time on 3 cores, beside other simulations on the machine's other cores. At tt_27, ss_m40 and ff_85 it printed the same figures as the runs above.
+With the new steps `signoff sim signoff/buffer_50p.toml step smallstep -j 3`, in a working tree of these repairs over 5bd67c8, whose benches and configuration are those of 4d6f098, ran both benches at all 15 corners in 4,424 s of CPU and 24 min 57 s of wall time on 3 cores, beside other simulations on the machine's other cores. At tt_27, ss_m40 and ff_85 it printed the same figures as the runs above. On a clean clone of 4d6f098, with four benches at a time on a machine that ran nothing else, the step bench took 802 CPU-s and the smallstep bench 487 CPU-s, as the README's table of CPU time gives.
 
 | row | worst | where | limit | corners that miss |
 |---|---|---|---|---|
@@ -116,7 +116,7 @@ In the whole run of `.ci/run` on a clean clone of 4406903, with steps of 20 ns, 
 
 ### Step control with trtol=1
 
-The hold bench reads its holds with `option trtol=1`, so we also ran the step and smallstep decks with that line and steps of 10 and 20 ns, through a copy of the configuration in build/ in the working tree over 8ad5474, with `signoff sim CONFIG step smallstep --corner tt_27,ss_m40,ff_85 -j 4`. Against the default control at 5 ns in the table above:
+The hold bench reads its holds with `option trtol=1`, so we also ran the step and smallstep decks with that line and steps of 10 and 20 ns, through a copy of the configuration in build/ in a working tree of these repairs over 5bd67c8, whose benches are those of 4d6f098, with `signoff sim CONFIG step smallstep --corner tt_27,ss_m40,ff_85 -j 4`. Against the default control at 5 ns in the table above:
 
 - At 10 ns every figure stays within 0.38 % but boost_rise, which moves by +0.64, -0.59 and -0.88 % at tt_27, ss_m40 and ff_85. The six runs took 519 CPU-s, about 87 s a run, against about 195 s a run of the step deck at 5 ns with the default control. Both were timed with other simulations on the machine's other cores.
 - At 20 ns boost_rise moves by up to 2.6 %, the overshoots by 1.0 to 2.0 % and slew_small_fall by 0.9 to 1.1 %. The six runs took 326 CPU-s.
@@ -187,7 +187,7 @@ The bench takes trtol=1 with steps of at most 200 ns, so that its holds of 100 u
 
 - The case tests/cases/slewgain/boosted_fall.sp runs the boosted cell alone, with the bench's supplies, bias, load and levels, on the header and extracted netlist of the test's own run of the bench. It starts from the operating point at 1.6 V and steps IN down 4 us later.
 - The test runs it under the bench's own option and tran lines, with the run cut to 6 us and the bench's step limit kept, and again with steps of 5 ns at the default trtol of 7. It holds the two slews within 1 %, and the first within 1 % of the bench's own slew_fall_boosted.
-- In `pytest -s tests/test_benches.py tests/test_slewgain.py` in the working tree over 7188785, the case read 4.5911 V/us under the bench's lines and 4.5988 V/us with steps of 5 ns, 0.17 % apart, and the bench itself 4.5864 V/us. The case with steps of 2.5 ns, run outside the test, read 4.5997 V/us.
+- In `pytest -s tests/test_slewgain.py` on a clean clone of 4d6f098, the case read 4.5911 V/us under the bench's lines and 4.5988 V/us with steps of 5 ns, 0.17 % apart, and the bench itself 4.5864 V/us. The case with steps of 2.5 ns, run outside the test, read 4.5997 V/us.
 - With the line `option trtol=1` deleted from the bench, the case read 4.2148 V/us, 8.35 % low, the bench itself 4.2074 V/us, and the test failed. With trtol=1 kept and `tran 200n 220u 0 2u` in the bench, the case read 4.5914 V/us and the test passed, so with trtol=1 the step limit hardly bears on the edge. Neither change was kept.
 - The case took 18.5 s of wall time in that run, one ngspice process at a time, and adds about that much CPU to the test file, since the run of the bench that it reads is the one that the test of the rest tails makes anyway.
 
