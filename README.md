@@ -116,7 +116,7 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 | `.ci/run`, whole, on 2 cores | | 3,460 s, 57.7 min |
 | `.ci/run`, wall time on 2 cores | | 29 min 11 s |
 
-The whole run meets the budget with 52 CPU-minutes to spare. Runs of the same twelve benches five at a time beside other work, before this table, took 9,070 CPU-s, so CPU time read on a loaded machine does not compare with these figures.
+The whole run meets the budget with 52 CPU-minutes to spare. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
 
 - The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away.
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode (same note, section "The solver").
