@@ -89,6 +89,7 @@ class Row:
     stretch: bool
     own_corners: bool
     source: str
+    about: str
 
 
 @dataclass(frozen=True)
@@ -225,5 +226,9 @@ def _rows(data, source):
         stretch = entry.get("stretch", False)
         if not isinstance(stretch, bool):
             raise CornerError(f"{where}: garbled stretch {stretch!r}")
-        found.append(Row(entry["name"], entry["figure"], *limits, stretch, "corners" in entry, source))
+        # signoff's table names a row by its about text, or by its name where it has none.
+        about = entry.get("about", entry["name"])
+        if not isinstance(about, str):
+            raise CornerError(f"{where}: garbled about {about!r}")
+        found.append(Row(entry["name"], entry["figure"], *limits, stretch, "corners" in entry, source, about))
     return found

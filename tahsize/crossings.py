@@ -1,11 +1,10 @@
 import re
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from tahsize import spec
+from tahsize import corners, spec
 
 FOLDER = "build/crossings"
 TRANSIENT_BENCHES = ("quiescent", "step", "hold")
@@ -110,22 +109,17 @@ def _run(root, job):
 
 
 # READING SIGNOFF'S OUTPUT
-def rows_by_about(root, design_config):
-    """The about text of each row of the configuration and its includes, mapped to the row's name."""
-    found, pending = {}, [Path(design_config)]
-    while pending:
-        path = Path(root) / pending.pop()
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise CrossingError(f"cannot read the configuration {path}: {error}") from None
-        if "include" in data:
-            pending += [data["include"]] if isinstance(data["include"], str) else list(data["include"])
-        for row in data.get("spec", []):
-            about = row.get("about", row["name"])
-            if found.get(about, row["name"]) != row["name"]:
-                raise CrossingError(f"rows {found[about]} and {row['name']} share the text '{about}'")
-            found[about] = row["name"]
+def rows_by_about(root, name):
+    """The about text of each row of the design's configuration and its includes, mapped to the row's name."""
+    try:
+        rows = corners.design(root, name).rows.values()
+    except corners.CornerError as error:
+        raise CrossingError(f"cannot read the configuration: {error}") from None
+    found = {}
+    for row in rows:
+        if found.get(row.about, row.name) != row.name:
+            raise CrossingError(f"rows {found[row.about]} and {row.name} share the text '{row.about}'")
+        found[row.about] = row.name
     return found
 
 
@@ -190,7 +184,7 @@ def run(root, name, workers, folder=None):
     (root / folder).mkdir(parents=True, exist_ok=True)
     config = folder / "crossings.toml"
     (root / config).write_text(configuration(target, design_config))
-    names = rows_by_about(root, design_config)
+    names = rows_by_about(root, name)
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda job: _run(root, job), jobs(target, config, folder)))
     rows, figures, failures = [], [], []

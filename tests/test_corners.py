@@ -192,6 +192,7 @@ def test_missing_limits_fail_naming_the_file(tmp_path):
     ("min_as_text.toml", "row gain: garbled min '50'"),
     ("max_as_flag.toml", "row gain: garbled max True"),
     ("stretch_as_text.toml", "row gain: garbled stretch 'yes'"),
+    ("about_as_number.toml", "row gain: garbled about 3"),
     ("row_without_figure.toml", "row gain: no figure"),
     ("row_without_name.toml", "garbled row"),
     ("rows_as_text.toml", "garbled row table"),

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -20,7 +21,7 @@ def target():
 
 @pytest.fixture(scope="module")
 def names():
-    return crossings.rows_by_about(ROOT, CONFIG)
+    return crossings.rows_by_about(ROOT, "buffer_50p")
 
 
 def spec_with_range(tmp_path, low, high):
@@ -116,13 +117,25 @@ def test_garbled_table_fails(names, case, error):
 def test_two_rows_of_one_text_fail(tmp_path):
     # signoff's table names a row by its text, so a text that two rows share cannot be read.
     (tmp_path / "signoff").mkdir()
-    text = (ROOT / CONFIG).read_text().replace('include = "signoff/buffer_50p.limits.toml"\n', "")
+    shutil.copy(ROOT / "signoff/buffer_50p.limits.toml", tmp_path / "signoff")
+    text = (ROOT / CONFIG).read_text()
     assert 'name = "boost_fall"' in text
     text += '\n[[spec]]\nname = "boost_twice"\nfigure = "step.boost_fall"\nmin = 10\n' \
             'about = "peak current in the block\'s VDD pin during the falling edge of the full step, over its rest value"\n'
     (tmp_path / CONFIG).write_text(text)
     with pytest.raises(crossings.CrossingError, match="rows boost_fall and boost_twice share"):
-        crossings.rows_by_about(tmp_path, CONFIG)
+        crossings.rows_by_about(tmp_path, "buffer_50p")
+
+
+
+def test_configuration_missing_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError, match="cannot read the configuration: signoff/buffer_50p.toml: cannot read"):
+        crossings.rows_by_about(tmp_path, "buffer_50p")
+
+
+def test_rows_of_the_included_limits_are_read(names):
+    assert names["10 to 90 % of a 0.2 to 1.6 V input step into the load"] == "slew_rise"
+    assert "boost_fall" in names.values()
 
 
 # PRINTED FIGURES
