@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import ngspice_log
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loopgain.sp"
 PROBE_PORT = "LOOP_FB"
@@ -13,12 +15,6 @@ MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 FETS = tuple(MODELS.values())
 OTHER_FET = re.compile(r"sky130_fd_pr__[np]fet", re.I)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-# ngspice 45 prints its errors as "Error: ..." or "ERROR: ...", a model's parameter check as
-# "Fatal: ..." and "Fatal error: ...", and an analysis that gives up as "doAnalyses: AC:  Timestep too
-# small; ...", "ac simulation(s) aborted" or "Simulation interrupted due to error!". After an aborted
-# analysis it goes on with the next command of the deck, so the exit code alone is not enough.
-FAILED = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|simulation interrupted|timestep too small", re.I)
 
 # BOUNDS
 # The 75 runs of `signoff sim signoff/buffer_50p.toml loopgain` at the row's five levels start within
@@ -224,7 +220,7 @@ def margin(points):
 # LOG
 def check_log(log, code, path):
     """Fails on a line of the ngspice log that reports a failure, then on a non-zero exit."""
-    failed = next((line.strip() for line in log.splitlines() if FAILED.search(line)), None)
+    failed = ngspice_log.failed_line(log)
     if failed:
         raise BenchError(f"ngspice reports '{failed}', see {path}")
     if code != 0:

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import ngspice_log
+
 DECK = Path(__file__).resolve().with_name("mismatch.sp")
 CELL = "buffer_50p"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -20,6 +22,8 @@ VALUE_LINE = re.compile(r"(?:\w+\.)?(\w+) = (\S+)")
 NODE_LINE = re.compile(r"([a-z_][\w.]*) = (\S+)")
 FIXED = ("vdd", "in")
 NODESETS = "nodesets.spice"
+# Besides the lines of ngspice_log, any line that begins with "error" and a print of a
+# vector that the run did not make.
 FAILURE_LINE = re.compile(r"^error|simulation\(s\) aborted|no such vector", re.IGNORECASE)
 
 
@@ -129,7 +133,7 @@ def read(path, empty=False):
 
 def failures(text):
     for line in text.splitlines():
-        if FAILURE_LINE.search(line.strip()):
+        if FAILURE_LINE.search(line.strip()) or ngspice_log.failed_line(line):
             raise BenchError(f"ngspice failed: {line.strip()}")
 
 

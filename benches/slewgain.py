@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import ngspice_log
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "slewgain.sp"
 COPIES = ("M8ar", "M8af", "M8br", "M8bf")
@@ -15,11 +17,6 @@ SUFFIX = "_unboosted"
 SLEWS = ("slew_rise_boosted", "slew_fall_boosted", "slew_rise_unboosted", "slew_fall_unboosted")
 NUMBER = r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)"
 VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER")
-# ngspice prints its errors as "Error: ..." or "ERROR: ...", a model check as "Fatal: ...", its own
-# exit as " Fatal error in NGSPICE", and an analysis that gives up as "doAnalyses: TRAN:  Timestep too
-# small", "tran simulation(s) aborted" or "tran simulation interrupted". In batch mode a failed measure
-# or let still ends with exit code 0.
-FATAL = re.compile(r"^\s*(?:error|fatal)\b|simulation\(s\) aborted|simulation interrupted|timestep too small", re.I)
 
 
 class BenchError(Exception):
@@ -147,12 +144,6 @@ def ratios(figures):
             "fall_ratio": figures["slew_fall_boosted"] / figures["slew_fall_unboosted"]}
 
 
-# LOG
-def fatal_line(log):
-    """The first line of an ngspice log that stops the bench, or None."""
-    return next((line.strip() for line in log.splitlines() if FATAL.search(line)), None)
-
-
 # RUN
 def settings(environ):
     """The run's folder, extracted netlist and header, from the variables signoff sets."""
@@ -193,7 +184,7 @@ def simulate(folder, ngspice):
         done = subprocess.run([ngspice, "-b", "slewgain.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     text = path.read_text(errors="replace")
-    fatal = fatal_line(text)
+    fatal = ngspice_log.failed_line(text)
     if fatal:
         raise BenchError(f"ngspice reports '{fatal}', see {path}")
     if done.returncode != 0:

@@ -261,7 +261,8 @@ def recorded_inputs(root, design):
     included = own.get("include", [])
     paths = [path.relative_to(root).as_posix()] + ([included] if isinstance(included, str) else list(included))
     paths += [f"specs/{design}.toml", f"designs/{design}/sizing.toml", *VIEW_SOURCES]
-    # A command bench's script reads the deck of its own name beside it.
+    # A command bench's script reads the deck of its own name beside it, and may import the
+    # modules beside it.
     for bench in own.get("bench", []):
         for key in ("command", "post"):
             for word in str(bench.get(key, "")).split():
@@ -270,6 +271,7 @@ def recorded_inputs(root, design):
                     deck = Path(word).with_suffix(".sp").as_posix()
                     if (root / deck).is_file():
                         paths.append(deck)
+                    paths += [module.relative_to(root).as_posix() for module in (root / word).parent.glob("*.py")]
     return sorted(set(paths))
 
 

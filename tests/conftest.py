@@ -5,6 +5,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+# The command benches import ngspice_log from beside them.
+sys.path.insert(0, str(ROOT / "benches"))
 
 
 # RECORDS OF THE WHOLE RUN

@@ -177,7 +177,8 @@ def test_supply_rejection_against_a_hand_estimate(tmp_path):
 def test_offset_sigma_against_the_equations():
     # On the extracted netlist at tt_27, from the mismatch bench's 40 samples in the whole run. Its seeds
     # draw the samples that signoff's offset bench draws, and the equations give the Pelgrom estimate.
-    assert_recorded(["benches/mismatch.py", "benches/mismatch.sp", "designs/buffer_50p/sizing.toml", CONFIG])
+    assert_recorded(["benches/mismatch.py", "benches/mismatch.sp", "benches/ngspice_log.py", "designs/buffer_50p/sizing.toml",
+                     CONFIG])
     sys.path.insert(0, str(ROOT / "benches"))
     import mismatch
     samples = mismatch.parse((ROOT / "tests/fixtures/mismatch/tt_27.txt").read_text())

@@ -192,9 +192,10 @@ def test_a_run_without_its_record_fails(tmp_path):
 
 
 # RECORD OF THE TREE
-def test_record_names_the_commands_scripts_their_decks_the_sizing_and_the_view_sources():
+def test_record_names_the_commands_scripts_their_decks_and_modules_the_sizing_and_the_view_sources():
     inputs = datasheet.recorded_inputs(ROOT, "buffer_50p")
     for path in ("benches/loopgain.py", "benches/loopgain.sp", "benches/mismatch.py", "benches/mismatch.sp",
+                 "benches/ngspice_log.py",
                  "benches/slewgain.py", "benches/slewgain.sp", "designs/buffer_50p/sizing.toml",
                  "signoff/buffer_50p.toml", "signoff/buffer_50p.limits.toml", "specs/buffer_50p.toml",
                  "tahsize/placement.py", "tahsize/drawing.py", "tahsize/netlist.py"):

@@ -478,8 +478,8 @@ def test_hand_margin_of_known_dampings():
 # The probe's figures come from a whole run, since signoff runs the bench at these points anyway.
 FIXTURE = ROOT / "tests/fixtures/loopgain"
 # Inputs of the run that bear on the probe's figures, by the run's records in tests/fixtures/benches.
-RECORDED = ("benches/loopgain.py", "benches/loopgain.sp", "designs/buffer_50p/sizing.toml", CONFIG,
-            "signoff/buffer_50p.limits.toml", "tahsize/placement.py", "tahsize/drawing.py", "tahsize/netlist.py")
+RECORDED = ("benches/loopgain.py", "benches/loopgain.sp", "benches/ngspice_log.py", "designs/buffer_50p/sizing.toml",
+            CONFIG, "signoff/buffer_50p.limits.toml", "tahsize/placement.py", "tahsize/drawing.py", "tahsize/netlist.py")
 # The fixture's header names the kit by a placeholder in place of the run's PDK_ROOT.
 RUN_KIT = "@PDK_ROOT@/"
 
@@ -506,8 +506,9 @@ def test_a_fixture_older_than_an_input_fails(tmp_path, name):
         assert_recorded(RECORDED, root=tmp_path)
 
 
-@pytest.mark.parametrize("name", ["tahsize/placement.py", "tahsize/drawing.py", "tahsize/netlist.py"])
-def test_a_record_of_the_tree_goes_stale_with_each_view_source(tmp_path, name):
+@pytest.mark.parametrize("name", ["tahsize/placement.py", "tahsize/drawing.py", "tahsize/netlist.py",
+                                  "benches/ngspice_log.py"])
+def test_a_record_of_the_tree_goes_stale_with_each_view_source_and_bench_module(tmp_path, name):
     # The record that tahsize record writes now, in place of the committed fixture's.
     root, _ = repository(tmp_path / "project")
     run = tmp_path / "run"

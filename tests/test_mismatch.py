@@ -62,6 +62,25 @@ def test_bad_output_fails_with_one_line(case, reason):
     assert len(done.stderr.splitlines()) == 1 and reason in done.stderr, done.stderr
 
 
+
+# A failure line inside a run of samples fails it, whatever the rest of the log holds.
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 2.1e-04, timestep = 1.25e-19: trouble with node \"x1.gp\"",
+    "Fatal: Ndep = -1 is not positive.",
+    "tran simulation interrupted",
+    "Errors in the deck",
+])
+def test_failure_line_among_the_samples_fails(tmp_path, line):
+    lines = (CASES / "low_first.txt").read_text().splitlines(keepends=True)
+    middle = len(lines) // 2
+    log = tmp_path / "failed.txt"
+    log.write_text("".join(lines[:middle] + [line + "\n"] + lines[middle:]))
+    done = bench("--log", str(log))
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert done.stderr.strip() == f"mismatch: ngspice failed: {line}"
+
+
 def corner(tmp_path, path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt buffer_50p VDD VSS IN OUT IBN IBP\n.ends\n")
@@ -165,8 +184,7 @@ def test_whole_run_at_tt_27_gives_the_figures_that_the_run_printed():
 def test_offsets_agree_with_signoffs_offset_bench_at_tt_m40():
     # signoff's offset bench solves one operating point a sample at tt_m40, and its seeds draw the same
     # samples as this bench's. The bench reads 0.9 and 1.6 V at the end of a transient hold.
-    assert_recorded(["benches/mismatch.py", "benches/mismatch.sp", "benches/offset.sp"])
-    sys.path.insert(0, str(ROOT / "benches"))
+    assert_recorded(["benches/mismatch.py", "benches/mismatch.sp", "benches/ngspice_log.py", "benches/offset.sp"])
     import mismatch
     samples = mismatch.parse((FIXTURES / "tt_m40.txt").read_text())
     mismatch.check(samples)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+import ngspice_log
 from tahsize import devices, equations, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -350,7 +351,7 @@ def run_case(folder, run, control):
     done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, env=environment, capture_output=True,
                           text=True, stdin=subprocess.DEVNULL)
     log = done.stdout + done.stderr
-    fatal = slewgain.fatal_line(log)
+    fatal = ngspice_log.failed_line(log)
     assert done.returncode == 0 and not fatal, log[-2000:]
     return slewgain.read_figures(log, ["slew_fall"])["slew_fall"]
 

@@ -139,6 +139,7 @@ The loop closes inside the cell, from OUT to the gates of the input pairs M2a an
 - It reads OUT and IN from the deck's operating point and fails when they are more than 50 mV apart. That is ten times the 5 mV follower error and far short of the 0.2 V to a rail where an open loop leaves OUT.
 - It fails on a value in the AC data that is not finite, on a loop whose phase at 0.01 Hz lies more than 45 deg from 0, and on a margin outside -180 to 180 deg. A loop of the wrong sense starts at 180 deg. In a run of the whole row through `signoff sim signoff/buffer_50p.toml loopgain --at vin=0.2,0.65,0.7,1.0,1.6` on the working tree over e58e086, the 75 runs started within 1.2 deg of 0 and held OUT within 2.06 mV of IN, with margins from 45.67 to 74.01 deg.
 - It fails when the ngspice log holds an error or fatal line, a timestep too small or an aborted or interrupted analysis, even where ngspice ends with code 0, and when ngspice writes no AC data, as the script deletes any loop.txt of an earlier run before ngspice starts.
+- The three command benches read ngspice's failure lines through benches/ngspice_log.py beside them, so loopgain, mismatch and slewgain fail on the same lines.
 
 We read the phase margin a second way in tests/test_loopgain.py, at IN = 0.2 V and fs_m40, where the starved half leaves the least output current (review R4). The probe's figures there come from a whole run, copied into tests/fixtures/loopgain, since signoff runs the bench at that point anyway. On that run's models and a fresh extraction of the built layout, tests/cases/loopgain/closed_loop.sp takes the closed-loop response H of the unopened cell and forms H / (1 - H), and tests/cases/loopgain/small_step.sp takes the overshoot of a 2 mV step, which a two-pole loop turns into a margin.
 
@@ -159,7 +160,7 @@ signoff draws mismatch only at the typical corner, so the rows iq_mismatch_every
 - A first ngspice process solves the nominal operating point with IN at 0.2 V under signoff's header, and the script writes it as nodesets. Each sample's operating point at 0.2 V then converges directly, where it stepped gmin before.
 - A transient then ramps IN to 0.9 V in 50 us, to 1.6 V and to 1.65 V, with holds of 150 us. The offset OUT - IN and the supply current are read at 0.2 V from the operating point and at the end of each hold. The current at 1.65 V is added because the current is largest there when cold.
 - The script prints iq_ua, the largest current of the 40 samples, and vos_low_mv and vos_high_mv, the least mean - 3 sigma and the greatest mean + 3 sigma over the three levels. Sigma is the sample standard deviation, as in signoff's 3sigma statistic.
-- It ends with 1 and one line on stderr when ngspice is missing or fails, when the operating point has a line that does not parse or no node of the cell, when a sample lacks a value, when a line does not parse, or when the 40 values of any figure are not all different.
+- It ends with 1 and one line on stderr when ngspice is missing or fails, when a line of its output begins with "error", reports a fatal error, a timestep too small or an aborted or interrupted analysis, or names no such vector, when the operating point has a line that does not parse or no node of the cell, when a sample lacks a value, when a line does not parse, or when the 40 values of any figure are not all different.
 
 ngspice reads signoff's .spiceinit, so each seed draws the same sample as signoff's own sample of that seed. The bench reads four levels of the input and not the quiescent bench's range, as the row's words say. A ramp over the whole range in each sample would now cost about a second a sample and is not built.
 
