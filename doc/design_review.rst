@@ -257,11 +257,12 @@ Two runs recur in the table.
        replay and the longer holds are counted.
      - A budget of 60 CPU-minutes a design counting all of them, pytest
        beside signoff, and the three designs' runs at the same time.
-     - Met for buffer_50p, its only design so far. The review's corrections
-       set 110 CPU-minutes for all of CI. The whole ``.ci/run`` took
-       57.7 CPU-minutes and 29 min 11 s of wall time on 2 cores of an idle
-       machine, on a clean clone of 4d6f098. Three designs at that rate
-       would not fit, so buffer_20p and buffer_200p need cheaper benches.
+     - Not met. The review's corrections set 110 CPU-minutes for all of CI,
+       about 28 of them for each buffer's signoff run. The whole ``.ci/run``
+       of buffer_50p, its only design so far, took 57.7 CPU-minutes and
+       29 min 11 s of wall time on 2 cores of an idle machine, on a clean
+       clone of 4d6f098, and its twelve benches 47.8 CPU-minutes. Three
+       designs at that rate would not fit, pending tahsize:budget:buffer_cpu.
        The README's table gives each bench.
 
 Repairs after the review of the benches and crossings

@@ -44,7 +44,7 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | designs/NAME/NAME.lef | the LEF from the built layout, compared with a fresh one by signoff |
 | build/NAME/ | the built .mag, GDS and LEF (not committed) |
 | signoff/NAME.toml | the signoff configuration, including the locked NAME.limits.toml |
-| benches/ | the specification's benches, which signoff runs on the extracted netlist at every corner. The loopgain, mismatch and slewgain benches are command benches, a Python script beside its deck (doc/benches.md) |
+| benches/ | the specification's benches, which signoff runs on the extracted netlist at every corner. The loopgain, mismatch and slewgain benches are command benches, a Python script beside its deck, and read ngspice's failure lines through benches/ngspice_log.py (doc/benches.md) |
 | designs/NAME/datasheet.md | the datasheet, written by `tahsize datasheet NAME` from the last whole signoff run and the record of its tree |
 | build/signoff/NAME/tree.toml | the commit and state of the working tree when `make signoff` started the run, with the digests of the inputs that signoff's report.json leaves out, written by `tahsize record NAME` |
 | signoff/pending | every row, design and fault not met or not built yet |
@@ -115,8 +115,9 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 | all tests, one file at a time | 21 files, 648 tests | 374 s |
 | `.ci/run`, whole, on 2 cores | | 3,460 s, 57.7 min |
 | `.ci/run`, wall time on 2 cores | | 29 min 11 s |
+| `.ci/run`, wall time on 8 cores, on a clean clone of 83586be | | 7 min 59 s, 3,538 CPU-s |
 
-The whole run meets the budget with 52 CPU-minutes to spare. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
+The whole run meets the budget with 52 CPU-minutes to spare. The plan leaves each buffer's `signoff run` about 28 CPU-minutes, and buffer_50p's twelve benches alone take 47.8, as the row tahsize:budget:buffer_cpu in signoff/pending records. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
 
 - The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away.
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode (same note, section "The solver").

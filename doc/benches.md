@@ -95,7 +95,7 @@ The figures come from `signoff sim CONFIG step smallstep --corner tt_27,ss_m40,f
 
 Steps of 5 ns cost the step bench about 3.3 times the CPU of steps of 20 ns, and steps of 10 ns cost the smallstep bench about 1.8 times.
 
-With the new steps `signoff sim signoff/buffer_50p.toml step smallstep -j 3`, in a working tree of these repairs over 5bd67c8, whose benches and configuration are those of 4d6f098, ran both benches at all 15 corners in 4,424 s of CPU and 24 min 57 s of wall time on 3 cores, beside other simulations on the machine's other cores. At tt_27, ss_m40 and ff_85 it printed the same figures as the runs above. On a clean clone of 4d6f098, with four benches at a time on a machine that ran nothing else, the step bench took 802 CPU-s and the smallstep bench 487 CPU-s, as the README's table of CPU time gives.
+With the new steps `signoff sim signoff/buffer_50p.toml step smallstep -j 3`, in a working tree of these repairs over 5bd67c8, whose benches and configuration are those of 4d6f098, ran both benches at all 15 corners in 4,424 s of CPU and 24 min 57 s of wall time on 3 cores, beside other simulations on the machine's other cores. At tt_27, ss_m40 and ff_85 it printed the same figures as the runs above. On a clean clone of 4d6f098, with four benches at a time on a machine that ran nothing else, the step bench took 801 CPU-s and the smallstep bench 487 CPU-s, as the README's table of CPU time gives.
 
 | row | worst | where | limit | corners that miss |
 |---|---|---|---|---|
