@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from tahsize import corners, crossings, datasheet, devices, drawing, equations, extraction, netlist, placement, sizing, spec, start, study
+from tahsize import (corners, crossings, datasheet, devices, drawing, equations, extraction, netlist, placement, simulate,
+                     sizing, spec, start, study, wiring)
 
 
 def _design(name):
@@ -45,6 +46,38 @@ def _worker_option(arguments):
     return [] if arguments.workers is None else ["-j", str(arguments.workers)]
 
 
+def _evaluate(arguments):
+    name = arguments.design
+    source = _design(name)
+    design = _checked(source)
+    workers = _workers(arguments)
+    table = corners.design(".", name)
+    corner_names = arguments.corners or list(table.corners)
+    wiring_path = None if arguments.no_wiring else Path(wiring.TABLE.format(cell=name))
+    allowance = None if wiring_path is None else wiring.read(wiring_path)
+    folder = Path("build") / "evaluate" / name
+    _, figures, cpu = simulate.evaluate(".", design, corner_names, folder, allowance,
+                                        "" if wiring_path is None else wiring_path.as_posix(), workers)
+    rows = simulate.verdicts(table, figures, corner_names)
+    command = " ".join(["tahsize evaluate", name, *(["--corners", *arguments.corners] if arguments.corners else []),
+                        *(["--no-wiring"] if arguments.no_wiring else []), *_worker_option(arguments)])
+    record, figures_table = simulate.write_record(".", source, design, corner_names, simulate.SEEDS, wiring_path,
+                                                  cpu, rows, figures, command)
+    missed = []
+    for row, worsts, reason in rows:
+        if reason:
+            print(f"{row}: not evaluated, {reason}")
+            continue
+        for worst in worsts:
+            verdict = "met" if worst.met else "MISSED"
+            print(f"{row}: {worst.bound} {worst.value:.4g} at {worst.corner}, limit {worst.limit:g}, {verdict}")
+            if not worst.met:
+                missed.append(row)
+    print(f"CPU {sum(cpu.values()):.0f} s: " + ", ".join(f"{t} {s:.0f} s" for t, s in sorted(cpu.items())))
+    print(f"wrote {record} and {figures_table}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tahsize", description="Sizes, draws and checks the tahsize buffers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -77,6 +110,14 @@ def main(argv=None):
     crossing = commands.add_parser("crossings", help="run the quiescent, step, hold and loopgain benches of a design at the crossings")
     crossing.add_argument("design", metavar="DESIGN", help="design name under designs/, with signoff/DESIGN.toml")
     crossing.add_argument("-j", dest="workers", type=int, default=1, help="signoff runs at the same time, one core each")
+    allowance = commands.add_parser("wiring", help="write designs/NAME/wiring.csv, each net's capacitance in the last extraction")
+    allowance.add_argument("design", metavar="DESIGN", help="design name under designs/, with build/extracted/DESIGN.spice made")
+    evaluation = commands.add_parser("evaluate", help="run the templates on a design's sizing and print one verdict a row")
+    evaluation.add_argument("design", metavar="DESIGN", help="design name under designs/, with signoff/DESIGN.toml")
+    evaluation.add_argument("--corners", nargs="+", help="corner names of the configuration, every corner when not given")
+    evaluation.add_argument("--no-wiring", action="store_true", help="leave out the wiring allowance of designs/DESIGN/wiring.csv")
+    evaluation.add_argument("-j", dest="workers", type=int, help="ngspice runs at the same time, one core each, "
+                            "one for each core that the process may use when not given")
     check = commands.add_parser("spec", help="read and check a specification file")
     check.add_argument("path")
     arguments = parser.parse_args(argv)
@@ -143,12 +184,18 @@ def main(argv=None):
                 print(f"tahsize: {failure}", file=sys.stderr)
             if failures:
                 return 1
+        elif arguments.command == "wiring":
+            design = _checked(_design(arguments.design))
+            print(f"wrote {wiring.write('.', design, f'tahsize wiring {arguments.design}')}")
+        elif arguments.command == "evaluate":
+            return _evaluate(arguments)
         elif arguments.command == "spec":
             target = spec.load(arguments.path)
             print(f"{target.name}: {target.load_pf:g} pF at {target.vdd_v:g} V, "
                   f"{target.quiescent_max_ua:g} uA, sha256 {target.sha256}")
     except (spec.SpecError, sizing.SizingError, drawing.LayoutError, placement.PlacementError, study.StudyError, corners.CornerError, devices.DeviceError,
-            equations.EquationError, start.StartError, datasheet.DatasheetError, crossings.CrossingError) as error:
+            equations.EquationError, start.StartError, datasheet.DatasheetError, crossings.CrossingError,
+            simulate.SimulationError, wiring.WiringError) as error:
         print(f"tahsize: {error}", file=sys.stderr)
         return 1
     return 0

@@ -78,6 +78,7 @@ class Corner:
     process: str
     temp: int
     params: dict
+    vdd: float | None = None
 
 
 @dataclass(frozen=True)
@@ -201,10 +202,13 @@ def _corners(data, source):
             raise CornerError(f"{source}: garbled corner {entry!r}, no {', '.join(missing)}")
         name, process, temp = entry["name"], entry["process"], entry["temp"]
         params = entry.get("params", {})
+        vdd = entry.get("vdd")
         if (not isinstance(name, str) or not isinstance(process, str) or type(temp) is not int
                 or not isinstance(params, dict)):
             raise CornerError(f"{source}: garbled corner {entry!r}")
-        found.append(Corner(name, process, temp, params))
+        if vdd is not None and (isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0):
+            raise CornerError(f"{source}: garbled vdd of corner {entry!r}")
+        found.append(Corner(name, process, temp, params, None if vdd is None else float(vdd)))
     return found
 
 

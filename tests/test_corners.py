@@ -93,7 +93,7 @@ def test_buffer_50p_takes_its_configuration_and_its_lock():
     found = corners.design(ROOT, "buffer_50p")
     assert found.files == ("signoff/buffer_50p.toml", "signoff/buffer_50p.limits.toml")
     assert len(found.corners) == 15 and list(found.corners)[:3] == ["tt_m40", "tt_27", "tt_85"]
-    assert found.corners["sf_m40"] == corners.Corner("sf_m40", "sf", -40, {"cload": "50p"})
+    assert found.corners["sf_m40"] == corners.Corner("sf_m40", "sf", -40, {"cload": "50p"}, 1.8)
     assert found.rows["slew_rise"].minimum == 2 and found.rows["slew_rise"].source == "signoff/buffer_50p.limits.toml"
     assert found.rows["hold_ripple"].maximum == 1 and found.rows["hold_ripple"].source == "signoff/buffer_50p.toml"
 
@@ -110,8 +110,8 @@ def test_two_designs_reduce_the_same_figures_over_their_own_corners(tmp_path):
     root = signoff(tmp_path, {f"{name}{kind}": f"{name}{kind}" for name in ("cold", "hot")
                               for kind in (".toml", ".limits.toml")})
     cold, hot = corners.design(root, "cold"), corners.design(root, "hot")
-    assert cold.corners["ss_m40"] == corners.Corner("ss_m40", "ss", -40, {"cload": "20p"})
-    assert hot.corners["ff_85"] == corners.Corner("ff_85", "ff", 85, {"cload": "200p"})
+    assert cold.corners["ss_m40"] == corners.Corner("ss_m40", "ss", -40, {"cload": "20p"}, 1.8)
+    assert hot.corners["ff_85"] == corners.Corner("ff_85", "ff", 85, {"cload": "200p"}, 1.8)
     measured = {"tt_27": 3.5, "ss_m40": 1.5, "ff_85": 3.2}
     (low,) = cold.reduce("slew_rise", {c: measured[c] for c in cold.corners})
     assert (low.value, low.corner, low.limit, low.met) == (1.5, "ss_m40", 2, False)
@@ -158,7 +158,7 @@ def test_row_with_its_own_corners_fails_naming_its_file(tmp_path):
 
 def test_one_corner_table_reads(tmp_path):
     found = corners.design(limits(tmp_path, "one_corner.toml"), "case")
-    assert found.corners == {"ss_m40": corners.Corner("ss_m40", "ss", -40, {})}
+    assert found.corners == {"ss_m40": corners.Corner("ss_m40", "ss", -40, {}, 1.8)}
 
 
 # MISSING AND GARBLED FILES
@@ -185,6 +185,7 @@ def test_missing_limits_fail_naming_the_file(tmp_path):
     ("temp_with_fraction.toml", "garbled corner"),
     ("process_as_number.toml", "garbled corner"),
     ("params_as_text.toml", "garbled corner"),
+    ("vdd_as_text.toml", "garbled vdd of corner"),
     ("corner_as_text.toml", "garbled corner table"),
     ("corners_as_numbers.toml", "garbled corner 1"),
     ("corner_twice.toml", "corner tt_27 given twice"),
