@@ -284,6 +284,7 @@ def run_jobs(jobs, sizing, table, folder, allowance=None, wiring_source="", work
     if not jobs:
         raise SimulationError("no job to run")
     kit = kit_library()
+    check_devices(sizing)
     cells = {"cell.spice": netlist.subcircuit(sizing, f"the sizing of {sizing.name}")}
     if any(job.template == "loopgain" for job in jobs):
         cells["cell_open.spice"] = open_subcircuit(sizing)
@@ -547,6 +548,8 @@ def read_figures(path):
                 raise SimulationError(f"{path}: {text!r} of {row[0]} at {corner} is not a number") from None
             if not math.isfinite(value):
                 raise SimulationError(f"{path}: {text!r} of {row[0]} at {corner} is not finite")
+            if row[0] in found[corner]:
+                raise SimulationError(f"{path}: figure {row[0]} given twice at {corner}")
             found[corner][row[0]] = value
     return found
 

@@ -15,9 +15,9 @@ CL out 0 {cload}
 {%- endif %}
 .control
 set num_threads=1
-* Steps of 10 ns with trtol=1 read the slews and boosts within 1 % of the default control at 5 ns.
-option trtol=1
-tran 10n 110u
+* Steps of 5 ns with the default control, as in the step bench. With trtol=1, or with steps of
+* 10 ns, the rest current in VDD after the rising edge read 4 to 6 % high at tt_27, and boost_fall with it.
+tran 5n 110u
 * EDGES, 10 TO 90 % OF THE SWING
 let span = high-low
 let lower_level = low+0.1*span
