@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 DESIGNS := buffer_50p
 
-.PHONY: setup views signoff cases compare crossings devices test mc
+.PHONY: setup views signoff cases compare crossings devices test mc wiring evaluate
 
 # PYTHON PACKAGES
 setup: $(VENV)/installed
@@ -56,6 +56,16 @@ CORES ?= 1
 
 crossings: views
 	@for design in $(DESIGNS); do $(BIN)/tahsize crossings $$design -j $(CORES) || exit 1; done
+
+# BATCH SIMULATION OUTSIDE CI
+# Each net's wiring capacitance from a fresh extraction, and the optimiser's templates at every
+# corner with that allowance, one ngspice run a core. tahsize evaluate writes its run record
+# beside the sizing.
+wiring: views
+	@for design in $(DESIGNS); do signoff extract signoff/$$design.toml && $(BIN)/tahsize wiring $$design || exit 1; done
+
+evaluate: setup
+	@for design in $(DESIGNS); do $(BIN)/tahsize evaluate $$design || exit 1; done
 
 # MISMATCH SAMPLES OUTSIDE CI
 # The offset and quiescent benches with more samples than the rows', as in make mc SAMPLES=400.

@@ -116,16 +116,21 @@ Two runs recur in the table.
        replay passes.
      - The replay re-evaluates the committed sizing in CI through tahsize's
        own templates, reader and corner reduction.
-     - Not built. The replay test stands in tahsize:tool:replay and the fault
-       in tahsize:fault:swap_edges.
+     - Covers. ``tests/test_replay.py`` re-evaluates the committed sizing in
+       CI at tt_27 and at the two corners where the record's slews differ
+       most, and the [[fault]] entry swap_edges patches the step template
+       and names
+       ``tests/test_replay.py::test_step_template_without_allowance_matches_the_schematic_step_bench``.
    * - R8
      - moderate
      - Two independent sets of 40 samples meet 0.5 mV on the offset only
        about 30 % of the time.
      - Statistics of 40 samples are compared within a band set by the sample
        count, and the optimiser asks a second, disjoint seed set to pass.
-     - Not built. tahsize:tool:replay and tahsize:tool:optimiser stand for
-       it.
+     - In part. The replay compares the samples as statistics, the mean
+       within 3 sigma / sqrt(40) plus 0.5 mV and sigma within 35 %, in
+       ``tests/test_replay.py``. The second, disjoint seed set belongs to the
+       optimiser, which stands in tahsize:tool:optimiser.
    * - R9
      - moderate
      - Benches that name buffer_50p void the other designs' runs, and no
@@ -213,7 +218,11 @@ Two runs recur in the table.
      - The replay has two legs, the allowance off against the schematic
        benches within 3 % and on against the extracted figures within a
        recorded tolerance.
-     - Not built. The replay test stands in tahsize:tool:replay.
+     - Covers. ``tests/test_replay.py`` holds the templates without the
+       allowance to ``signoff sim --schematic`` within 3 % and with it to the
+       whole run's extracted figures within the tolerances of
+       tests/cases/replay/extracted_tolerance.toml. The note "Batch
+       simulation and replay" gives the figures.
    * - R17
      - serious
      - buffer_200p in buffer_50p's step bench does not settle in its hold,

@@ -27,7 +27,7 @@ DETERMINISTIC = (
     ("smallstep@start=rest:slew_rise", "smallstep", "slew_rise", ""),
     ("smallstep@start=rest:slew_fall", "smallstep", "slew_fall", ""),
     *((f"loopgain@vin={float(level):g}:pm_deg", "loopgain", "pm_deg", f"vin={level}") for level in LEVELS),
-    ("quiescent:iq_ua", "quiescent", "iq_ua", ""),
+    ("quiescent:iq_ua", "quiescent", "iq_ua", "ibscale=1.0"),
     ("follower:error_mv", "follower", "error_mv", ""),
     ("follower:vos_0v2_mv", "offset", "vos_mv", "vin=0.2"),
     ("follower:vos_0v9_mv", "offset", "vos_mv", "vin=0.9"),

@@ -1,30 +1,31 @@
 # Tolerance of each template figure with the wiring allowance against the extracted figure of the whole run.
-# Measured once on designs/buffer_50p/evaluation.csv of commit 438b7fb at tt_27, fs_m40 and ff_m40, against
-# tests/fixtures/benches/values.csv, the whole run of .ci/run at b473316. Each tolerance is the largest
-# relative deviation over the three corners, given beside it, rounded up to the next multiple of 5 %.
+# Measured once on the figures of `tahsize evaluate buffer_50p -j 8` with the templates of 65b1d23, at the replay's
+# corners tt_27, fs_m40, fs_27, against tests/fixtures/benches/values.csv, the whole run of .ci/run at b473316.
+# Each tolerance is the largest relative deviation over the three corners, given beside it, rounded up
+# to the next multiple of 5 %.
 
 [measured]
-"step@start=rest:slew_rise" = 0.0164
-"step@start=rest:slew_fall" = 0.0146
-"step@start=rest:boost_rise" = 0.3002
-"step@start=rest:boost_fall" = 0.0556
-"step@start=rest:final_error_mv" = 0.1821
+"step@start=rest:slew_rise" = 0.0146
+"step@start=rest:slew_fall" = 0.0152
+"step@start=rest:boost_rise" = 0.3014
+"step@start=rest:boost_fall" = 0.0478
+"step@start=rest:final_error_mv" = 0.0703
 "smallstep@start=rest:slew_rise" = 0.0764
-"smallstep@start=rest:slew_fall" = 0.0669
-"loopgain@vin=0.2:pm_deg" = 0.0158
+"smallstep@start=rest:slew_fall" = 0.0540
+"loopgain@vin=0.2:pm_deg" = 0.0138
 "loopgain@vin=0.65:pm_deg" = 0.0289
 "loopgain@vin=0.7:pm_deg" = 0.0289
 "loopgain@vin=1:pm_deg" = 0.0261
-"loopgain@vin=1.6:pm_deg" = 0.0243
-"quiescent:iq_ua" = 0.0088
+"loopgain@vin=1.6:pm_deg" = 0.0222
+"quiescent:iq_ua" = 0.0016
 "follower:error_mv" = 0.0270
 
 [tolerance]
 "step@start=rest:slew_rise" = 0.05
 "step@start=rest:slew_fall" = 0.05
 "step@start=rest:boost_rise" = 0.35
-"step@start=rest:boost_fall" = 0.10
-"step@start=rest:final_error_mv" = 0.20
+"step@start=rest:boost_fall" = 0.05
+"step@start=rest:final_error_mv" = 0.10
 "smallstep@start=rest:slew_rise" = 0.10
 "smallstep@start=rest:slew_fall" = 0.10
 "loopgain@vin=0.2:pm_deg" = 0.05

@@ -29,7 +29,8 @@ The signoff runs of the designs run at the same time, one make target each. pyte
 | Python 3.11 | the tahsize package, installed into .venv by `make setup` |
 | ngspice | the equation tests, the case decks and the topology study |
 | Magic with the sky130A kit under PDK_ROOT | the device generators and the layout build |
-| signoff, with Netgen and KLayout | the project's sign-off: DRC, LVS, extraction, LEF and the specification table |
+| signoff, with Netgen and KLayout | the project's sign-off: DRC, LVS, extraction, LEF and the specification table, and the schematic benches of the replay test |
+| Jinja2 | the templates of the batch simulation, installed into .venv by `make setup` |
 
 signoff is the project's sign-off command and is needed on the machine. Only a run whose last line is SIGNOFF PASS signs a design off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which `make test` prints at its end.
 
@@ -64,9 +65,14 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | doc/equations.md | the hand equations of revision 2, compared with simulation, and the start points |
 | doc/crossings.md | the crossing study of buffer_50p, its figures at the crossings of supply, corner and passives, and the cause of its limit cycle |
 | build/crossings/NAME/ | the runs of `make crossings`, with results.md, each row at each crossing, and figures.csv, every printed figure (not committed) |
+| tahsize/templates/ | the Jinja2 templates of the batch simulation, which tahsize/simulate.py renders for a sizing, a corner and a condition (doc/simulate.md) |
+| designs/NAME/wiring.csv | each net's wiring capacitance in the last extraction, written by `tahsize wiring NAME`, which the templates add to each net |
+| designs/NAME/evaluation.toml, evaluation.csv | the run record and figures of `tahsize evaluate NAME`, which the replay test holds fresh figures to |
+| tests/cases/replay/extracted_tolerance.toml | the measured tolerance of each template figure with the allowance against the extracted figure of the whole run |
+| doc/simulate.md | the templates, the wiring allowance, the replay and the CPU time of one evaluation |
 | data/devices/CORNER.csv | the kit's nfet and pfet at one corner, with VGS, gm/Id, gds/Id, Vth and n on a grid of drain current over W/L, written by `tahsize devices` (`make devices`) |
 
-The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction. `make mc SAMPLES=400` runs the offset and quiescent benches with 400 mismatch samples, outside CI. `make crossings CORES=8` runs the quiescent, step, hold and loopgain benches of each design at the 13 crossings of its supply range, the fet corners and the resistor and capacitor sections, one `signoff sim` a core, outside CI, and writes build/crossings/NAME/results.md. After a whole run of `make signoff`, `.venv/bin/tahsize datasheet buffer_50p` writes the datasheet from it. A run started by hand with `signoff run` leaves no record of the tree, and the datasheet refuses it.
+The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction. `make mc SAMPLES=400` runs the offset and quiescent benches with 400 mismatch samples, outside CI. `make crossings CORES=8` runs the quiescent, step, hold and loopgain benches of each design at the 13 crossings of its supply range, the fet corners and the resistor and capacitor sections, one `signoff sim` a core, outside CI, and writes build/crossings/NAME/results.md. `make wiring` extracts each design and writes its wiring.csv, and `make evaluate` runs `tahsize evaluate` on each design at every corner with one ngspice run a core, outside CI. After a whole run of `make signoff`, `.venv/bin/tahsize datasheet buffer_50p` writes the datasheet from it. A run started by hand with `signoff run` leaves no record of the tree, and the datasheet refuses it.
 
 ## CPU time
 
@@ -119,7 +125,7 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 
 The whole run meets the budget with 52 CPU-minutes to spare. The plan leaves each buffer's `signoff run` about 28 CPU-minutes, and buffer_50p's twelve benches alone take 47.8, as the row tahsize:budget:buffer_cpu in signoff/pending records. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
 
-- The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away.
+- The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away on the extracted netlist. On the schematic at tt_27 the step template with that control read boost_fall 5.9 % low ("Batch simulation and replay", section "Templates").
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode (same note, section "The solver").
 - slewgain, powerup and hold take longer steps in their holds.
 - pytest reads the figures that signoff's whole run holds anyway from tests/fixtures and runs beside the signoff runs.
