@@ -402,14 +402,13 @@ def verdicts(design, figures, corner_names):
         if row.minimum is None and row.maximum is None:
             found.append((name, (), "the row has no limit"))
             continue
+        if row.own_corners:
+            found.append((name, (), "the row names its own corners, which the evaluation does not follow"))
+            continue
         template, figure = ROWS[name]
         bound = "min" if row.minimum is not None else "max"
         values = row_figures(figures, template, figure, bound)
-        try:
-            found.append((name, design.reduce(name, {c: values[c] for c in corner_names if c in values}), None))
-        except corners.CornerError:
-            worsts = corners.reduce(values, corner_names, row.minimum, row.maximum)
-            found.append((name, worsts, None))
+        found.append((name, corners.reduce(values, corner_names, row.minimum, row.maximum), None))
     return found
 
 

@@ -182,6 +182,31 @@ def test_verdicts_take_the_worst_condition_and_corner(tt, ss):
     assert found["area"] == ((), "no template gives this row")
 
 
+def test_a_row_with_its_own_corners_is_not_evaluated():
+    found = design()
+    rows = {**found.rows, "slew_rise": dataclasses.replace(found.rows["slew_rise"], own_corners=True)}
+    figures = {"tt_27": step((3.0, 0.4), (2.5, 0.6)), "ss_m40": step((4.0, 0.2), (4.5, 0.3))}
+    verdicts = {name: reason for name, _, reason in
+                simulate.verdicts(dataclasses.replace(found, rows=rows), figures, ["tt_27", "ss_m40"])}
+    assert verdicts["slew_rise"] == "the row names its own corners, which the evaluation does not follow"
+
+
+@pytest.mark.parametrize("tt, ss, low_corner, high_corner", [
+    ((-9.0, 8.0), (-11.0, 10.5), "ss_m40", "ss_m40"),
+    ((-11.0, 10.5), (-9.0, 8.0), "tt_27", "tt_27"),
+    ((-11.0, 8.0), (-9.0, 10.5), "tt_27", "ss_m40"),
+])
+def test_offset_row_takes_each_end_from_its_own_figure(tt, ss, low_corner, high_corner):
+    found = design()
+    rows = {"offset": corners.Row("offset", "offset.vos_mv", -10.0, 10.0, False, False, "case", "offset")}
+    figures = {corner: {"mismatch:vos_low_mv": low, "mismatch:vos_high_mv": high}
+               for corner, (low, high) in (("tt_27", tt), ("ss_m40", ss))}
+    ((_, (low, high), reason),) = simulate.verdicts(dataclasses.replace(found, rows=rows), figures, ["tt_27", "ss_m40"])
+    assert reason is None
+    assert (low.bound, low.value, low.corner, low.met) == ("min", -11.0, low_corner, False)
+    assert (high.bound, high.value, high.corner, high.met) == ("max", 10.5, high_corner, False)
+
+
 def test_verdicts_with_a_corner_missing_fail():
     with pytest.raises(corners.CornerError, match="ss_m40"):
         simulate.verdicts(design(), {"tt_27": step((3.0, 0.4), (2.5, 0.6))}, ["tt_27", "ss_m40"])

@@ -53,11 +53,11 @@ The plan's one-point comparison holds the smallstep template with the allowance,
 | ss_m40 | rise | 0.1555 V/us | 0.1481 V/us | +5.0 % |
 | ss_m40 | fall | 2.135 V/us | 2.023 V/us | +5.6 % |
 
-The template figures come from `tahsize evaluate buffer_50p -j 8` with the templates of 65b1d23, and the extracted ones from tests/fixtures/benches. Without the allowance the smallstep bench on the schematic slews the small rising step at 3.13 V/us at tt_27, ten times faster.
+The template figures come from `tahsize evaluate buffer_50p -j 8` at d2522e9, whose record is committed, and the extracted ones from tests/fixtures/benches. Without the allowance the smallstep bench on the schematic slews the small rising step at 3.13 V/us at tt_27, ten times faster.
 
 ## Replay
 
-The replay test, tests/test_replay.py, runs in CI. It re-evaluates the committed sizing through the templates, the reader and the corner reduction at tt_27 and at the two other corners where the record's full step has the largest ratio of rising to falling slew, and checks each fresh figure against the record within 0.01 %. With the record of 65b1d23's templates these corners are tt_27, fs_m40 and fs_27, where the falling slew is 1.75, 2.01 and 1.90 times the rising one. At ff_m40 it is 1.90 too, less than at fs_27 only in the fourth digit, so tests/fixtures/mismatch/statistics holds every corner. The test fails unless one replayed corner has slews that differ by more than three times the 3 % tolerance. It then compares in two legs (review R16).
+The replay test, tests/test_replay.py, runs in CI. It re-evaluates the committed sizing through the templates, the reader and the corner reduction at tt_27 and at the two other corners where the record's full step has the largest ratio of rising to falling slew, and checks each fresh figure against the record within 0.01 %. With the committed record these corners are tt_27, fs_m40 and fs_27, where the falling slew is 1.75, 2.01 and 1.90 times the rising one. At ff_m40 it is 1.90 too, less than at fs_27 only in the fourth digit, so tests/fixtures/mismatch/statistics holds every corner. The test fails unless one replayed corner has slews that differ by more than three times the 3 % tolerance. It then compares in two legs (review R16).
 
 - Without the allowance, the step, smallstep and loop gain templates starting at rest are held to the hand-written benches run on the schematic by `signoff sim --schematic` at the same corners, within 3 %, or 0.5 mV for a figure in mV. The operating-point templates carry no allowance, and their figures are held to the quiescent, follower and offset benches in the same way, the offset bench without mismatch.
 - With the allowance, the template figures are held to the extracted figures of the whole run in tests/fixtures/benches, within a tolerance for each figure measured once and recorded in tests/cases/replay/extracted_tolerance.toml. Each tolerance is the largest deviation at the three corners rounded up to the next 5 %. The boost of the rising edge moves most, by 30 %, since its peak current charges the nets that the allowance lumps to ground. The slews of the full step move by 1.5 %.
@@ -67,16 +67,16 @@ The fault swap_edges patches a copy of the step template so that each slew is re
 
 ## CPU time
 
-One evaluation of buffer_50p at 15 corners with the allowance took 2,246 CPU-s of ngspice runs and 341 s of wall time with 8 workers, in `tahsize evaluate buffer_50p -j 8` with the templates of 65b1d23 on the machine of the README's table.
+One evaluation of buffer_50p at 15 corners with the allowance took 2,430 CPU-s of ngspice runs and 334 s of wall time with 8 workers, in `tahsize evaluate buffer_50p -j 8` at d2522e9 on the machine of the README's table, with nothing else running. The committed record holds these times. An earlier run of the same templates at 65b1d23 took 2,246 CPU-s and gave the same figures, so the times scatter by about 8 % between runs.
 
 | template | runs | CPU |
 |---|---|---|
-| step | 45 | 762 s |
-| smallstep | 45 | 537 s |
-| loopgain | 90 | 420 s |
-| mismatch | 15, 40 samples each | 382 s |
-| quiescent | 15 | 73 s |
-| follower | 15 | 71 s |
-| all templates | 225 | 2,246 s |
+| step | 45 | 819 s |
+| smallstep | 45 | 586 s |
+| loopgain | 90 | 451 s |
+| mismatch | 15, 40 samples each | 413 s |
+| quiescent | 15 | 82 s |
+| follower | 15 | 79 s |
+| all templates | 225 | 2,430 s |
 
-One signoff run of the specification's twelve benches took 2,867 CPU-s on a clean clone of 4d6f098 (the README's table). The evaluation thus costs about 78 % of a signoff spec run, and it runs three starts of each step and six levels of the loop gain where the benches run one start and five levels. The plan's estimate was about 10 CPU-minutes for the corners and 14 for one set of samples. Here the corners took 31 CPU-minutes and the samples 6.4, since the mismatch template solves four operating points a sample where the plan counted transients.
+One signoff run of the specification's twelve benches took 2,867 CPU-s on a clean clone of 4d6f098 (the README's table). The evaluation thus costs about 85 % of a signoff spec run, and it runs three starts of each step and six levels of the loop gain where the benches run one start and five levels. The plan's estimate was about 10 CPU-minutes for the corners and 14 for one set of samples. Here the corners took 34 CPU-minutes and the samples 6.9, since the mismatch template solves four operating points a sample where the plan counted transients.
