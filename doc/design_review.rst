@@ -268,10 +268,12 @@ Two runs recur in the table.
        beside signoff, and the three designs' runs at the same time.
      - Not met. The review's corrections set 110 CPU-minutes for all of CI,
        about 28 of them for each buffer's signoff run. The whole ``.ci/run``
-       of buffer_50p, its only design so far, took 57.7 CPU-minutes and
-       29 min 11 s of wall time on 2 cores of an idle machine, on a clean
-       clone of 4d6f098, and its twelve benches 47.8 CPU-minutes. Three
-       designs at that rate would not fit, pending tahsize:budget:buffer_cpu.
+       of buffer_50p, its only design so far, took 99.1 CPU-minutes and
+       50 min 30 s of wall time on 2 cores of an idle machine, on a clean
+       clone of c2c9a80 with the replay test, where a clean clone of 4d6f098
+       took 57.7 CPU-minutes. Its twelve benches took 47.8 CPU-minutes and
+       the replay test 15.3. Three designs at that rate would not fit,
+       pending tahsize:budget:buffer_cpu.
        The README's table gives each bench.
 
 Repairs after the review of the benches and crossings

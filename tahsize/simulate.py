@@ -13,7 +13,7 @@ from pathlib import Path
 
 import jinja2
 
-from tahsize import affinity, corners, netlist, sizing as sizings, wiring
+from tahsize import affinity, corners, netlist, sizing as sizings
 
 TEMPLATES = Path(__file__).with_name("templates")
 KIT = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -154,8 +154,7 @@ def tail_vectors(sizing):
 
 def wiring_nodes(allowance):
     """Each net's node in a deck whose block is X1, a port by its own name outside the block."""
-    ports = {port for port in sizings.PORTS}
-    return [(net, net.lower() if net in ports else f"x1.{net.lower()}", farads)
+    return [(net, net.lower() if net in sizings.PORTS else f"x1.{net.lower()}", farads)
             for net, farads in sorted(allowance.items())]
 
 

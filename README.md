@@ -76,7 +76,7 @@ The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing 
 
 ## CPU time
 
-All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 cores (the design review's corrections after the crossing study). Each figure below is user plus system time from /usr/bin/time, on a clean clone of 4d6f098 on a machine with 8 cores that ran nothing else.
+All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 cores (the design review's corrections after the crossing study). Each figure below is user plus system time from /usr/bin/time, on a clean clone of 4d6f098 on a machine with 8 cores that ran nothing else. The rows of the replay, simulate and wiring tests and of the whole `.ci/run` come from a clean clone of c2c9a80 on the same machine.
 
 - The whole `.ci/run` ran with an empty HOME under `taskset -c 0,1`, so on 2 cores. It counts apt, the Python packages, the views, pytest, every check of `signoff run` and the fault entry's rerun.
 - A bench is `signoff sim signoff/buffer_50p.toml BENCH -j 1`, which runs every corner and sample of its rows and extracts the layout once. The twelve benches ran four at a time on 4 cores.
@@ -97,6 +97,7 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 | powerup bench | 15 | 30 s |
 | psrr bench | 15 | 23 s |
 | all benches | 400 | 2,867 s |
+| tests/test_replay.py | 1 | 915.0 s |
 | tests/test_topology_cases.py | 1 | 123.5 s |
 | tests/test_equations.py | 1 | 84.6 s |
 | tests/test_benches.py | 1 | 51.2 s |
@@ -105,6 +106,7 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 | tests/test_slewgain.py | 1 | 22.9 s |
 | tests/test_loopgain.py | 1 | 14.9 s |
 | tests/test_drawing.py | 1 | 5.2 s |
+| tests/test_simulate.py | 1 | 5.0 s |
 | tests/test_devices.py | 1 | 4.5 s |
 | tests/test_netlist.py | 1 | 4.1 s |
 | tests/test_placement.py | 1 | 0.9 s |
@@ -116,14 +118,16 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 | tests/test_sizing.py | 1 | 0.4 s |
 | tests/test_cli.py | 1 | 0.3 s |
 | tests/test_spec.py | 1 | 0.3 s |
-| tests/test_corners.py | 1 | 0.3 s |
+| tests/test_corners.py | 1 | 0.4 s |
+| tests/test_wiring.py | 1 | 0.3 s |
 | tests/test_extraction.py | 1 | 0.2 s |
-| all tests, one file at a time | 21 files, 648 tests | 374 s |
-| `.ci/run`, whole, on 2 cores | | 3,460 s, 57.7 min |
-| `.ci/run`, wall time on 2 cores | | 29 min 11 s |
+| all tests, one file at a time | 24 files, 754 tests | 1,294 s |
+| `.ci/run`, whole, on 2 cores | | 5,948 s, 99.1 min |
+| `.ci/run`, wall time on 2 cores | | 50 min 30 s |
+| `tahsize evaluate buffer_50p -j 8` at d2522e9, outside CI | 225 | 2,430 s |
 | `.ci/run`, wall time on 8 cores, on a clean clone of 83586be | | 7 min 59 s, 3,538 CPU-s |
 
-The whole run meets the budget with 52 CPU-minutes to spare. The plan leaves each buffer's `signoff run` about 28 CPU-minutes, and buffer_50p's twelve benches alone take 47.8, as the row tahsize:budget:buffer_cpu in signoff/pending records. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
+The whole run meets the budget with 11 CPU-minutes and 4.5 minutes of wall time to spare. Its parts measured alone, the twelve benches, the tests one file at a time and the faults check's 139 s of wall time, add up to about 4,300 s, and the whole run on 2 cores took 5,948 s. At 4d6f098, before the replay, it took 3,460 s and 29 min 11 s. The replay test re-evaluates the sizing at three corners, runs the templates without the allowance and the schematic benches there, and takes 915 s of it. The plan leaves each buffer's `signoff run` about 28 CPU-minutes, and buffer_50p's twelve benches alone take 47.8, as the row tahsize:budget:buffer_cpu in signoff/pending records. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
 
 - The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away on the extracted netlist. On the schematic at tt_27 the step template with that control read boost_fall 5.9 % low ("Batch simulation and replay", section "Templates").
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode (same note, section "The solver").
