@@ -13,10 +13,9 @@ from pathlib import Path
 
 import jinja2
 
-from tahsize import affinity, corners, netlist, sizing as sizings
+from tahsize import affinity, corners, devices, netlist, sizing as sizings
 
 TEMPLATES = Path(__file__).with_name("templates")
-KIT = "sky130A/libs.tech/combined/sky130.lib.spice"
 SEEDS = tuple(range(1, 41))
 # The phase margin row's levels. The centre of each corner's overlap comes from its quiescent sweep.
 LOOP_LEVELS = (0.2, 0.65, 0.7, 1.0, 1.6)
@@ -114,13 +113,10 @@ def centre_jobs(figures):
 
 # DECKS
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / KIT
-    if not path.is_file():
-        raise SimulationError(f"no kit library at {path}")
-    return path
+    try:
+        return devices.library()
+    except devices.DeviceError as error:
+        raise SimulationError(str(error)) from None
 
 
 def check_devices(sizing):

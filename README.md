@@ -129,7 +129,7 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 
 The whole run meets the budget with 11 CPU-minutes and 4.5 minutes of wall time to spare. Its parts measured alone, the twelve benches, the tests one file at a time and the faults check's 139 s of wall time, add up to about 4,300 s, and the whole run on 2 cores took 5,948 s. At 4d6f098, before the replay, it took 3,460 s and 29 min 11 s. The replay test re-evaluates the sizing at three corners, runs the templates without the allowance and the schematic benches there, and takes 915 s of it. The plan leaves each buffer's `signoff run` about 28 CPU-minutes, and buffer_50p's twelve benches alone take 47.8, as the row tahsize:budget:buffer_cpu in signoff/pending records. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
 
-- The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away on the extracted netlist. On the schematic at tt_27 the step template with that control read boost_fall 5.9 % low ("Batch simulation and replay", section "Templates").
+- The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away on the extracted netlist. On the schematic at tt_27 the step template with that control read boost_fall 5.2 % low ("Batch simulation and replay", section "Templates").
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode (same note, section "The solver").
 - slewgain, powerup and hold take longer steps in their holds.
 - pytest reads the figures that signoff's whole run holds anyway from tests/fixtures and runs beside the signoff runs.

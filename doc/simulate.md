@@ -17,8 +17,8 @@ The templates in tahsize/templates/ are ngspice decks that Jinja2 renders from a
 
 - The loop gain template opens a copy of the block that tahsize writes from the sizing, with every gate on OUT moved to a seventh port. The loopgain bench opens the extracted netlist in the same way.
 - The mismatch template runs in ngspice's HSPICE mode, through a .spiceinit in its run folder. A seed then draws the same sample as signoff's sample of that seed, so the template's samples on the schematic are the mismatch bench's samples. The other templates run in ngspice's own mode.
-- The step template steps at 5 ns with ngspice's default control, as the step bench does. With trtol=1, or with steps of 10 ns and the default control, the rest current in VDD at the top of the step read 4 to 6 % high on the schematic at tt_27, and boost_fall 5.9 % low with it.
-- The smallstep template steps at 10 ns with trtol=1. It read both small slews within 0.5 % of the smallstep bench on the schematic at tt_27.
+- The step template steps at 5 ns with ngspice's default control, as the step bench does, and then read boost_fall 204.6 against the bench's 205.1 on the schematic at tt_27. With trtol=1 at 10 ns it read 194.5, 5.2 % low, since the rest current in VDD at the top of the step came out 6 % high. Steps of 10 ns with the default control read 192.9, and steps of 5 ns with trtol=1 read 188.3. We ran these decks by hand in folders under build/, rendered from the template with the start at rest and no allowance.
+- The smallstep template steps at 10 ns with trtol=1, and the replay holds it within 3 % of the smallstep bench on the schematic.
 
 ## Running a sizing
 
@@ -60,10 +60,10 @@ The template figures come from `tahsize evaluate buffer_50p -j 8` at d2522e9, wh
 The replay test, tests/test_replay.py, runs in CI. It re-evaluates the committed sizing through the templates, the reader and the corner reduction at tt_27 and at the two other corners where the record's full step has the largest ratio of rising to falling slew, and checks each fresh figure against the record within 0.01 %. With the committed record these corners are tt_27, fs_m40 and fs_27, where the falling slew is 1.75, 2.01 and 1.90 times the rising one. At ff_m40 it is 1.90 too, less than at fs_27 only in the fourth digit, so tests/fixtures/mismatch/statistics holds every corner. The test fails unless one replayed corner has slews that differ by more than three times the 3 % tolerance. It then compares in two legs (review R16).
 
 - Without the allowance, the step, smallstep and loop gain templates starting at rest are held to the hand-written benches run on the schematic by `signoff sim --schematic` at the same corners, within 3 %, or 0.5 mV for a figure in mV. The operating-point templates carry no allowance, and their figures are held to the quiescent, follower and offset benches in the same way, the offset bench without mismatch.
-- With the allowance, the template figures are held to the extracted figures of the whole run in tests/fixtures/benches, within a tolerance for each figure measured once and recorded in tests/cases/replay/extracted_tolerance.toml. Each tolerance is the largest deviation at the three corners rounded up to the next 5 %. The boost of the rising edge moves most, by 30 %, since its peak current charges the nets that the allowance lumps to ground. The slews of the full step move by 1.5 %.
-- The samples are compared as the plan's statistics. The mean of each offset level agrees within 3 sigma / sqrt(40) plus 0.5 mV and sigma within 35 %. Against the schematic's mismatch bench the draws are the same, and at tt_27 the means and sigmas agreed within 0.007 mV. Against the extracted run's mismatch bench the same seeds draw other samples, and at 0.2 V the extracted sigma of 3.84 to 3.99 mV stands 30 to 32 % above the schematic's 2.63 to 2.70 mV. That is the scatter of 40 samples. The mismatch template at tt_27 with seeds 41 to 80 gave 3.37 mV on the schematic, and 2.90 mV with build/extracted/buffer_50p.spice in place of the schematic, run by hand in a folder under build/.
+- With the allowance, the template figures are held to the extracted figures of the whole run in tests/fixtures/benches, within a tolerance for each figure measured once and recorded in tests/cases/replay/extracted_tolerance.toml. Each tolerance is the largest deviation at the three corners rounded up to the next 5 %. The boost of the rising edge moves most, by 30 %, and the slews of the full step by 1.5 %.
+- The samples are compared as the plan's statistics. The mean of each offset level agrees within 3 sigma / sqrt(40) plus 0.5 mV and sigma within 35 %. Against the schematic's mismatch bench the draws are the same, and at tt_27 the means and sigmas agreed within 0.007 mV. Against the extracted run's mismatch bench the same seeds draw other samples. At 0.2 V the schematic's sigma of 2.63 to 2.72 mV lies 30 to 32 % below the extracted 3.84 to 3.97 mV at the three corners, inside the 35 % but not by much. Other seeds scatter as widely. The mismatch template at tt_27 with seeds 41 to 80 gave 3.37 mV on the schematic, and 2.90 mV with build/extracted/buffer_50p.spice in place of the schematic, run by hand in a folder under build/.
 
-The fault swap_edges patches a copy of the step template so that each slew is read from the other edge's time. Its [[fault]] entry in signoff/buffer_50p.toml runs the replay's step test without the allowance, which then fails at every replayed corner.
+The fault swap_edges patches a copy of the step template so that each slew is read from the other edge's time. Its [[fault]] entry in signoff/buffer_50p.toml runs the replay's step test without the allowance, which then fails. The faults check of the whole runs of `.ci/run` at c938ba6 and c2c9a80 passed with it.
 
 ## CPU time
 
