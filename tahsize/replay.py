@@ -119,17 +119,13 @@ def absolute_for(name):
 def compare(ours, theirs, pairs, relative=RELATIVE):
     """Each pair of figures that disagrees, as a line naming both. A figure missing on either side is a miss."""
     misses = []
-    for corner in sorted({c for c, _, _ in pairs}):
-        for _, mine, bench in [p for p in pairs if p[0] == corner]:
-            if mine not in ours.get(corner, {}):
-                misses.append(f"{corner}: no template figure {mine}")
-                continue
-            if bench not in theirs.get(corner, {}):
-                misses.append(f"{corner}: no bench figure {bench}")
-                continue
-            a, b = ours[corner][mine], theirs[corner][bench]
-            if not agrees(a, b, relative, absolute_for(mine)):
-                misses.append(f"{corner}: {mine} = {a:.5g} against {bench} = {b:.5g}")
+    for corner, mine, bench in sorted(pairs):
+        if mine not in ours.get(corner, {}):
+            misses.append(f"{corner}: no template figure {mine}")
+        elif bench not in theirs.get(corner, {}):
+            misses.append(f"{corner}: no bench figure {bench}")
+        elif not agrees(ours[corner][mine], theirs[corner][bench], relative, absolute_for(mine)):
+            misses.append(f"{corner}: {mine} = {ours[corner][mine]:.5g} against {bench} = {theirs[corner][bench]:.5g}")
     return misses
 
 

@@ -446,6 +446,14 @@ def _sha256(path):
         raise SimulationError(f"cannot read {path}: {error}") from None
 
 
+def template_digests():
+    """The digest of each template by its name, and of the shared circuit as circuit."""
+    found = {path.name.split(".")[0]: _sha256(path) for path in sorted(TEMPLATES.glob("*.j2"))
+             if not path.name.startswith("_")}
+    found["circuit"] = _sha256(TEMPLATES / "_circuit.sp.j2")
+    return found
+
+
 def commit(root, own=()):
     """The commit of the tree and the files that differ from it, the record's own files left out."""
     try:
@@ -488,9 +496,7 @@ def record_text(root, sizing_path, sizing, corner_names, seeds, wiring_path, cpu
         f"figures = {_toml_value(FIGURES_TABLE.format(design=sizing.name))}",
         "",
         "[templates_sha256]",
-        *(f"{path.name.split('.')[0]} = {_toml_value(_sha256(path))}" for path in sorted(TEMPLATES.glob("*.j2"))
-          if not path.name.startswith("_")),
-        f"circuit = {_toml_value(_sha256(TEMPLATES / '_circuit.sp.j2'))}",
+        *(f"{name} = {_toml_value(digest)}" for name, digest in template_digests().items()),
         "",
         "[cpu_s]",
         *(f"{template} = {seconds:.1f}" for template, seconds in sorted(cpu.items())),

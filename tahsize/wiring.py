@@ -125,9 +125,7 @@ def write(root, sizing, command):
         text = (Path(root) / source).read_text()
     except OSError as error:
         raise WiringError(f"cannot read {source} (run signoff extract first): {error}") from None
-    nets = {net for device in sizing.devices for net in (device.d, device.g, device.s, device.b)}
-    nets |= {net for capacitor in sizing.capacitors for net in (capacitor.top, capacitor.bottom)}
-    values = allowance(capacitances(text, cell), nets)
+    values = allowance(capacitances(text, cell), sizing.nets())
     path = Path(root) / TABLE.format(cell=cell)
     path.write_text(table(values, source, command))
     return path
