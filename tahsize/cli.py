@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from tahsize import (corners, crossings, datasheet, devices, drawing, equations, extraction, netlist, placement, simulate,
-                     sizing, spec, start, study, wiring)
+from tahsize import (corners, crossings, datasheet, devices, drawing, equations, extraction, netlist, optimise, placement,
+                     simulate, sizing, spec, start, study, wiring)
 
 
 def _design(name):
@@ -78,6 +78,30 @@ def _evaluate(arguments):
     return 0
 
 
+def _size(arguments):
+    counts = {"--seed": arguments.seed, "--population": arguments.population,
+              "--generations": arguments.generations, "--finalists": arguments.finalists}
+    for option, count in counts.items():
+        if count < (0 if option == "--seed" else 1):
+            raise optimise.OptimiseError(f"{option} {count} is not a count")
+    if arguments.population < 2:
+        raise optimise.OptimiseError(f"--population {arguments.population}: NSGA-II needs two members at least")
+    settings = optimise.Settings(arguments.seed, arguments.population, arguments.generations, arguments.finalists,
+                                 _workers(arguments))
+    command = " ".join(["tahsize size", arguments.spec, "--seed", str(arguments.seed), "--population",
+                        str(arguments.population), "--generations", str(arguments.generations), "--finalists",
+                        str(arguments.finalists), *(["--output", arguments.output] if arguments.output else []),
+                        *_worker_option(arguments)])
+    written, met, second_met, reason = optimise.size(".", arguments.spec, settings, arguments.output, command,
+                                                     views=not arguments.no_views)
+    for path in written:
+        print(f"wrote {path}")
+    print(f"chosen: {reason}")
+    print("stage 3: " + ("every row met" if met else "a row missed") + ", second seed set: "
+          + ("met" if second_met else "missed"))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tahsize", description="Sizes, draws and checks the tahsize buffers.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -112,6 +136,17 @@ def main(argv=None):
     crossing.add_argument("-j", dest="workers", type=int, default=1, help="signoff runs at the same time, one core each")
     allowance = commands.add_parser("wiring", help="write designs/NAME/wiring.csv, each net's capacitance in the last extraction")
     allowance.add_argument("design", metavar="DESIGN", help="design name under designs/, with build/extracted/DESIGN.spice made")
+    sizing_run = commands.add_parser("size", help="size a design from its specification with the three-stage optimiser, "
+                                     "and build the chosen sizing's views")
+    sizing_run.add_argument("spec", help="specification file, such as specs/buffer_50p.toml")
+    sizing_run.add_argument("--seed", type=int, default=1, help="seed of NSGA-II and of the first population")
+    sizing_run.add_argument("--population", type=int, default=4, help="members of each generation")
+    sizing_run.add_argument("--generations", type=int, default=1, help="generations of NSGA-II")
+    sizing_run.add_argument("--finalists", type=int, default=1, help="sizings simulated at every corner in stage 3")
+    sizing_run.add_argument("--output", help="folder of the run and its results, build/size/NAME when not given")
+    sizing_run.add_argument("--no-views", action="store_true", help="leave out the chosen sizing's netlist and layout")
+    sizing_run.add_argument("-j", dest="workers", type=int, help="ngspice runs and equation screens at the same time, "
+                            "one core each, one for each core that the process may use when not given")
     evaluation = commands.add_parser("evaluate", help="run the templates on a design's sizing and print one verdict a row")
     evaluation.add_argument("design", metavar="DESIGN", help="design name under designs/, with signoff/DESIGN.toml")
     evaluation.add_argument("--corners", nargs="+", help="corner names of the configuration, every corner when not given")
@@ -189,13 +224,15 @@ def main(argv=None):
             print(f"wrote {wiring.write('.', design, f'tahsize wiring {arguments.design}')}")
         elif arguments.command == "evaluate":
             return _evaluate(arguments)
+        elif arguments.command == "size":
+            return _size(arguments)
         elif arguments.command == "spec":
             target = spec.load(arguments.path)
             print(f"{target.name}: {target.load_pf:g} pF at {target.vdd_v:g} V, "
                   f"{target.quiescent_max_ua:g} uA, sha256 {target.sha256}")
     except (spec.SpecError, sizing.SizingError, drawing.LayoutError, placement.PlacementError, study.StudyError, corners.CornerError, devices.DeviceError,
             equations.EquationError, start.StartError, datasheet.DatasheetError, crossings.CrossingError,
-            simulate.SimulationError, wiring.WiringError) as error:
+            simulate.SimulationError, wiring.WiringError, optimise.OptimiseError) as error:
         print(f"tahsize: {error}", file=sys.stderr)
         return 1
     return 0

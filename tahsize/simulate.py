@@ -13,7 +13,7 @@ from pathlib import Path
 
 import jinja2
 
-from tahsize import affinity, corners, devices, netlist, sizing as sizings
+from tahsize import affinity, corners, devices, equations, netlist, sizing as sizings
 
 TEMPLATES = Path(__file__).with_name("templates")
 SEEDS = tuple(range(1, 41))
@@ -28,6 +28,8 @@ FIGURES = {
     "smallstep": ("slew_rise", "slew_fall"),
     "loopgain": ("pm_deg", "ugf_hz", "start_phase_deg"),
     "follower": ("error_mv", "vos_0v2_mv", "vos_0v9_mv", "vos_1v6_mv"),
+    "rest": ("rising_rest_pct", "mcn_vds_min_mv", "load_room_mv"),
+    "hold": ("ripple_mv", "supply_ua"),
 }
 # The supply current is also read at 1.65 V, where it is largest when cold.
 SAMPLE_LEVELS = ((0.2, "0v2"), (0.9, "0v9"), (1.6, "1v6"), (1.65, "1v65"))
@@ -36,6 +38,8 @@ SAMPLE_FIGURES = (*(f"iq_{label}_ua" for _, label in SAMPLE_LEVELS), *(f"vos_{le
 SPICEINIT = {"mismatch": "set ngbehavior=hsa\n"}
 # The tail devices whose currents tell where each pair conducts.
 TAILS = {"nmos_tail": "M5a", "pmos_tail": "M5b"}
+# MCN against the rising path's source and sink, for the rest template.
+REST_DEVICES = {"control": "MCN", "source": "MRP1", "sink": "MRP2"}
 PROBE_PORT = "LOOP_FB"
 # Each step starts from the operating point, as the benches do, and from OUT held at 0 V and at VDD.
 STARTS = ("rest", 0.0, "vdd")
@@ -139,13 +143,18 @@ def open_subcircuit(sizing):
     return text.replace(header, f"{header} {PROBE_PORT}")
 
 
-def tail_vectors(sizing):
+def device_vectors(sizing, names=TAILS):
+    """The drain current vector of every finger of each named device, by key."""
     found = {}
-    for key, name in TAILS.items():
+    for key, name in names.items():
         device = sizing.device(name)
         count = device.fingers * device.units
         found[key] = [f"@m.x1.x{name.lower()}_{finger}.m{device.model}[id]" for finger in range(1, count + 1)]
     return found
+
+
+def tail_vectors(sizing):
+    return device_vectors(sizing, TAILS)
 
 
 def wiring_nodes(allowance):
@@ -181,6 +190,8 @@ def render(job, sizing, corner, allowance=None, wiring_source="", kit=None):
         "wiring_source": wiring_source,
         **tail_vectors(sizing),
     }
+    if job.template == "rest":
+        context.update(device_vectors(sizing, REST_DEVICES), thermal_v=equations.thermal_voltage(corner.temp))
     if "start" in condition:
         start = condition["start"]
         context["start"] = f"{corner.vdd:g}" if start == "vdd" else _text(start)
