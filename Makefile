@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 DESIGNS := buffer_50p
 
-.PHONY: setup views signoff cases compare crossings devices test mc wiring evaluate
+.PHONY: setup views signoff cases compare crossings devices test mc wiring evaluate size
 
 # PYTHON PACKAGES
 setup: $(VENV)/installed
@@ -66,6 +66,17 @@ wiring: views
 
 evaluate: setup
 	@for design in $(DESIGNS); do $(BIN)/tahsize evaluate $$design || exit 1; done
+
+# SIZING FROM A SPECIFICATION
+# The three-stage optimiser on one specification, with the counts of SIZE_COUNTS, one ngspice run
+# or equation screen a core. It writes build/size/NAME/ with the chosen sizing, its run record,
+# the front and the chosen sizing's netlist and layout. The default counts end in about 20 minutes
+# on 8 cores. The committed run of buffer_50p names its own counts in designs/buffer_50p/sized/record.toml.
+SPEC ?= specs/buffer_50p.toml
+SIZE_COUNTS ?= --seed 1 --population 4 --generations 1 --finalists 1
+
+size: setup
+	$(BIN)/tahsize size $(SPEC) $(SIZE_COUNTS)
 
 # MISMATCH SAMPLES OUTSIDE CI
 # The offset and quiescent benches with more samples than the rows', as in make mc SAMPLES=400.

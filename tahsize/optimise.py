@@ -112,6 +112,8 @@ def _variable(entry, index, base, lengths, taken):
         values = entry.get("choices")
         if not isinstance(values, list) or not values:
             raise OptimiseError(f"{where}: a length needs its choices")
+        if "low" in entry or "high" in entry:
+            raise OptimiseError(f"{where}: a length has choices, not low and high")
         choices = tuple(_real(v, where, "choice") for v in values)
         if list(choices) != sorted(set(choices)):
             raise OptimiseError(f"{where}: choices must rise and differ")
@@ -363,16 +365,21 @@ class Areas:
 
 def judge_screen(per_corner, area):
     """Worst of each screened figure over the corners, the figures rejected and the equations' margins."""
+    if not per_corner:
+        raise OptimiseError("no corner to screen at")
+    if not math.isfinite(area):
+        raise OptimiseError(f"area_um2 is {area!r}")
+    for name, found in per_corner.items():
+        for figure in SCREENED:
+            if figure != "area_um2" and not math.isfinite(found[figure]):
+                raise OptimiseError(f"{figure} at {name} is {found[figure]!r}")
     worst = {}
     for figure in SCREENED:
         if figure == "area_um2":
             worst[figure] = (area, "")
             continue
         pick = WORST[figure]
-        value, corner = pick((values[figure], name) for name, values in per_corner.items())
-        if not math.isfinite(value):
-            raise OptimiseError(f"{figure} at {corner} is {value!r}")
-        worst[figure] = (value, corner)
+        worst[figure] = pick((values[figure], name) for name, values in per_corner.items())
     rejected = {screen.figure: screen.excess(worst[screen.figure][0]) for screen in SCREENS
                 if screen.excess(worst[screen.figure][0]) > 0}
     margins = {screen.figure: screen.margin(worst[screen.figure][0]) for screen in SCREENS}
@@ -389,7 +396,13 @@ def screening_corners(root, design, corner_names):
         record = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise OptimiseError(f"{path}: not valid TOML: {error}") from None
-    worst = {row["corner"] for row in record.get("row", []) if "corner" in row}
+    rows = record.get("row", [])
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise OptimiseError(f"{path}: its rows are not tables")
+    named = [row["corner"] for row in rows if "corner" in row]
+    if not all(isinstance(corner, str) for corner in named):
+        raise OptimiseError(f"{path}: a row's corner is not a name")
+    worst = set(named)
     unknown = sorted(worst - set(corner_names))
     if unknown:
         raise OptimiseError(f"{path}: corners {', '.join(unknown)} are not in the configuration")
@@ -629,6 +642,9 @@ class Cache:
                     entry = json.loads(line)
                 except json.JSONDecodeError:
                     raise OptimiseError(f"{self.path}:{number}: not a JSON line") from None
+                if not isinstance(entry, dict) or not isinstance(entry.get("stage"), str) \
+                        or not isinstance(entry.get("key"), str):
+                    raise OptimiseError(f"{self.path}:{number}: an evaluation without its stage and key")
                 self.entries[(entry["stage"], entry["key"])] = entry
         else:
             self.path.parent.mkdir(parents=True, exist_ok=True)
@@ -750,18 +766,20 @@ class Run:
                         entry["area_um2"] = self.areas(candidate)
                     except (drawing.LayoutError, placement.PlacementError) as failure:
                         error = error or f"layout: {failure}"
+                    if not error:
+                        try:
+                            worst, rejected, screen_margins = judge_screen(per_corner, entry["area_um2"])
+                        except OptimiseError as failure:
+                            error = f"equations: {failure}"
                     if error:
                         entry.update(error=error, rejected={error.split(":")[0] if error.startswith("layout")
                                                             else "equations": 1.0})
                     else:
-                        worst, rejected, screen_margins = judge_screen(per_corner, entry["area_um2"])
                         entry.update(worst={k: list(v) for k, v in worst.items()}, rejected=rejected,
                                      margins=screen_margins,
                                      ratios={c: v["holding_ratio"] for c, v in per_corner.items()})
                     self.cache.put(entry)
                     found[key] = entry
-        for entry in found.values():
-            pass
         return found
 
     # STAGE 2
@@ -916,16 +934,23 @@ class Run:
         return final, names, history
 
     # STAGE 3
+    def reached(self):
+        """Keys of the candidates that ran through stage 2."""
+        return {key for (stage, key), entry in self.cache.entries.items() if stage == "stage2" and "error" not in entry}
+
     def finalists(self, final, names):
+        """Members of the last population that ran through stage 2, the feasible first, then the least violating."""
+        reached = self.reached()
         X = final.get("X")
         F = final.get("F")
         G = final.get("G")
         violation = np.maximum(G, 0).sum(axis=1)
-        order = sorted(range(len(X)), key=lambda i: (violation[i] > 0, violation[i], F[i][2], F[i][0]))
+        order = sorted(range(len(X)), key=lambda i: (violation[i] > 0, violation[i], F[i][2], F[i][0], F[i][1],
+                                                     key_of(self.variables, X[i])))
         chosen, seen = [], set()
         for index in order:
             key = key_of(self.variables, X[index])
-            if key in seen:
+            if key in seen or key not in reached:
                 continue
             seen.add(key)
             chosen.append((X[index], bool(violation[index] == 0)))
@@ -1029,7 +1054,8 @@ def front_rows(run, final, names):
     pool = feasible or list(range(len(X)))
     fronts = NonDominatedSorting().do(F[pool], only_non_dominated_front=True)
     rows, seen = [], set()
-    for index in sorted((pool[i] for i in fronts), key=lambda i: (F[i][2], F[i][0])):
+    for index in sorted((pool[i] for i in fronts), key=lambda i: (F[i][2], F[i][0], F[i][1],
+                                                                   key_of(run.variables, X[i]))):
         key = key_of(run.variables, X[index])
         if key in seen:
             continue
@@ -1060,6 +1086,43 @@ def csv_text(rows, command):
     return "\n".join(lines) + "\n"
 
 
+# The simulated figure that each screened figure stands for, with the pick of its worst and a
+# scale to the screen's unit. The control margin is left out, since the rest template reads
+# GP - B without the 4 Ut that the equations take off.
+COUNTERPARTS = {
+    "iq_ua": ("quiescent", "iq_ua", max, 1.0),
+    "slew_rise": ("step", "slew_rise", min, 1.0),
+    "slew_fall": ("step", "slew_fall", min, 1.0),
+    "phase_margin": ("loopgain", "pm_deg", min, 1.0),
+    "follower_error_mv": ("follower", "error_mv", max, 1.0),
+    "loads_v": ("rest", "load_room_mv", min, 1e-3),
+    "rising_share_pct": ("rest", "rising_rest_pct", max, 1.0),
+}
+
+
+def screen_rows(run):
+    """Each candidate that both stage 1 and stage 2 saw, with the equations' worst over every corner
+    and the templates' worst over the screening corners of each screened figure."""
+    rows = []
+    for (stage, key), entry in sorted(run.cache.entries.items()):
+        if stage != "stage2" or "figures" not in entry:
+            continue
+        screen = run.cache.get("stage1", key)
+        row = {"key": key}
+        for figure, (template, name, pick, scale) in COUNTERPARTS.items():
+            values = [(abs(v) if name == "error_mv" else v) * scale for c, found in entry["figures"].items()
+                      for k, v in found.items() if k.split("@")[0].split(":")[0] == template and k.endswith(":" + name)]
+            row[f"equations_{figure}"] = screen["worst"][figure][0]
+            row[f"equations_{figure}_corner"] = screen["worst"][figure][1]
+            row[f"templates_{figure}"] = pick(values) if values else float("nan")
+        sigmas = [v for found in entry["figures"].values() for k, v in found.items()
+                  if k.startswith("mismatch:vos_") and k.endswith("_sigma_mv")]
+        row["equations_offset_sigma_mv"] = screen["worst"]["offset_sigma_mv"][0]
+        row["templates_offset_sigma_mv"] = max(sigmas) if sigmas else float("nan")
+        rows.append(row)
+    return rows
+
+
 def size(root, spec_path, settings, folder=None, command="tahsize size", views=True):
     """Runs the three stages and writes the chosen sizing, its record, the front and the stage 3 rows."""
     return finish(Run(root, spec_path, settings, folder), command, views)
@@ -1076,6 +1139,9 @@ def finish(run, command, views=True):
             rejected[reason] = rejected.get(reason, 0) + 1
     front = front_rows(run, final, names)
     finalists = run.finalists(final, names)
+    if not finalists:
+        raise OptimiseError(f"no candidate of {len(stage1)} passed the equations' screen and ran through stage 2, "
+                            f"so stage 3 has no finalist ({run.cache.path} holds the screen's figures)")
     results = run.stage3(finalists)
     judged = []
     for vector, feasible_before in finalists:
@@ -1101,12 +1167,10 @@ def finish(run, command, views=True):
     chosen = decode(run.variables, run.base, vector)
     out = run.folder
     record_path = out / "record.toml"
-    relative_record = record_path.relative_to(run.root).as_posix() if record_path.is_relative_to(run.root) \
-        else record_path.as_posix()
     origin = f"{command}, from {run.base_path.relative_to(run.root).as_posix()}"
     chosen = dataclasses.replace(chosen, design={**chosen.design, "origin": origin})
     sizing_path = out / "sizing.toml"
-    sizing_path.write_text(sizing_text(chosen, command, relative_record))
+    sizing_path.write_text(sizing_text(chosen, command, f"{record_path.name} beside it"))
     # RECORD
     stage3_cpu = cpu_of(results.values())
     lines = [f"# Generated by `{command}`. Do not edit.", ""]
@@ -1120,6 +1184,7 @@ def finish(run, command, views=True):
         "finalists": settings.finalists, "workers": run.batch.workers,
         "screening_corners": run.screening, "screening_source": run.screening_source,
         "crossings": list(run.crossings), "seeds": list(simulate.SEEDS), "second_seeds": list(SECOND_SEEDS),
+        "constraints": names,
     })
     lines += [""] + _table("run.files_sha256", run.header()["files"])
     lines += [""] + _table("run.templates_sha256", simulate.template_digests())
@@ -1152,7 +1217,8 @@ def finish(run, command, views=True):
         finals.append(row)
     (out / "stage3.csv").write_text(csv_text(finals, command))
     (out / "generations.json").write_text(json.dumps(history, indent=1) + "\n")
-    written = [sizing_path, record_path, out / "front.csv", out / "stage3.csv"]
+    (out / "screen.csv").write_text(csv_text(screen_rows(run), command))
+    written = [sizing_path, record_path, out / "front.csv", out / "stage3.csv", out / "screen.csv"]
     if views:
         written.append(netlist.write(chosen, sizing_path.as_posix(), out))
         tcl = drawing.write(chosen, sizing_path.as_posix(), out)

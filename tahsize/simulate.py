@@ -457,10 +457,19 @@ def _sha256(path):
         raise SimulationError(f"cannot read {path}: {error}") from None
 
 
-def template_digests():
-    """The digest of each template by its name, and of the shared circuit as circuit."""
+# The templates whose figures an evaluation records. The rest and hold templates serve the optimiser only.
+EVALUATED = ("follower", "loopgain", "mismatch", "quiescent", "smallstep", "step")
+
+
+def template_digests(names=None):
+    """The digest of each template by its name, every one or those named, and of the shared circuit as circuit."""
     found = {path.name.split(".")[0]: _sha256(path) for path in sorted(TEMPLATES.glob("*.j2"))
              if not path.name.startswith("_")}
+    if names is not None:
+        unknown = sorted(set(names) - set(found))
+        if unknown:
+            raise SimulationError(f"no template {', '.join(unknown)}")
+        found = {name: digest for name, digest in found.items() if name in names}
     found["circuit"] = _sha256(TEMPLATES / "_circuit.sp.j2")
     return found
 
@@ -507,7 +516,7 @@ def record_text(root, sizing_path, sizing, corner_names, seeds, wiring_path, cpu
         f"figures = {_toml_value(FIGURES_TABLE.format(design=sizing.name))}",
         "",
         "[templates_sha256]",
-        *(f"{name} = {_toml_value(digest)}" for name, digest in template_digests().items()),
+        *(f"{name} = {_toml_value(digest)}" for name, digest in template_digests(EVALUATED).items()),
         "",
         "[cpu_s]",
         *(f"{template} = {seconds:.1f}" for template, seconds in sorted(cpu.items())),

@@ -57,7 +57,7 @@ def test_record_is_of_the_committed_sizing_templates_and_allowance(record):
     assert evaluation["sizing_sha256"] == sha256(SIZING), again
     assert evaluation["spec_sha256"] == sha256(ROOT / evaluation["spec"]), again
     assert evaluation["wiring_sha256"] == sha256(ROOT / evaluation["wiring"]), again
-    assert record["templates_sha256"] == simulate.template_digests(), again
+    assert record["templates_sha256"] == simulate.template_digests(simulate.EVALUATED), again
     assert evaluation["corners"] == list(corners.design(ROOT, DESIGN).corners), "the record holds every corner"
     assert evaluation["seeds"] == list(simulate.SEEDS)
     assert evaluation["wired"] == list(simulate.WIRED)

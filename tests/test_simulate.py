@@ -260,3 +260,19 @@ def test_broken_deck_gives_an_error_and_no_figure(tmp_path):
     result = simulate.run(simulate.Job("follower", "tt_27"), tmp_path / "broken", deck, {})
     assert result.error and result.error.startswith("ngspice: Error on line 4"), result.error
     assert result.figures == {}
+
+
+# TEMPLATES OF THE RECORD
+def test_the_record_digests_every_template_that_an_evaluation_runs():
+    assert {job.template for job in simulate.first_jobs(["tt_27"])} == set(simulate.EVALUATED)
+
+
+def test_digests_of_an_unknown_template_fail():
+    with pytest.raises(simulate.SimulationError, match="no template nokit"):
+        simulate.template_digests(("step", "nokit"))
+
+
+def test_digests_of_named_templates_leave_out_the_others():
+    found = simulate.template_digests(("step",))
+    assert set(found) == {"step", "circuit"}
+    assert set(simulate.template_digests()) >= {"rest", "hold", *simulate.EVALUATED, "circuit"}

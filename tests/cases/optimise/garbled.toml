@@ -1,0 +1,3 @@
+[[variable]]
+name = "upper_pair_fingers
+kind = "fingers"

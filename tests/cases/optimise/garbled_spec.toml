@@ -1,0 +1,2 @@
+name = "buffer_50p
+[load

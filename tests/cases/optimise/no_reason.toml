@@ -1,0 +1,6 @@
+[[variable]]
+name = "upper_pair_fingers"
+kind = "fingers"
+devices = ["M1a", "M2a"]
+low = 1
+high = 4
