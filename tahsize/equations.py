@@ -505,9 +505,8 @@ def threshold_sigma(device, slopes):
     return slopes[device.kind] / math.sqrt(device.w * device.fingers * device.units * device.l)
 
 
-def offset_sigma(table, sizing, target, vin, slopes):
-    """Input offset sigma in V at one input level, from the threshold mismatch of every device
-    in the conducting halves' signal paths and of the floating control's sources."""
+def _offset_gains(table, sizing, target, vin):
+    """Each device's gm at rest, and the conducting pairs' paths and transconductance."""
     at = rest(table, sizing, target, vin, both=False)
     d = sizing.device
     known = {device.name for device in sizing.devices}
@@ -522,8 +521,26 @@ def offset_sigma(table, sizing, target, vin, slopes):
     if not paths:
         raise EquationError(f"no pair conducts at IN = {vin:g} V")
     gm1 = sum(gm[path[0]] for path in paths)
-    total = 0.0
-    for path in paths + [CONTROL_PATH]:
-        for name in path:
-            total += (gm[name] * threshold_sigma(d(name), slopes) / gm1) ** 2
-    return math.sqrt(total)
+    return gm, paths, gm1
+
+
+def _path_variance(sizing, gm, gm1, path, slopes):
+    d = sizing.device
+    return sum((gm[name] * threshold_sigma(d(name), slopes) / gm1) ** 2 for name in path)
+
+
+def control_offset_sigma(table, sizing, target, vin, slopes, gains=None):
+    """Input offset sigma in V at one input level from the threshold mismatch of the floating
+    control's sources alone, the term that offset_sigma adds for CONTROL_PATH. gains are those
+    of _offset_gains at the same level, where the caller has them already."""
+    gm, _, gm1 = gains or _offset_gains(table, sizing, target, vin)
+    return math.sqrt(_path_variance(sizing, gm, gm1, CONTROL_PATH, slopes))
+
+
+def offset_sigma(table, sizing, target, vin, slopes):
+    """Input offset sigma in V at one input level, from the threshold mismatch of every device
+    in the conducting halves' signal paths and of the floating control's sources."""
+    gains = _offset_gains(table, sizing, target, vin)
+    gm, paths, gm1 = gains
+    total = sum(_path_variance(sizing, gm, gm1, path, slopes) for path in paths)
+    return math.sqrt(total + control_offset_sigma(table, sizing, target, vin, slopes, gains) ** 2)

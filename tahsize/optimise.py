@@ -33,7 +33,7 @@ TYPICAL = "tt_27"
 LOW_SUPPLY_PROCESSES = ("ss", "sf", "tt")
 LOW_PASSIVE_CORNERS = (("ss", -40), ("sf", -40), ("ff", 85))
 LOOP_LEVELS_CROSSING = (0.2, 0.65, 0.7, 1.0)
-# A unit the area is normalised by, and the scales of the conditions that have no limit of their own.
+# Scale of the room margins, whose limit is 0 mV, about 4 Ut.
 ROOM_SCALE_MV = 100.0
 
 
@@ -478,7 +478,6 @@ def crossing_jobs(crossings):
 @dataclass
 class Batch:
     """Decks of many candidates, run together with one worker a core."""
-    root: Path
     folder: Path
     table: dict
     kits: dict
@@ -487,7 +486,7 @@ class Batch:
     workers: int
 
     def run(self, items, label):
-        """items: (candidate id, sizing, jobs). Returns {id: (results)} after the centre loop gains."""
+        """Runs every job of each (id, sizing, jobs) item, and returns each id's results in job order."""
         kit = simulate.kit_library()
         planned = []
         for ident, candidate, jobs in items:
@@ -582,19 +581,12 @@ def margins(design, figures, corner_names, area, ratios):
     found += _reduce("class_ab", {c: rest[c]["rest:rising_rest_pct"] for c in named}, named, maximum=1.0)
     found += _reduce("upper_load_room", {c: rest[c]["rest:load_room_mv"] for c in named}, named, minimum=0.0,
                      scale=ROOM_SCALE_MV)
-    control = {c: rest[c]["rest:mcn_vds_min_mv"] - 4000 * equations.thermal_voltage(design.corners[c].temp
-                                                                                      if c in design.corners else
-                                                                                      _temp_of(c))
+    control = {c: rest[c]["rest:mcn_vds_min_mv"] - 4000 * equations.thermal_voltage(design.corners[c].temp)
                for c in named}
     found += _reduce("control_room", control, named, minimum=0.0, scale=ROOM_SCALE_MV)
     found += _reduce("holding_ratio", ratios, list(ratios), minimum=1.0)
     found.append(Margin("area", area, "", 10000.0, 10000.0 - area, (10000.0 - area) / 10000.0))
     return found
-
-
-def _temp_of(name):
-    part = name.split("_")[1]
-    return -int(part[1:]) if part.startswith("m") else int(part)
 
 
 def shortfall(normalised):
@@ -690,14 +682,11 @@ class Run:
             table[name] = corner
             if rescap:
                 kits[name] = passive_library(kit, corner.process, rescap, self.folder.resolve() / "kit").as_posix()
-        self.batch = Batch(self.root, self.folder / "runs", table, kits, self.allowance,
+        self.batch = Batch(self.folder / "runs", table, kits, self.allowance,
                            self.wiring_path.relative_to(self.root).as_posix() if self.allowance else "",
                            affinity.workers(settings.workers))
         self.cache = Cache(self.folder / CACHE, self.header())
         self.commit, self.changed = simulate.commit(self.root)
-        self.cpu = {"stage1": 0.0, "stage2": 0.0, "stage3": 0.0}
-        self.rejected = {}
-        self.counts = {"stage1": 0, "stage2": 0, "stage3": 0}
 
     def lengths(self):
         found = set()
@@ -739,7 +728,7 @@ class Run:
         high = np.array([v.bounds[1] for v in self.variables])
         while len(rows) < self.settings.population:
             rows.append(list(low + rng.random(len(low)) * (high - low)))
-        return np.array(rows[:max(self.settings.population, len(rows))], dtype=float)
+        return np.array(rows, dtype=float)
 
     # STAGE 1
     def stage1(self, vectors):
@@ -887,7 +876,7 @@ class Run:
         return names + ["hold_ripple", "class_ab", "upper_load_room", "control_room", "holding_ratio", "area",
                         "screen"]
 
-    def evaluate(self, vectors, generation):
+    def evaluate(self, vectors):
         screens = self.stage1(vectors)
         passed = [v for v in vectors if not screens[key_of(self.variables, v)].get("rejected")]
         simulated = self.simulate("stage2", passed, self.screening, simulate.SEEDS) if passed else {}
@@ -918,17 +907,15 @@ class Run:
         algorithm.setup(problem, termination=("n_gen", self.settings.generations), seed=self.settings.seed,
                         verbose=False)
         history = []
-        generation = 0
         with tqdm(total=self.settings.generations, desc="generations", unit="gen") as bar:
             while algorithm.has_next():
                 population = algorithm.ask()
                 X = population.get("X")
-                screens, simulated = self.evaluate(X, generation)
+                screens, simulated = self.evaluate(X)
                 F, G = self.scores(X, screens, simulated, names)
                 Evaluator().eval(StaticProblem(problem, F=F, G=G), population)
                 algorithm.tell(infills=population)
                 history.append([key_of(self.variables, x) for x in X])
-                generation += 1
                 bar.update(1)
         final = algorithm.pop
         return final, names, history

@@ -358,7 +358,7 @@ def fake_loop(run, monkeypatch, hair=None):
 
     for name in ("stage1", "simulate", "stage3", "second_seeds"):
         monkeypatch.setattr(run, name, refuse)
-    monkeypatch.setattr(run, "evaluate", lambda vectors, generation: ({}, {}))
+    monkeypatch.setattr(run, "evaluate", lambda vectors: ({}, {}))
     monkeypatch.setattr(run, "scores", scores)
 
 

@@ -28,6 +28,7 @@ Every voltage is solved at rest with OUT = IN by fixed-point passes over the nod
 | `loop` | gm1, gm_out, the second pole, the unity-gain frequency, the right-half-plane zero and the phase margin at one input level |
 | `quiescent` | the largest supply current at rest over nine input levels, at one bias scale |
 | `offset_sigma` | the input offset sigma at one input level, from the kit's vth0 mismatch of every device in the conducting halves' signal paths and in the floating control's sources |
+| `control_offset_sigma` | the floating control's own term of that sigma, from MSA, MSP, MSN and MSB alone, which `offset_sigma` adds to the signal paths' terms |
 
 Two departures from the plan's formulas follow from the chosen circuit.
 
@@ -87,6 +88,43 @@ Two equations were added with the loopgain bench, and each is compared with it o
 | phase margin at 0.65 V | ff_85 | 57.7 deg | 52.4 deg from the overshoot |
 
 These figures are from `pytest -s tests/test_equations.py tests/test_loopgain.py tests/test_benches.py` on the working tree of 082930f.
+
+## Offset of the class-AB sources
+
+At IN = 0.2 V only the PMOS pair conducts. MSA sources about 92 nA into GP, MCN passes it on to B, and MSB sinks about as much out of B, with MSP and MSN making MSB's gate. Whatever the two leave flows into B, and the loop cancels it with an imbalance of the pair. The plan's section "Offset" counts this as the fifth term of the offset sigma, a scatter of 1.84 nA at 0.68 mV a nanoampere, and finding R18 of the design review puts it at 1.25 to 1.78 mV.
+
+`control_offset_sigma` gives this term alone. It takes the vth0 mismatch of MSA, MSP, MSN and MSB, each as its gm times its threshold sigma over gm1, and `offset_sigma` adds the same function's term to the signal paths' terms, so the two cannot part.
+
+We compared it with a regression over mismatch samples and with a current injected into B.
+
+- study/offset/control.sp holds the buffer in unity gain with IN at 0.2 V, IBN and IBP at 0.5 uA, CL at 50 pF and VDD at 1.8 V. It reads the kit's tt_mm section in HSPICE mode at 27 C and solves one operating point a seed for seeds 1 to a last seed in one ngspice process, with `setseed` and `reset` before each.
+- Each seed prints OUT - IN and the drain currents of MSA and MSB. `.venv/bin/python -m tahsize.regression` runs the deck for seeds 1 to 120, and with `--seeds 480` for seeds 1 to 480. It fails on an unparsed line, a missing seed, a value that is not finite, an ngspice error line or two seeds with the same offset.
+- It fits OUT - IN against I(MSA) - I(MSB) by least squares. The term's sigma is the slope's magnitude times the sigma of the current difference.
+- study/offset/inject.sp holds the same buffer at the kit's tt section without mismatch. It drives 1 nA into node B of the block and then 1 nA out of it, and prints the shift of OUT from rest for each. `.venv/bin/python -m tahsize.regression --inject` runs it with the same failure rules and writes study/offset/inject.csv.
+
+The table sets the figures beside the equation's and the plan's.
+
+| figure | regression, seeds 1 to 120 | regression, seeds 1 to 480 | injection without mismatch | equation | plan |
+|---|---|---|---|---|---|
+| OUT - IN for 1 nA into B | -0.381 mV, standard error 0.202 mV | -0.588 mV, standard error 0.094 mV | -0.680 mV, and +0.680 mV for 1 nA out of B | 0.691 mV, and 0.672 mV with the lower pair's copy sum | 0.68 mV |
+| sigma of I(MSA) - I(MSB) | 1.441 nA | 1.609 nA | | 1.580 nA | 1.84 nA |
+| sigma of the term | 0.549 mV | 0.946 mV | | 1.091 mV | 1.25 to 1.78 mV |
+| sigma of OUT - IN, all terms | 3.216 mV | 3.440 mV | | 3.442 mV | |
+| share of the offset variance | 2.9 % | 7.6 % | | 10.0 % | |
+
+The runs that made each column are these.
+
+- Seeds 1 to 120 are study/offset/control.csv, from `.venv/bin/python -m tahsize.regression` on the working tree over e627da0 in 38.0 CPU-seconds.
+- Seeds 1 to 480 are study/offset/control_480.csv, from `.venv/bin/python -m tahsize.regression --seeds 480` on the working tree over e627da0 in 225.7 CPU-seconds. Its first 120 samples equal those of the shorter run.
+- The injection column is study/offset/inject.csv, from `.venv/bin/python -m tahsize.regression --inject` on the working tree over e627da0 in 6.1 CPU-seconds.
+- The equation's column is `control_offset_sigma` and `offset_sigma` at tt_27 on the committed device tables. Its slope is 1 / gm1 and its current sigma the term times gm1. Its second slope, for the injection, is 1 / (gm1 times the copy sum) of the lower pair, as `pair_drives` takes them for `single_pair_error`. The equation and the plan give the slope without its sign.
+- The plan's column is the plan's section "Offset" and finding R18.
+
+tests/test_regression.py reads the committed tables and runs no ngspice. Over 480 seeds the term and the slope agree with the equation within a factor of 1.5 either way, at 1.15 and 1.17 times. The injection agrees with the equation within 10 %, at 1.3 % above it, and its two signs are opposite. Each of these tests also checks that a factor of 2 would fail.
+
+The comparison over 120 seeds stands as a listed miss, two strict expected failures against the equation's term and the plan's slope at 1.99 and 1.79 times. A statistic of 120 samples cannot separate a factor of 2 here. The other terms leave 3.2 mV of scatter about the line, so the slope's standard error is half the slope itself, and seeds 1 to 120 drew a slope 1.5 standard errors under the injected one. Over 480 seeds the standard error falls to a sixth of the slope and the fit lands within 1.2 times of the equation.
+
+For the offset budget the term is small. The equation's 1.091 mV is 10 % of the variance at 0.2 V, and without it the sigma would fall only from 3.44 to 3.26 mV. The plan's 1.25 to 1.78 mV rests on a scatter of 1.84 nA, which neither the equation nor the samples reach. The fall from 3.82 to about 2.2 mV that R18 asks for must therefore come from the signal paths, which carry the other 90 %.
 
 ## Where the equations miss
 
