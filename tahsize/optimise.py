@@ -589,6 +589,12 @@ def margins(design, figures, corner_names, area, ratios):
     return found
 
 
+# The screen constraint of a candidate that stage 2 did not simulate, or whose runs failed. A
+# simulated candidate's violation is a sum of log(1 + miss) over about 25 constraints, well below
+# this, so pymoo ranks every simulated candidate above every unsimulated one.
+UNSIMULATED = 1000.0
+
+
 def shortfall(normalised):
     """A constraint's value for pymoo, the negative margin, with a miss taken as log(1 + miss) so that
     one row missed a hundredfold does not outweigh every other row."""
@@ -848,13 +854,13 @@ class Run:
                 area = screen.get("area_um2", 1e6)
                 iq = screen["worst"]["iq_ua"][0] if "worst" in screen else 1e3
                 least = min(screen["margins"].values()) if "margins" in screen else -10.0
-                g["screen"] = 1.0 + sum(screen.get("rejected", {}).values())
+                g["screen"] = UNSIMULATED * (1.0 + sum(screen.get("rejected", {}).values()))
                 F.append([area, iq, -least])
                 G.append([g[name] for name in constraint_names])
                 continue
             found, error = self.judged(screen, entry, entry["corners"])
             if error:
-                g["screen"] = 1.0
+                g["screen"] = UNSIMULATED
                 F.append([screen["area_um2"], screen["worst"]["iq_ua"][0], 10.0])
                 G.append([g[name] for name in constraint_names])
                 continue

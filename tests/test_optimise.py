@@ -600,3 +600,27 @@ def test_size_with_a_bad_argument_fails(tmp_path, monkeypatch, capsys, arguments
     assert "\n" not in error and error.startswith("tahsize: ") and message in error
     assert captured.out == ""
     assert not output.exists()
+
+
+# UNSIMULATED CANDIDATES
+def test_an_unsimulated_candidate_ranks_below_any_simulated_one(tmp_path, monkeypatch, variables, base):
+    run = make_run(tmp_path / "run")
+    names = run.constraint_names()
+    screened, simulated, failed = (optimise.key_of(variables, v) for v in vectors(variables, base, 3))
+    worst = {"iq_ua": [6.0, "tt_27"]}
+    screens = {screened: {"rejected": {"loads_v": 1e-3}, "area_um2": 7000.0, "worst": worst, "margins": {"loads_v": -0.1}},
+               simulated: {"rejected": {}, "area_um2": 7000.0, "worst": worst, "margins": {}, "ratios": {}},
+               failed: {"rejected": {}, "area_um2": 7000.0, "worst": worst, "margins": {}, "ratios": {}}}
+    entries = {simulated: {"corners": ["tt_27"], "figures": {}}, failed: {"corners": ["tt_27"], "error": "a run failed"}}
+    # Every row and condition missed ten thousandfold.
+    misses = [optimise.Margin(name, 1e4, "tt_27", 1.0, -1e4, -1e4) for name in names if name != "screen"]
+
+    def judged(screen, entry, corner_names):
+        return (None, entry["error"]) if "error" in entry else (misses, None)
+
+    monkeypatch.setattr(run, "judged", judged)
+    order = [screened, simulated, failed]
+    vectors_by_key = {optimise.key_of(variables, v): v for v in vectors(variables, base, 3)}
+    _, G = run.scores([vectors_by_key[key] for key in order], screens, entries, names)
+    violation = dict(zip(order, np.maximum(G, 0).sum(axis=1)))
+    assert violation[simulated] < violation[failed] <= violation[screened]
