@@ -251,9 +251,10 @@ def key_of(variables, vector):
 
 # STAGE 1, THE EQUATIONS
 # Each screened figure with its bound, its limit and the largest error measured against
-# simulation (doc/equations.md and the pending row tahsize:tool:equations). A candidate is
-# rejected only where the equation misses the limit by more than that error. The holding
-# ratio has no simulation to compare with, so a factor of 2 stands in for its error.
+# simulation, from the note "Hand equations of revision 2" and the pending row
+# tahsize:tool:equations. A candidate is rejected only where the equation misses the limit by
+# more than that error. The holding ratio has no simulation to compare with, so a factor of 2
+# stands in for its error.
 @dataclass(frozen=True)
 class Screen:
     figure: str
@@ -814,7 +815,8 @@ class Run:
         if "error" in simulated:
             return None, simulated["error"]
         figures = simulated["figures"]
-        named = [c for c in corner_names if c in figures]
+        # The crossings are no corners of the configuration, so their rows are reduced apart.
+        named = [c for c in corner_names if c in figures and c in self.design.corners]
         extra = {c: v for c, v in figures.items() if c not in self.design.corners}
         locked = {c: v for c, v in figures.items() if c in self.design.corners}
         try:

@@ -624,3 +624,24 @@ def test_an_unsimulated_candidate_ranks_below_any_simulated_one(tmp_path, monkey
     _, G = run.scores([vectors_by_key[key] for key in order], screens, entries, names)
     violation = dict(zip(order, np.maximum(G, 0).sum(axis=1)))
     assert violation[simulated] < violation[failed] <= violation[screened]
+
+
+def test_stage_3_reduces_the_crossings_apart_from_the_corners(tmp_path, monkeypatch):
+    run = make_run(tmp_path / "run")
+    seen = {}
+
+    def margins(design, figures, corner_names, area, ratios):
+        seen.update(figures=sorted(figures), corners=corner_names)
+        return []
+
+    def crossing_margins(figures):
+        seen["crossings"] = sorted(figures)
+        return []
+
+    monkeypatch.setattr(optimise, "margins", margins)
+    monkeypatch.setattr(run, "crossing_margins", crossing_margins)
+    entry = {"figures": {"tt_27": {}, "ss_m40": {}, "ss_m40_1v62": {}, "ff_85_rc_low": {}}}
+    names = run.corner_names + list(run.crossings)
+    assert run.judged({"area_um2": 7000.0, "ratios": {}}, entry, names) == ([], None)
+    assert seen == {"figures": ["ss_m40", "tt_27"], "corners": ["tt_27", "ss_m40"],
+                    "crossings": ["ff_85_rc_low", "ss_m40_1v62"]}

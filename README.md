@@ -2,15 +2,17 @@
 
 tahsize sizes, draws and signs off a rail-to-rail output buffer with dynamic current biasing on sky130, after the letter "Compact low-power high-slew-rate buffer for LCD driver applications". One specification file (load, supply and its range, current budget, bias currents, input range) goes in. A sized SPICE subcircuit, a Magic layout script with its built layout, a LEF view and a datasheet come out. The xschem schematic, symbol and Verilog-A model follow in later releases.
 
-The first design is buffer_50p, a 50 pF buffer at 1.8 V. Its sizing is the hand sizing that the topology study chose, folded for the layout.
+The first design is buffer_50p, a 50 pF buffer at 1.8 V. Its committed sizing is the hand sizing that the topology study chose, folded for the layout. `tahsize size` sizes a buffer from its specification with a three-stage optimiser (doc/optimiser.md), and its first run on buffer_50p stands in designs/buffer_50p/sized/ for the next step to carry through layout.
 
 ## On a fresh machine
 
-Build buffer_50p from its committed sizing and sign it off:
+Size buffer_50p from its specification and build the chosen sizing's netlist and layout:
 
 ```
-make views signoff
+make size SPEC=specs/buffer_50p.toml
 ```
+
+It runs `tahsize size` with small counts, a population of 4, one generation and one finalist, and writes build/size/buffer_50p/. It took XX on 8 cores. The committed run in designs/buffer_50p/sized/ used a population of 8, 3 generations and 4 finalists, `make size SIZE_COUNTS="--seed 1 --population 8 --generations 3 --finalists 4 -j 8"`, and took XX. To build and sign off the committed sizing, run `make views signoff`.
 
 Run the tests. They build every view from source, run pytest beside `signoff run` on each design, and print pytest's output and signoff/pending:
 
@@ -31,6 +33,8 @@ The signoff runs of the designs run at the same time, one make target each. pyte
 | Magic with the sky130A kit under PDK_ROOT | the device generators and the layout build |
 | signoff, with Netgen and KLayout | the project's sign-off: DRC, LVS, extraction, LEF and the specification table, and the schematic benches of the replay test |
 | Jinja2 | the templates of the batch simulation, installed into .venv by `make setup` |
+| pymoo | NSGA-II of the optimiser, installed into .venv by `make setup` |
+| tqdm | the optimiser's progress bars, installed into .venv by `make setup` |
 
 signoff is the project's sign-off command and is needed on the machine. Only a run whose last line is SIGNOFF PASS signs a design off. SIGNOFF OPEN means that all that failed stands in signoff/pending, which `make test` prints at its end.
 
@@ -70,6 +74,11 @@ signoff is the project's sign-off command and is needed on the machine. Only a r
 | designs/NAME/evaluation.toml, evaluation.csv | the run record and figures of `tahsize evaluate NAME`, which the replay test holds fresh figures to |
 | tests/cases/replay/extracted_tolerance.toml | the measured tolerance of each template figure with the allowance against the extracted figure of the whole run |
 | doc/simulate.md | the templates, the wiring allowance, the replay and the CPU time of one evaluation |
+| designs/NAME/variables.toml | the optimiser's free sizes of a design, each with its bounds and their reason |
+| build/size/NAME/ | a run of `tahsize size`: the chosen sizing, its run record, the front, the finalists' rows, the screen's comparison, every evaluation in evaluations.jsonl and the chosen sizing's netlist and layout (not committed) |
+| designs/buffer_50p/sized/ | the chosen sizing, run record, front, finalists and screen comparison of the committed run of `tahsize size` |
+| doc/optimiser.md | the optimiser's variables, objectives, constraints and stages, and its first run on buffer_50p |
+| study/offset/ | the offset's class-AB term at tt_27, the regressions over seeds 1 to 120 and 1 to 480 and the current injected into B, written by `.venv/bin/python -m tahsize.regression` with `--seeds 480` and `--inject` ("Hand equations of revision 2", section "Offset of the class-AB sources") |
 | data/devices/CORNER.csv | the kit's nfet and pfet at one corner, with VGS, gm/Id, gds/Id, Vth and n on a grid of drain current over W/L, written by `tahsize devices` (`make devices`) |
 
 The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing or the floorplan, run `make views` and copy build/NAME/NAME.lef over designs/NAME/NAME.lef once the layout is clean in drc and lvs. `make compare` extracts buffer_50p and writes the comparison of its full step before and after extraction. `make mc SAMPLES=400` runs the offset and quiescent benches with 400 mismatch samples, outside CI. `make crossings CORES=8` runs the quiescent, step, hold and loopgain benches of each design at the 13 crossings of its supply range, the fet corners and the resistor and capacitor sections, one `signoff sim` a core, outside CI, and writes build/crossings/NAME/results.md. `make wiring` extracts each design and writes its wiring.csv, and `make evaluate` runs `tahsize evaluate` on each design at every corner with one ngspice run a core, outside CI. After a whole run of `make signoff`, `.venv/bin/tahsize datasheet buffer_50p` writes the datasheet from it. A run started by hand with `signoff run` leaves no record of the tree, and the datasheet refuses it.
