@@ -1033,8 +1033,13 @@ def _toml(value):
     raise OptimiseError(f"cannot write {value!r} into the record")
 
 
+def _key(key):
+    # A key with a slash or a dot, such as a file's path, is quoted.
+    return key if key.replace("_", "").replace("-", "").isalnum() else json.dumps(key)
+
+
 def _table(name, entries):
-    return [f"[{name}]"] + [f"{key} = {_toml(value)}" for key, value in entries.items()]
+    return [f"[{name}]"] + [f"{_key(key)} = {_toml(value)}" for key, value in entries.items()]
 
 
 def front_rows(run, final, names):

@@ -645,3 +645,18 @@ def test_stage_3_reduces_the_crossings_apart_from_the_corners(tmp_path, monkeypa
     assert run.judged({"area_um2": 7000.0, "ratios": {}}, entry, names) == ([], None)
     assert seen == {"figures": ["ss_m40", "tt_27"], "corners": ["tt_27", "ss_m40"],
                     "crossings": ["ff_85_rc_low", "ss_m40_1v62"]}
+
+
+# RUN RECORD
+def test_record_tables_read_back_with_paths_as_keys():
+    import tomllib
+    lines = optimise._table("run.files_sha256", {"specs/buffer_50p.toml": "0" * 64, "seed_count": 40})
+    lines += optimise._table("chosen", {"reason": 'it "meets" every row', "corners": ["tt_27", "ss_m40"], "met": False})
+    found = tomllib.loads("\n".join(lines))
+    assert found["run"]["files_sha256"] == {"specs/buffer_50p.toml": "0" * 64, "seed_count": 40}
+    assert found["chosen"] == {"reason": 'it "meets" every row', "corners": ["tt_27", "ss_m40"], "met": False}
+
+
+def test_record_refuses_a_value_it_cannot_write():
+    with pytest.raises(optimise.OptimiseError, match="cannot write"):
+        optimise._toml({"a": 1})
