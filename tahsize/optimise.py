@@ -1043,7 +1043,8 @@ def _table(name, entries):
 
 
 def front_rows(run, final, names):
-    """The non-dominated members of the last population with each objective and constraint."""
+    """The non-dominated members of the last population with each objective and constraint, among the
+    feasible ones, or where none is feasible among those that stage 2 simulated."""
     from pymoo.util.nds.non_dominated_sorting import NonDominatedSorting
 
     F = final.get("F")
@@ -1051,7 +1052,8 @@ def front_rows(run, final, names):
     X = final.get("X")
     violation = np.maximum(G, 0).sum(axis=1)
     feasible = [i for i in range(len(X)) if violation[i] == 0]
-    pool = feasible or list(range(len(X)))
+    simulated = [i for i in range(len(X)) if violation[i] < UNSIMULATED]
+    pool = feasible or simulated or list(range(len(X)))
     fronts = NonDominatedSorting().do(F[pool], only_non_dominated_front=True)
     rows, seen = [], set()
     for index in sorted((pool[i] for i in fronts), key=lambda i: (F[i][2], F[i][0], F[i][1],

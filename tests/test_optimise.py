@@ -660,3 +660,14 @@ def test_record_tables_read_back_with_paths_as_keys():
 def test_record_refuses_a_value_it_cannot_write():
     with pytest.raises(optimise.OptimiseError, match="cannot write"):
         optimise._toml({"a": 1})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_front_without_a_feasible_member_leaves_out_the_unsimulated(variables, base, reverse):
+    x = vectors(variables, base, 3)
+    rows = [(x[0], [1000.0, 5.0, -0.5], [0.0, optimise.UNSIMULATED]),
+            (x[1], [3000.0, 6.0, 0.2], [0.2, 0.0]),
+            (x[2], [2000.0, 7.0, 0.1], [0.0, 0.3])]
+    found = optimise.front_rows(types.SimpleNamespace(variables=variables), population(rows[::-1] if reverse else rows),
+                                NAMES)
+    assert keys(found) == [optimise.key_of(variables, x[2]), optimise.key_of(variables, x[1])]
