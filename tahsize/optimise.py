@@ -604,6 +604,12 @@ def shortfall(normalised):
     return math.log1p(-normalised)
 
 
+def margin_of(value):
+    """The normalised margin of a constraint's value, the inverse of shortfall."""
+    value = float(value)
+    return -value if value <= 0 else -math.expm1(value)
+
+
 # THE RUN
 @dataclass
 class Settings:
@@ -1063,8 +1069,9 @@ def front_rows(run, final, names):
             continue
         seen.add(key)
         row = {"key": key, "feasible": bool(violation[index] == 0), "area_um2": float(F[index][0]),
-               "iq_ua": float(F[index][1]), "least_margin": float(-F[index][2])}
-        row.update({f"margin_{name}": float(-G[index][j]) for j, name in enumerate(names)})
+               "iq_ua": float(F[index][1]), "least_margin": margin_of(F[index][2])}
+        row.update({f"margin_{name}": margin_of(G[index][j]) for j, name in enumerate(names) if name != "screen"})
+        row["screen"] = float(G[index][names.index("screen")]) if "screen" in names else 0.0
         rows.append(row)
     return rows
 

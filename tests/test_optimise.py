@@ -671,3 +671,8 @@ def test_front_without_a_feasible_member_leaves_out_the_unsimulated(variables, b
     found = optimise.front_rows(types.SimpleNamespace(variables=variables), population(rows[::-1] if reverse else rows),
                                 NAMES)
     assert keys(found) == [optimise.key_of(variables, x[2]), optimise.key_of(variables, x[1])]
+
+
+@pytest.mark.parametrize("margin", [2.0, 0.0, -1e-9, -0.5, -400.0])
+def test_margin_of_undoes_shortfall(margin):
+    assert optimise.margin_of(optimise.shortfall(margin)) == pytest.approx(margin, rel=1e-12, abs=1e-15)
