@@ -245,21 +245,33 @@ Two runs recur in the table.
      - A per-corner target from the zero-mismatch offset, and a fifth term
        for MSA, MSP, MSN and MSB, compared with a regression over samples.
      - In part. The whole run shows the case, the offset rows missed at
-       0.2 V with a sigma of 3.2 to 4.0 mV. ``tahsize/equations.py`` sums a
-       term of the four sources into the sigma, which
-       ``tests/test_equations.py::test_offset_sigma_against_monte_carlo`` and
-       ``tests/test_benches.py::test_offset_sigma_against_the_equations``
-       check only within the total at tt_27. Pending buffer_50p:spec:offset,
-       buffer_50p:spec:offset_low_every_corner,
-       buffer_50p:spec:offset_high_every_corner and tahsize:tool:equations.
+       0.2 V with a sigma of 3.2 to 4.0 mV. ``equations.control_offset_sigma``
+       gives the term of the four sources, 1.091 mV at tt_27, and
+       ``tests/test_regression.py`` holds it to a regression over seeds 1 to
+       480 at tt_27 (0.946 mV) within a factor of 1.5, and its slope to a
+       current injected into B within 10 %. The regression over seeds 1 to
+       120 misses by 1.99 times and stands as a listed miss. The note "Hand
+       equations of revision 2", section "Offset of the class-AB sources",
+       gives the runs. The optimiser screens each candidate's sigma against
+       10 mV / 3 with its measured error, holds the mismatch rows at every
+       corner of stage 3, and runs the second seed set on its chosen sizing.
+       Pending
+       buffer_50p:spec:offset, buffer_50p:spec:offset_low_every_corner and
+       buffer_50p:spec:offset_high_every_corner, for the sizing of the next
+       issue.
    * - R19
      - serious
      - With one objective a row, 40 to 100 sizings reach stage 3 at about
        37 CPU-minutes each.
      - Every row is a constraint, with three objectives, four feasible
        sizings to stage 3 and the second seed set on the chosen one only.
-     - Not built, tahsize:tool:optimiser. Its corner reduction exists, and
-       ``tests/test_corners.py`` and the fault entry best_corner check it.
+     - Covers. ``tahsize size`` takes every row and condition as a pymoo
+       constraint with three objectives, sends the finalists of the last
+       population that ran through stage 2 to stage 3, four in the committed
+       run, and runs the second seed set on the chosen one only. The run
+       record designs/buffer_50p/sized/record.toml gives each stage's count
+       and CPU time. ``tests/test_optimise.py`` checks the ranking, the
+       finalists and the front, and the note "The optimiser" gives the run.
    * - R20
      - minor
      - Three designs need about 291 CPU-minutes before the faults, the

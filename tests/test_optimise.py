@@ -676,3 +676,22 @@ def test_front_without_a_feasible_member_leaves_out_the_unsimulated(variables, b
 @pytest.mark.parametrize("margin", [2.0, 0.0, -1e-9, -0.5, -400.0])
 def test_margin_of_undoes_shortfall(margin):
     assert optimise.margin_of(optimise.shortfall(margin)) == pytest.approx(margin, rel=1e-12, abs=1e-15)
+
+
+# COMMITTED RUN
+def test_committed_run_record_names_its_chosen_sizing(variables, base):
+    import hashlib
+    import tomllib
+    folder = ROOT / "designs/buffer_50p/sized"
+    record = tomllib.loads((folder / "record.toml").read_text())
+    for path, digest in record["run"]["files_sha256"].items():
+        assert hashlib.sha256((ROOT / path).read_bytes()).hexdigest() == digest, f"{path} changed since the run"
+    chosen = json.loads(record["chosen"]["key"])
+    vector = [variable.choices.index(chosen[variable.name]) if variable.kind == "length" else chosen[variable.name]
+              for variable in variables]
+    decoded = optimise.decode(variables, base, vector)
+    committed = sizing.load(folder / record["chosen"]["sizing"])
+    assert committed.devices == decoded.devices
+    assert committed.capacitors == decoded.capacitors
+    assert record["stage3"]["candidates"] == record["run"]["finalists"]
+    assert record["run"]["constraints"][-1] == "screen"

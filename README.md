@@ -12,7 +12,7 @@ Size buffer_50p from its specification and build the chosen sizing's netlist and
 make size SPEC=specs/buffer_50p.toml
 ```
 
-It runs `tahsize size` with small counts, a population of 4, one generation and one finalist, and writes build/size/buffer_50p/. It took XX on 8 cores. The committed run in designs/buffer_50p/sized/ used a population of 8, 3 generations and 4 finalists, `make size SIZE_COUNTS="--seed 1 --population 8 --generations 3 --finalists 4 -j 8"`, and took XX. To build and sign off the committed sizing, run `make views signoff`.
+It runs `tahsize size` with small counts, a population of 4, one generation and one finalist, and writes build/size/buffer_50p/. It took XX on 8 cores. The committed run in designs/buffer_50p/sized/ used a population of 8, 3 generations and 4 finalists, `make size SIZE_COUNTS="--seed 1 --population 8 --generations 3 --finalists 4 -j 8"`, and its evaluations took 43,654 CPU-s over two runs of 37 and 59 minutes ("The optimiser", section "First run on buffer_50p"). To build and sign off the committed sizing, run `make views signoff`.
 
 Run the tests. They build every view from source, run pytest beside `signoff run` on each design, and print pytest's output and signoff/pending:
 

@@ -53,3 +53,58 @@ The folder then holds sizing.toml, the chosen sizing, record.toml, the run recor
 ## Counts and CPU time
 
 The counts are the seed, the population, the generations and the finalists, given on the command line and written into the record. One candidate at stage 2 costs about 2,000 CPU-s at eight screening corners, and one finalist about 4,500 CPU-s at stage 3, so the counts, not the time, bound a run.
+
+## First run on buffer_50p
+
+We ran `tahsize size specs/buffer_50p.toml --seed 1 --population 12 --generations 3 --finalists 4 -j 8` on 8 cores. designs/buffer_50p/sized/ holds its chosen sizing, record, front, finalists, screen comparison and generations. The evaluations were made in two runs and the record written from their cache.
+
+- The run at 907be34, with a population of 8, stopped by us after 10 minutes. 23 of its first 24 candidates failed the screen, 19 of them on area, and its finalists were taken from the last population whether stage 2 had simulated them or not. We then took the finalists from stage 2 only and narrowed the bounds to the area limit's room.
+- The run at e627da0 ended after 37 minutes and 16,040 CPU-s with no finalist. Its screen constraint was 1 plus the excess, below a simulated candidate's sum of misses, so NSGA-II kept the screened-out candidates and dropped the simulated ones. The screen constraint is 1,000 since 8b45319.
+- The run at 8b45319 resumed from that cache, with its first generation unchanged, and took 59 minutes and 27,272 CPU-s. Its stage 3 reduced the crossings with the corners and failed, which e4e7236 mended. The rewrite from the cache at e4e7236 ran the second seed set of the sizing that the mended stage 3 chose, 391 CPU-s, and those at a9ddc2e, 65e9fc7 and 7cdfc65 only wrote the files, with the record's quoted keys and the front's margins mended.
+
+| stage | candidates | CPU |
+|---|---|---|
+| 1, equations at 15 corners | 60, of which 44 rejected | 1,674 s |
+| 2, templates at 8 screening corners | 16, of which 5 stopped on a step that never reached its level | 29,321 s |
+| 3, templates at 15 corners and 6 crossings | 4 | 11,805 s |
+| second seed set, 15 corners | 1, and 1 more before the reduction was mended | 391 s and 463 s |
+
+The screen rejected 24 candidates on the upper loads' room, 19 on phase margin, 16 on area, 5 on rising slew and 1 on the holding ratio, several on more than one. The committed sizing itself fails it on the loads' room, 39 mV short of 4 Ut at fs_85, the pending row tahsize:circuit:upper_load_room. The start point, with the followers' fingers doubled and the sinks at 20 um, passes.
+
+No finalist meets every row. The chosen sizing is the start point with MN at 15 fingers and the upper comparators' holding devices at 3 fingers. Its worst rows at stage 3, with the wiring allowance, are these.
+
+| row | worst | corner | limit | normalised margin |
+|---|---|---|---|---|
+| slew_small_rise | 0.111 V/us | ss_m40 | 2 | -0.944 |
+| slew_small_fall | 0.165 V/us | ss_85 | 2 | -0.917 |
+| offset_low_every_corner | -12.47 mV | ff_27 | -10 | -0.247 |
+| offset_high_every_corner | 10.90 mV | ss_m40 | 10 | -0.090 |
+| slew_fall | 1.668 V/us | sf_m40 | 2 | -0.166 |
+| phase_margin | 41.42 deg | sf_m40 | 45 | -0.080 |
+| class_ab, rising path's share | 2.59 % | ff_85 | 1 | -1.585 |
+| upper_load_room | -1.7 mV | fs_85 | 0 | -0.017 |
+| crossing phase margin | 36.95 deg | ss_m40_1v62 | 45 | -0.179 |
+| crossing hold ripple | 0.126 mV | sf_m40_1v62 | 1 | +0.874 |
+| iq | 7.62 uA | fs_m40 | 10 | +0.238 |
+| area | 8,716 um2 | | 10000 | +0.128 |
+
+On the second seed set the offset's low end reads -12.22 mV at ff_27 and its high end 10.09 mV at ss_m40. The other three finalists miss the same rows, and one of them also falls into a limit cycle of 284 mV at the low supply. The phase margins read about 1.5 deg low with the allowance, against 45.67 deg on the extracted hand sizing at sf_m40 where the allowance gave 44.27 deg ("Batch simulation and replay").
+
+The small steps stay ten times too slow in every candidate. None of the variables reaches their cause, which the next issue looks for in the extracted netlist. The offset does not fall below 3.4 mV of sigma at 0.2 V, since the lower mirrors' fingers cost more area in their shared row than the limit leaves.
+
+## The screen against the templates
+
+Eleven candidates ran through both the equations and stage 2. For each screened figure we compare the equations' worst over the 15 corners with the templates' worst over the 8 screening corners (designs/buffer_50p/sized/screen.csv).
+
+| figure | equations over templates |
+|---|---|
+| supply current at rest | 0.84 to 0.98 times |
+| rising slew | 0.95 to 1.71 times |
+| falling slew | 1.14 to 8.6 times |
+| phase margin | 5.0 to 24.7 deg above |
+| single-pair follower error | 1.09 to 1.19 times |
+| room of the upper loads | 6.5 to 7.1 mV above |
+| rising path's share | 0.07 to 0.18 times |
+| offset sigma | 0.88 to 1.20 times |
+
+The equations lean optimistic on every figure but the follower error and the offset sigma, where they stay within the screen's errors. So in these candidates the screen's rejections on slew, phase margin, the rising path and the supply current can only have removed sizings that the templates would also fail. The phase margin's error of 24.7 deg, the falling slew's 8.6 times and the rising path's 14 times lie past the errors that the screen takes, in the direction that lets more candidates through to stage 2.
