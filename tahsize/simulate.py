@@ -153,10 +153,6 @@ def device_vectors(sizing, names=TAILS):
     return found
 
 
-def tail_vectors(sizing):
-    return device_vectors(sizing, TAILS)
-
-
 def wiring_nodes(allowance):
     """Each net's node in a deck whose block is X1, a port by its own name outside the block."""
     return [(net, net.lower() if net in sizings.PORTS else f"x1.{net.lower()}", farads)
@@ -188,7 +184,7 @@ def render(job, sizing, corner, allowance=None, wiring_source="", kit=None):
         "open_file": "cell_open.spice",
         "wiring": wiring_nodes(allowance or {}),
         "wiring_source": wiring_source,
-        **tail_vectors(sizing),
+        **device_vectors(sizing, TAILS),
     }
     if job.template == "rest":
         context.update(device_vectors(sizing, REST_DEVICES), thermal_v=equations.thermal_voltage(corner.temp))
