@@ -196,15 +196,7 @@ def parse(text, seeds=SEEDS):
             raise RegressionError(f"line {number}: seed {seed} is not one of the run's seeds")
         if seed in found:
             raise RegressionError(f"line {number}: seed {seed} printed twice")
-        values = []
-        for field, value_text in zip(FIELDS, value_texts):
-            try:
-                value = float(value_text)
-            except ValueError:
-                raise RegressionError(f"seed {seed}: {field} {value_text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise RegressionError(f"seed {seed}: {field} {value_text!r} is not finite")
-            values.append(value)
+        values = [finite(field, text, f"seed {seed}: ") for field, text in zip(FIELDS, value_texts)]
         found[seed] = checked(Sample(seed, *values))
     missing = [seed for seed in seeds if seed not in found]
     if missing:
@@ -213,6 +205,16 @@ def parse(text, seeds=SEEDS):
     samples = [found[seed] for seed in seeds]
     distinct(samples)
     return samples
+
+
+def finite(field, text, where=""):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RegressionError(f"{where}{field} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise RegressionError(f"{where}{field} {text!r} is not finite")
+    return value
 
 
 def checked(sample):
@@ -250,16 +252,7 @@ def parse_inject(text):
             raise RegressionError(f"line {number}: unparsed line {line.strip()!r}")
         if found is not None:
             raise RegressionError(f"line {number}: {INJECT_TAG} printed twice")
-        values = []
-        for field, value_text in zip(Injection._fields, match.groups()):
-            try:
-                value = float(value_text)
-            except ValueError:
-                raise RegressionError(f"{field} {value_text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise RegressionError(f"{field} {value_text!r} is not finite")
-            values.append(value)
-        found = Injection(*values)
+        found = Injection(*(finite(field, text) for field, text in zip(Injection._fields, match.groups())))
     if found is None:
         raise RegressionError(f"no line {INJECT_TAG}")
     return found

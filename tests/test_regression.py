@@ -136,8 +136,8 @@ def test_run_fails_without_the_kit(tmp_path, monkeypatch):
         regression.run(ROOT, tmp_path / "run")
 
 
-def copied_root(tmp_path):
-    for name in (regression.DECK, regression.SIZING):
+def copied_root(tmp_path, names=(regression.DECK, regression.SIZING)):
+    for name in names:
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
     return tmp_path
@@ -356,10 +356,7 @@ def test_broken_inject_log_fails(text, message):
 
 
 def inject_root(tmp_path):
-    for name in (regression.INJECT_DECK, regression.NETLIST):
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, tmp_path / name)
-    return tmp_path
+    return copied_root(tmp_path, (regression.INJECT_DECK, regression.NETLIST))
 
 
 def test_inject_deck_needs_node_b_and_every_placeholder(tmp_path):
