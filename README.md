@@ -12,7 +12,7 @@ Size buffer_50p from its specification and build the chosen sizing's netlist and
 make size SPEC=specs/buffer_50p.toml
 ```
 
-It runs `tahsize size` with small counts, a population of 4, one generation and one finalist, and writes build/size/buffer_50p/. It took XX on 8 cores. The committed run in designs/buffer_50p/sized/ used a population of 8, 3 generations and 4 finalists, `make size SIZE_COUNTS="--seed 1 --population 8 --generations 3 --finalists 4 -j 8"`, and its evaluations took 43,654 CPU-s over two runs of 37 and 59 minutes ("The optimiser", section "First run on buffer_50p"). To build and sign off the committed sizing, run `make views signoff`.
+It runs `tahsize size` with small counts, a population of 4, one generation and one finalist, and writes build/size/buffer_50p/. On a fresh clone of c8a22e9 with an empty HOME it took 11 min 14 s and 4,736 CPU-s on 8 cores, the Python packages' install included. The committed run in designs/buffer_50p/sized/ used a population of 8, 3 generations and 4 finalists, `make size SIZE_COUNTS="--seed 1 --population 8 --generations 3 --finalists 4 -j 8"`, and its evaluations took 43,654 CPU-s over two runs of 37 and 59 minutes ("The optimiser", section "First run on buffer_50p"). To build and sign off the committed sizing, run `make views signoff`.
 
 Run the tests. They build every view from source, run pytest beside `signoff run` on each design, and print pytest's output and signoff/pending:
 
@@ -85,7 +85,7 @@ The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing 
 
 ## CPU time
 
-All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 cores (the design review's corrections after the crossing study). Each figure below is user plus system time from /usr/bin/time, on a clean clone of 4d6f098 on a machine with 8 cores that ran nothing else. The rows of the replay, simulate and wiring tests and of the whole `.ci/run` come from a clean clone of c2c9a80 on the same machine.
+All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 cores (the design review's corrections after the crossing study). Each figure below is user plus system time from /usr/bin/time, on a clean clone of 4d6f098 on a machine with 8 cores that ran nothing else. The rows of the replay, simulate and wiring tests and of the whole `.ci/run` come from a clean clone of c2c9a80 on the same machine, and those of the stage templates, simulate, optimise and regression tests and of `make size` from the working tree at 563bba9.
 
 - The whole `.ci/run` ran with an empty HOME under `taskset -c 0,1`, so on 2 cores. It counts apt, the Python packages, the views, pytest, every check of `signoff run` and the fault entry's rerun.
 - A bench is `signoff sim signoff/buffer_50p.toml BENCH -j 1`, which runs every corner and sample of its rows and extracts the layout once. The twelve benches ran four at a time on 4 cores.
@@ -115,7 +115,10 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 | tests/test_slewgain.py | 1 | 22.9 s |
 | tests/test_loopgain.py | 1 | 14.9 s |
 | tests/test_drawing.py | 1 | 5.2 s |
-| tests/test_simulate.py | 1 | 5.0 s |
+| tests/test_stage_templates.py | 1 | 27.0 s |
+| tests/test_simulate.py | 1 | 5.1 s |
+| tests/test_optimise.py | 1 | 3.9 s |
+| tests/test_regression.py | 1 | 0.9 s |
 | tests/test_devices.py | 1 | 4.5 s |
 | tests/test_netlist.py | 1 | 4.1 s |
 | tests/test_placement.py | 1 | 0.9 s |
@@ -130,10 +133,11 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 | tests/test_corners.py | 1 | 0.4 s |
 | tests/test_wiring.py | 1 | 0.3 s |
 | tests/test_extraction.py | 1 | 0.2 s |
-| all tests, one file at a time | 24 files, 754 tests | 1,294 s |
+| all tests, one file at a time | 27 files, 921 tests | 1,326 s |
 | `.ci/run`, whole, on 2 cores | | 5,948 s, 99.1 min |
 | `.ci/run`, wall time on 2 cores | | 50 min 30 s |
 | `tahsize evaluate buffer_50p -j 8` at d2522e9, outside CI | 225 | 2,430 s |
+| `make size SPEC=specs/buffer_50p.toml` on 8 cores, outside CI | 439, and 4 equation screens | 4,736 s |
 | `.ci/run`, wall time on 8 cores, on a clean clone of 83586be | | 7 min 59 s, 3,538 CPU-s |
 
 The whole run meets the budget with 11 CPU-minutes and 4.5 minutes of wall time to spare. Its parts measured alone, the twelve benches, the tests one file at a time and the faults check's 139 s of wall time, add up to about 4,300 s, and the whole run on 2 cores took 5,948 s. At 4d6f098, before the replay, it took 3,460 s and 29 min 11 s. The replay test re-evaluates the sizing at three corners, runs the templates without the allowance and the schematic benches there, and takes 915 s of it. The plan leaves each buffer's `signoff run` about 28 CPU-minutes, and buffer_50p's twelve benches alone take 47.8, as the row tahsize:budget:buffer_cpu in signoff/pending records. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
