@@ -747,16 +747,16 @@ class Run:
     def stage1(self, vectors):
         """The equations' screen of each vector, from the cache where it was made before."""
         found = {}
-        todo = []
+        unscreened = {}
         for vector in vectors:
             key = key_of(self.variables, vector)
             entry = self.cache.get("stage1", key)
-            if entry is None and key not in [k for k, _ in todo]:
-                todo.append((key, vector))
-            elif entry is not None:
+            if entry is not None:
                 found[key] = entry
-        if todo:
-            candidates = [(key, decode(self.variables, self.base, vector)) for key, vector in todo]
+            else:
+                unscreened.setdefault(key, vector)
+        if unscreened:
+            candidates = [(key, decode(self.variables, self.base, vector)) for key, vector in unscreened.items()]
             with ProcessPoolExecutor(self.batch.workers) as pool:
                 futures = [(key, candidate, pool.submit(equations_task, self.root, self.corner_names, candidate,
                                                         self.target, self.slopes))

@@ -299,15 +299,20 @@ def table_text(samples, result, command=COMMAND):
     return "\n".join(lines) + "\n"
 
 
-def read(path, seeds=SEEDS):
-    """The samples and the fit of a written table."""
+def _column(path):
+    """The figures of a written table's one corner."""
     try:
         figures = simulate.read_figures(path)
     except simulate.SimulationError as error:
         raise RegressionError(str(error)) from None
     if CORNER not in figures:
         raise RegressionError(f"{path}: no column {CORNER}")
-    found = figures[CORNER]
+    return figures[CORNER]
+
+
+def read(path, seeds=SEEDS):
+    """The samples and the fit of a written table."""
+    found = _column(path)
     wanted = [*Fit._fields, *(f"{field}_seed_{seed}" for seed in seeds for field in FIELDS)]
     missing = [name for name in wanted if name not in found]
     extra = [name for name in found if name not in wanted]
@@ -329,13 +334,7 @@ def inject_table_text(found, cpu_s, head, changed):
 
 def read_inject(path):
     """The figures of a written injection table."""
-    try:
-        figures = simulate.read_figures(path)
-    except simulate.SimulationError as error:
-        raise RegressionError(str(error)) from None
-    if CORNER not in figures:
-        raise RegressionError(f"{path}: no column {CORNER}")
-    found = figures[CORNER]
+    found = _column(path)
     missing = [name for name in Injection._fields if name not in found]
     extra = [name for name in found if name not in Injection._fields]
     if missing or extra:
