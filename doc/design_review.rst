@@ -283,8 +283,10 @@ Two runs recur in the table.
        of buffer_50p, its only design so far, took 99.1 CPU-minutes and
        50 min 30 s of wall time on 2 cores of an idle machine, on a clean
        clone of c2c9a80 with the replay test, where a clean clone of 4d6f098
-       took 57.7 CPU-minutes. Its twelve benches took 47.8 CPU-minutes and
-       the replay test 15.3. Three designs at that rate would not fit,
+       took 57.7 CPU-minutes, and 81.0 CPU-minutes and 41 min 24 s on a
+       clean clone of 1ed5acd with the optimiser's tests. Its twelve
+       benches took 47.8 CPU-minutes and the replay test 15.3. Three
+       designs at that rate would not fit,
        pending tahsize:budget:buffer_cpu.
        The README's table gives each bench.
 
