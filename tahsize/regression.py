@@ -178,16 +178,8 @@ def _ngspice(folder, deck, spiceinit):
 # READING THE LOG
 def parse(text, seeds=SEEDS):
     """One sample a seed from the deck's log, each value a finite number, and no ngspice error."""
-    failed = simulate.failure_line(text)
-    if failed:
-        raise RegressionError(f"ngspice: {failed}")
     found = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if TAG not in line:
-            continue
-        match = SAMPLE.match(line.strip())
-        if not match:
-            raise RegressionError(f"line {number}: unparsed line {line.strip()!r}")
+    for number, match in tagged_lines(text, TAG, SAMPLE):
         seed_text, *value_texts = match.groups()
         if not seed_text.isdigit():
             raise RegressionError(f"line {number}: seed {seed_text!r} is not a whole number")
@@ -205,6 +197,20 @@ def parse(text, seeds=SEEDS):
     samples = [found[seed] for seed in seeds]
     distinct(samples)
     return samples
+
+
+def tagged_lines(text, tag, pattern):
+    """Each line of a log that carries the tag, matched whole, after a check for ngspice's failure lines."""
+    failed = simulate.failure_line(text)
+    if failed:
+        raise RegressionError(f"ngspice: {failed}")
+    for number, line in enumerate(text.splitlines(), start=1):
+        if tag not in line:
+            continue
+        match = pattern.match(line.strip())
+        if not match:
+            raise RegressionError(f"line {number}: unparsed line {line.strip()!r}")
+        yield number, match
 
 
 def finite(field, text, where=""):
@@ -240,16 +246,8 @@ def distinct(samples):
 
 def parse_inject(text):
     """The one line of the injection deck's log, each value a finite number, and no ngspice error."""
-    failed = simulate.failure_line(text)
-    if failed:
-        raise RegressionError(f"ngspice: {failed}")
     found = None
-    for number, line in enumerate(text.splitlines(), start=1):
-        if INJECT_TAG not in line:
-            continue
-        match = INJECT_LINE.match(line.strip())
-        if not match:
-            raise RegressionError(f"line {number}: unparsed line {line.strip()!r}")
+    for number, match in tagged_lines(text, INJECT_TAG, INJECT_LINE):
         if found is not None:
             raise RegressionError(f"line {number}: {INJECT_TAG} printed twice")
         found = Injection(*(finite(field, text) for field, text in zip(Injection._fields, match.groups())))

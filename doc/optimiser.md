@@ -34,7 +34,7 @@ There are three objectives, each minimised: the area of the placement's bounding
 | area, at most 10000 um2 | the placement's bounding box | 10000 um2 |
 | screen, 1,000 times 1 plus the equations' excess for a candidate that stage 1 rejects, and 1,000 for one whose runs failed at stage 2 | stage 1 and 2 | |
 
-A miss enters pymoo as log(1 + miss) of the normalised margin, so that a limit cycle of 400 mV against the hold row's 1 mV does not hide every other row. The screen's constraint of 1,000 lies above any simulated candidate's sum of such misses, so that pymoo ranks every simulated candidate above every one that was not simulated. The rows that name their own conditions (iq_bias_range) and those that no template serves (range, settling, slew gain, psrr, powerup) are not constraints, and the run record says so through the constraint list.
+A miss enters pymoo as log(1 + miss) of the normalised margin, so that a limit cycle of 530 mV against the hold row's 1 mV, as the start point showed at fs_85 in the first run below, does not hide every other row. The screen's constraint of 1,000 lies above any simulated candidate's sum of such misses, so that pymoo ranks every simulated candidate above every one that was not simulated. The rows that name their own conditions (iq_bias_range) and those that no template serves (range, settling, slew gain, psrr, powerup) are not constraints, and the run record says so through the constraint list.
 
 ## Stages
 
@@ -42,7 +42,7 @@ A miss enters pymoo as log(1 + miss) of the normalised margin, so that a limit c
 2. The templates simulate the survivors at the screening corners, the corners of each row's worst in the last evaluation record (designs/NAME/evaluation.toml), and tt_27. Each runs the evaluation's templates, the rest template and the hold template there, with the mismatch rows on seeds 1 to 40 and the wiring allowance of designs/NAME/wiring.csv.
 3. The finalists, feasible members of the last population first and then the least violating, run at all 15 corners and at six crossings: ss, sf and tt at -40 C and the supply's low end (hold and loop gain), and ss and sf at -40 C and ff at 85 C with the resistor and capacitor sections low (loop gain). The chosen sizing is the finalist that meets every row with the largest least margin, or the one that misses least where none meets them all. It then runs the mismatch rows on the disjoint seeds 41 to 80 at every corner.
 
-The low passive corners use a model library that tahsize writes into the run's folder from the kit's own section, with the resistor and capacitor parameter files and the rescap models at their low ends. In a check on the hand sizing with the allowance at 0.65 V, the phase margin at sf_m40 fell from 44.27 deg to 40.59 deg with the passives low, where the crossing study's extracted runs fell from 45.67 to 42.22 deg.
+The low passive corners use a model library that tahsize writes into the run's folder from the kit's own section, with the resistor and capacitor parameter files and the rescap models at their low ends. In a check of the loop gain template on the hand sizing with the allowance at 0.65 V, run once through the stage's batch runner on the working tree over 62b4d09, the phase margin at sf_m40 fell from 44.27 deg to 40.59 deg with the passives low. On the extracted netlist the whole run of `.ci/run` at c938ba6 gave 45.67 deg at sf_m40, and `make crossings` at 4406903 gave 42.22 deg with the passives low.
 
 ## Run folder and resuming
 
@@ -52,7 +52,7 @@ The folder then holds sizing.toml, the chosen sizing, record.toml, the run recor
 
 ## Counts and CPU time
 
-The counts are the seed, the population, the generations and the finalists, given on the command line and written into the record. One candidate at stage 2 costs about 2,000 CPU-s at eight screening corners, and one finalist about 4,500 CPU-s at stage 3, so the counts, not the time, bound a run.
+The counts are the seed, the population, the generations and the finalists, given on the command line and written into the record. In the first run below a candidate at stage 2 took 1,833 CPU-s on average at eight screening corners, and a finalist 2,951 CPU-s at stage 3. The counts, not the time, bound a run.
 
 ## First run on buffer_50p
 
