@@ -2,14 +2,16 @@
 * The block's VDD and VSS pins have their own sources. IBN hangs from a separate supply and
 * IBP sinks to ground, so the pins carry the block's own currents and the load's only through MP or MN.
 * The top of the step sits 0.2 V below VDD, 1.6 V at 1.8 V, so that it follows the supply at the crossings.
+* ibscale scales IBN and IBP to the bias that the specification gives at a corner's temperature.
 .param low=0.2 high={vdd-0.2}
+.param ibscale=1
 .csparam low={low} high={high}
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VBIAS bias 0 {vdd}
 VIN in 0 PWL(0 {low} 20u {low} 20.01u {high} 50u {high} 50.01u {low} 80u {low} 80.01u 0.7 110u 0.7)
-IBN bias ibn 0.5u
-IBP ibp 0 0.5u
+IBN bias ibn {0.5u*ibscale}
+IBP ibp 0 {0.5u*ibscale}
 X1 vdd vss in out ibn ibp buffer_50p
 VLOAD out load 0
 CL load 0 {cload}

@@ -59,6 +59,8 @@ class Row:
     kind: str
     line: Line = None
     values: int = 0
+    scales: tuple = ()
+    corners: tuple = ()
 
 
 # FILES
@@ -109,9 +111,8 @@ def configuration(root, design):
     rows = []
     for source in included:
         for entry in _toml(root / source).get("spec", []):
-            rows.append(Row(entry["name"], entry.get("about") or entry["name"],
-                            "stretch" if entry.get("stretch") else "binding"))
-    rows += [Row(entry["name"], entry.get("about") or entry["name"], "project") for entry in own.get("spec", [])]
+            rows.append(_row(entry, "stretch" if entry.get("stretch") else "binding", root / source, root))
+    rows += [_row(entry, "project", path, root) for entry in own.get("spec", [])]
     order = {"binding": 0, "stretch": 1, "project": 2}
     rows.sort(key=lambda row: order[row.kind])
     cells = [cell for cell in own.get("cell", []) if cell.get("name") == design]
@@ -121,6 +122,16 @@ def configuration(root, design):
     if twice := sorted({label for label in labels if labels.count(label) > 1}):
         raise DatasheetError(f"{_shown(path, root)}: two rows have the words {twice[0]!r}, so table.md cannot tell them apart")
     return path, own.get("name", design), rows, cells[0]["ports"].split()
+
+
+def _row(entry, kind, path, root):
+    """A row of a configuration, with the bias scales and corners that it names."""
+    scales = entry.get("at", {}).get("ibscale")
+    scales = () if scales is None else tuple(scales) if isinstance(scales, list) else (scales,)
+    for scale in scales:
+        if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not 0 < scale < 10:
+            raise DatasheetError(f"{_shown(path, root)}: row {entry['name']} scales the bias by {scale!r}, not a positive number")
+    return Row(entry["name"], entry.get("about") or entry["name"], kind, scales=scales, corners=tuple(entry.get("corners", ())))
 
 
 # SPEC TABLE
@@ -445,6 +456,25 @@ def render(design, run, config_path, report, target, ports, rows, reasons, open_
         f"- The bias currents are {target.ibn_ua:g} uA on IBN and {target.ibp_ua:g} uA on IBP, and may drift "
         f"from {target.bias_scale_min:g} to {target.bias_scale_max:g} times these values.",
         f"- The specification is {target.path.as_posix()}.",
+        "",
+        "## Bias of the rows",
+        "",
+    ]
+    scaled = [(scale, row) for row in rows for scale in row.scales]
+    if scaled:
+        lines += [
+            f"The benches feed IBN with {target.ibn_ua:g} uA and IBP with {target.ibp_ua:g} uA, the specification's "
+            "bias, in every row but those below. Each of these scales both currents by ibscale at the corners that it names.",
+            "",
+            "| ibscale | IBN | IBP | row | corners |",
+            "|---|---|---|---|---|",
+        ]
+        lines += [f"| {scale:g} | {target.ibn_ua * scale:.4g} uA | {target.ibp_ua * scale:.4g} uA | {row.name} "
+                  f"| {', '.join(row.corners) if row.corners else 'every corner'} |" for scale, row in scaled]
+    else:
+        lines.append(f"The benches feed IBN with {target.ibn_ua:g} uA and IBP with {target.ibp_ua:g} uA, the "
+                     "specification's bias, in every row.")
+    lines += [
         "",
         "## Ports",
         "",

@@ -19,11 +19,11 @@ TYPICAL = "tt_27"
 # steps start from rest, as the benches do, and the loop gain is held at the row's levels.
 LEVELS = ("0.2", "0.65", "0.7", "1.0", "1.6")
 DETERMINISTIC = (
-    ("step@start=rest:slew_rise", "step", "slew_rise", ""),
-    ("step@start=rest:slew_fall", "step", "slew_fall", ""),
-    ("step@start=rest:boost_rise", "step", "boost_rise", ""),
-    ("step@start=rest:boost_fall", "step", "boost_fall", ""),
-    ("step@start=rest:final_error_mv", "step", "final_error_mv", ""),
+    ("step@start=rest:slew_rise", "step", "slew_rise", "ibscale=1.0"),
+    ("step@start=rest:slew_fall", "step", "slew_fall", "ibscale=1.0"),
+    ("step@start=rest:boost_rise", "step", "boost_rise", "ibscale=1.0"),
+    ("step@start=rest:boost_fall", "step", "boost_fall", "ibscale=1.0"),
+    ("step@start=rest:final_error_mv", "step", "final_error_mv", "ibscale=1.0"),
     ("smallstep@start=rest:slew_rise", "smallstep", "slew_rise", ""),
     ("smallstep@start=rest:slew_fall", "smallstep", "slew_fall", ""),
     *((f"loopgain@vin={float(level):g}:pm_deg", "loopgain", "pm_deg", f"vin={level}") for level in LEVELS),
@@ -35,8 +35,10 @@ DETERMINISTIC = (
 )
 # The benches that the schematic leg runs, with the settings of each. The offset and quiescent
 # benches run without mismatch, since the mismatch bench draws the samples at every corner.
+# The step and quiescent benches run at the nominal bias only, since --corner would otherwise run
+# the rows of both ends of the bias range at every replayed corner.
 SCHEMATIC_BENCHES = {
-    "step": [],
+    "step": ["--at", "ibscale=1"],
     "smallstep": [],
     "loopgain": [],
     "quiescent": ["--samples", "0", "--at", "ibscale=1"],

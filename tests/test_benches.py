@@ -58,6 +58,45 @@ def test_benches_instantiate_the_cell_with_its_ports():
         assert len(lines[0]) == 1 + len(sizing.PORTS) + 1, bench
 
 
+# BIAS OF EVERY BENCH
+# The datasheet says that the benches feed the specification's bias, scaled only by ibscale.
+BIAS_SOURCE = re.compile(r"^(IB[NP])\w*\s+\S+\s+\S+\s+(?:(\d*\.?\d+)u|\{(\d*\.?\d+)u\*ibscale\})$")
+
+
+def bias_sources(text):
+    """The current of each IBN and IBP source of a deck in uA, by pin, and whether ibscale scales it."""
+    found = {"IBN": [], "IBP": []}
+    for line in text.splitlines():
+        if not line.upper().startswith("IB"):
+            continue
+        matched = BIAS_SOURCE.match(line.strip())
+        assert matched, f"cannot read the bias source '{line}'"
+        found[matched.group(1)].append((float(matched.group(2) or matched.group(3)), matched.group(3) is not None))
+    return found
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_benches_feed_the_specification_s_bias(bench):
+    target = spec.load(ROOT / "specs/buffer_50p.toml")
+    text = (ROOT / bench).read_text()
+    found = bias_sources(text)
+    assert found["IBN"] and found["IBP"], bench
+    assert {value for value, _ in found["IBN"]} == {target.ibn_ua}, bench
+    assert {value for value, _ in found["IBP"]} == {target.ibp_ua}, bench
+    if any(scaled for sources in found.values() for _, scaled in sources):
+        assert ".param ibscale=1\n" in text, bench
+
+
+@pytest.mark.parametrize("line", ["IBN vdd ibn 0.5", "IBN vdd ibn {0.5u*scale}", "IBP ibp 0 0.5m"])
+def test_an_unread_bias_source_fails(line):
+    with pytest.raises(AssertionError, match="cannot read the bias source"):
+        bias_sources(line + "\n")
+
+
+def test_a_bias_other_than_the_specification_s_is_seen():
+    assert bias_sources("IBN vdd ibn 0.4u\nIBP ibp 0 {0.5u*ibscale}\n") == {"IBN": [(0.4, False)], "IBP": [(0.5, True)]}
+
+
 def test_command_benches_run_their_script_on_the_cell():
     # Each command bench edits or redraws the extracted cell in its script, beside a deck of its name.
     configuration = tomllib.loads((ROOT / CONFIG).read_text())

@@ -257,6 +257,41 @@ def test_every_row_once_binding_then_stretch_then_project(tmp_path):
     assert results.index("### Binding rows") < results.index("### Stretch rows") < results.index("### Project rows")
 
 
+# BIAS OF THE ROWS
+def bias_table(text):
+    section = text.split("## Bias of the rows")[1].split("## Ports")[0]
+    return [line for line in section.splitlines() if line.startswith("| ") and not line.startswith("| ibscale |")]
+
+
+def test_rows_at_both_ends_of_the_bias_range_give_their_currents(tmp_path):
+    text = text_of(project(tmp_path))
+    assert "The benches feed IBN with 0.5 uA and IBP with 0.5 uA, the specification's bias, in every row but those below." in text
+    assert bias_table(text) == ["| 0.78 | 0.39 uA | 0.39 uA | iq_bias_range | every corner |",
+                                "| 1.19 | 0.595 uA | 0.595 uA | iq_bias_range | every corner |"]
+
+
+def test_a_row_of_one_scale_names_its_corners(tmp_path):
+    root = project(tmp_path)
+    replace_line(root / "signoff/buffer_50p.toml", "at = {ibscale", 'at = {ibscale = 0.78}\ncorners = ["tt_m40", "ss_m40"]\n')
+    assert bias_table(text_of(root)) == ["| 0.78 | 0.39 uA | 0.39 uA | iq_bias_range | tt_m40, ss_m40 |"]
+
+
+def test_no_scaled_row_leaves_every_row_at_the_specification_s_bias(tmp_path):
+    root = project(tmp_path)
+    drop_lines(root / "signoff/buffer_50p.toml", "at = {ibscale")
+    text = text_of(root)
+    assert "in every row.\n" in text
+    assert bias_table(text) == []
+
+
+@pytest.mark.parametrize("value", ['"0.78"', "-0.78", "0", "true", '[0.78, "high"]'])
+def test_a_garbled_bias_scale_fails(tmp_path, value):
+    root = project(tmp_path)
+    replace_line(root / "signoff/buffer_50p.toml", "at = {ibscale", f"at = {{ibscale = {value}}}\n")
+    with pytest.raises(datasheet.DatasheetError, match="iq_bias_range scales the bias by"):
+        text_of(root)
+
+
 def test_rows_keep_the_run_s_worst_where_and_status(tmp_path):
     text = text_of(project(tmp_path))
     assert row_line(text, "iq") == "| iq | at most 10 uA | 6.3531 uA | ff_m40 | 15 | met |"

@@ -218,3 +218,29 @@ def test_signoff_bias_row_follows_specification():
     assert len(rows) == 1, "signoff/buffer_50p.toml has no single iq_bias_range row"
     loaded = spec.load(COMMITTED)
     assert rows[0]["at"]["ibscale"] == [loaded.bias_scale_min, loaded.bias_scale_max]
+
+
+# SIGNOFF ROWS OF THE STEP AT THE BIAS OF EACH TEMPERATURE
+# The bias falls to scale_min at the coldest corners and rises to scale_max at the hottest.
+def test_signoff_step_rows_follow_specification_bias_by_temperature():
+    root = COMMITTED.parent.parent
+    configuration = tomllib.loads((root / "signoff" / "buffer_50p.toml").read_text())
+    limits = tomllib.loads((root / "signoff" / "buffer_50p.limits.toml").read_text())
+    temperatures = {corner["name"]: corner["temp"] for corner in limits["corner"]}
+    coldest = sorted(name for name, temp in temperatures.items() if temp == min(temperatures.values()))
+    hottest = sorted(name for name, temp in temperatures.items() if temp == max(temperatures.values()))
+    loaded = spec.load(COMMITTED)
+    locked = {row["figure"]: row["min"] for row in limits["spec"] if row["name"] in ("slew_rise", "slew_fall")}
+    expected = {
+        "slew_rise_bias_cold": ("step.slew_rise", loaded.bias_scale_min, coldest),
+        "slew_fall_bias_cold": ("step.slew_fall", loaded.bias_scale_min, coldest),
+        "slew_rise_bias_hot": ("step.slew_rise", loaded.bias_scale_max, hottest),
+        "slew_fall_bias_hot": ("step.slew_fall", loaded.bias_scale_max, hottest),
+    }
+    rows = {row["name"]: row for row in configuration["spec"] if row["name"] in expected}
+    assert sorted(rows) == sorted(expected)
+    for name, (figure, scale, corners) in expected.items():
+        row = rows[name]
+        assert (row["figure"], row["at"], sorted(row["corners"])) == (figure, {"ibscale": scale}, corners)
+        assert row["min"] == locked[figure]
+    assert len(coldest) == 5 and len(hottest) == 5
