@@ -391,4 +391,8 @@ for the first hand sizing are in ``tests/cases/schematic/``.
      - The row iq_bias_range of the whole run covers the drift, 7.36 uA at
        worst, and ``tests/test_spec.py::test_signoff_bias_row_follows_specification``
        ties it to the specification. Resistor spread and the bias block's
-       mismatch stand in tahsize:spec:bias_range.
+       mismatch stand in tahsize:spec:bias_range. The rows
+       slew_rise_bias_cold and slew_fall_bias_cold run the full step at 0.78
+       times on the -40 C corners, and slew_rise_bias_hot and
+       slew_fall_bias_hot at 1.19 times on the 85 C corners.
+       slew_rise_bias_cold stands unmet at 1.847 V/us.

@@ -12,7 +12,7 @@ Size buffer_50p from its specification and build the chosen sizing's netlist and
 make size SPEC=specs/buffer_50p.toml
 ```
 
-It runs `tahsize size` with small counts, a population of 4, one generation and one finalist, and writes build/size/buffer_50p/. On a fresh clone of c8a22e9 with an empty HOME it took 11 min 14 s and 4,736 CPU-s on 8 cores, the Python packages' install included. The committed run in designs/buffer_50p/sized/ used a population of 8, 3 generations and 4 finalists, `make size SIZE_COUNTS="--seed 1 --population 8 --generations 3 --finalists 4 -j 8"`, and its evaluations took 43,654 CPU-s over two runs of 37 and 59 minutes ("The optimiser", section "First run on buffer_50p"). To build and sign off the committed sizing, run `make views signoff`.
+It runs `tahsize size` with small counts, a population of 4, one generation and one finalist, and writes build/size/buffer_50p/. On a fresh clone of c8a22e9 with an empty HOME it took 11 min 14 s and 4,736 CPU-s on 8 cores, the Python packages' install included. The committed run in designs/buffer_50p/sized/ used a population of 12, 3 generations and 4 finalists, `make size SIZE_COUNTS="--seed 1 --population 12 --generations 3 --finalists 4 -j 8"`, and its evaluations took 43,654 CPU-s over two runs of 37 and 59 minutes ("The optimiser", section "First run on buffer_50p"). To build and sign off the committed sizing, run `make views signoff`.
 
 Run the tests. They build every view from source, run pytest beside `signoff run` on each design, and print pytest's output and signoff/pending:
 
@@ -85,7 +85,7 @@ The subcircuit's ports are `VDD VSS IN OUT IBN IBP`. After a change to a sizing 
 
 ## CPU time
 
-All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 cores (the design review's corrections after the crossing study). Each figure below is user plus system time from /usr/bin/time, on a clean clone of 4d6f098 on a machine with 8 cores that ran nothing else. The rows of the replay, simulate and wiring tests and of the whole `.ci/run` come from a clean clone of c2c9a80 on the same machine, and those of the stage templates, simulate, optimise and regression tests and of `make size` from the working tree at 563bba9.
+All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 cores (the design review's corrections after the crossing study). Each figure below is user plus system time from /usr/bin/time, on a clean clone of 4d6f098 on a machine with 8 cores that ran nothing else. The rows of the replay, simulate and wiring tests and of the whole `.ci/run` come from a clean clone of c2c9a80 on the same machine, and those of the stage templates, simulate, optimise and regression tests and of `make size` from the working tree at 563bba9. The step bench's row comes from `signoff sim signoff/buffer_50p.toml step -j 8` on the working tree that ffbb432 committed, alone on the same machine.
 
 - The whole `.ci/run` ran with an empty HOME under `taskset -c 0,1`, so on 2 cores. It counts apt, the Python packages, the views, pytest, every check of `signoff run` and the fault entry's rerun.
 - A bench is `signoff sim signoff/buffer_50p.toml BENCH -j 1`, which runs every corner and sample of its rows and extracts the layout once. The twelve benches ran four at a time on 4 cores.
@@ -93,7 +93,7 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 
 | item | runs | CPU |
 |---|---|---|
-| step bench, steps of 5 ns | 15 | 801 s |
+| step bench, steps of 5 ns, with the rows at both ends of the bias range | 25 | 1,304 s |
 | smallstep bench, steps of 10 ns | 15 | 487 s |
 | mismatch bench | 15, 40 samples each | 466 s |
 | quiescent bench | 85 | 234 s |
@@ -105,7 +105,7 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 | range bench | 15 | 39 s |
 | powerup bench | 15 | 30 s |
 | psrr bench | 15 | 23 s |
-| all benches | 400 | 2,867 s |
+| all benches, the sum of the rows above | 410 | 3,370 s |
 | tests/test_replay.py | 1 | 915.0 s |
 | tests/test_topology_cases.py | 1 | 123.5 s |
 | tests/test_equations.py | 1 | 84.6 s |
@@ -140,7 +140,7 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 | `make size SPEC=specs/buffer_50p.toml` on 8 cores, outside CI | 439, and 4 equation screens | 4,736 s |
 | `.ci/run`, wall time on 8 cores, on a clean clone of 83586be | | 7 min 59 s, 3,538 CPU-s |
 
-The whole run on a clean clone of 1ed5acd meets the budget with 29 CPU-minutes and 13.6 minutes of wall time to spare, with 919 tests passed and the 2 listed misses of the regression over 120 seeds. On a clean clone of c2c9a80 it had taken 5,948 CPU-s and 50 min 30 s on the same kind of machine, so the two runs' difference is not all the change's. Its parts measured alone, the twelve benches, the tests one file at a time and the faults check's 139 s of wall time, add up to about 4,300 s, and the whole run on 2 cores took 5,948 s. At 4d6f098, before the replay, it took 3,460 s and 29 min 11 s. The replay test re-evaluates the sizing at three corners, runs the templates without the allowance and the schematic benches there, and takes 915 s of it. The plan leaves each buffer's `signoff run` about 28 CPU-minutes, and buffer_50p's twelve benches alone take 47.8, as the row tahsize:budget:buffer_cpu in signoff/pending records. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
+The whole run on a clean clone of 1ed5acd meets the budget with 29 CPU-minutes and 13.6 minutes of wall time to spare, with 919 tests passed and the 2 listed misses of the regression over 120 seeds. On a clean clone of c2c9a80 it had taken 5,948 CPU-s and 50 min 30 s on the same kind of machine, so the two runs' difference is not all the change's. Its parts measured alone, the twelve benches, the tests one file at a time and the faults check's 139 s of wall time, add up to about 4,300 s, and the whole run on 2 cores took 5,948 s. At 4d6f098, before the replay, it took 3,460 s and 29 min 11 s. The replay test re-evaluates the sizing at three corners, runs the templates without the allowance and the schematic benches there, and takes 915 s of it. The plan leaves each buffer's `signoff run` about 28 CPU-minutes, and buffer_50p's twelve benches alone take 56.2 by the sum above, as the row tahsize:budget:buffer_cpu in signoff/pending records. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
 
 - The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away on the extracted netlist. On the schematic at tt_27 the step template with that control read boost_fall 5.2 % low ("Batch simulation and replay", section "Templates").
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode (same note, section "The solver").

@@ -20,7 +20,7 @@ This note describes the benches of the specification, which `signoff run signoff
 | slewgain | benches/slewgain.py with benches/slewgain.sp | rise_ratio and fall_ratio, the full step's slew rates over those of the same cell without M8ar, M8af, M8br and M8bf |
 
 - The quiescent bench feeds IBN from VDD and sinks IBP to ground with ideal sources, so the supply current counts both. It takes the parameter ibscale, which the row iq_bias_range sets to the ends of the bias range.
-- The step bench steps IN from 0.2 to 1.6 V at 20 us, back at 50 us and up to 0.7 V at 80 us. The top of the step sits 0.2 V below VDD, so at the crossings of the supply range it is 1.42 V at 1.62 V and 1.78 V at 1.98 V, and the slew's 10 and 90 % levels and the settling band follow the swing. The quiescent bench's ramp ends 0.15 V below VDD in the same way. The block's VDD and VSS pins have their own sources and IBN hangs from a separate supply, so boost_rise is the peak current in the VSS pin over its rest value and boost_fall the same in the VDD pin. The load's own current passes neither pin directly. final_error_mv is the largest error at the end of the three holds.
+- The step bench steps IN from 0.2 to 1.6 V at 20 us, back at 50 us and up to 0.7 V at 80 us. The top of the step sits 0.2 V below VDD, so at the crossings of the supply range it is 1.42 V at 1.62 V and 1.78 V at 1.98 V, and the slew's 10 and 90 % levels and the settling band follow the swing. The quiescent bench's ramp ends 0.15 V below VDD in the same way. The block's VDD and VSS pins have their own sources and IBN hangs from a separate supply, so boost_rise is the peak current in the VSS pin over its rest value and boost_fall the same in the VDD pin. The load's own current passes neither pin directly. final_error_mv is the largest error at the end of the three holds. Like the quiescent bench it takes ibscale, which the rows slew_rise_bias_cold and slew_fall_bias_cold set to 0.78 at the five -40 C corners and slew_rise_bias_hot and slew_fall_bias_hot to 1.19 at the five 85 C corners, the bias that the specification gives at those temperatures.
 - The configuration adds the plan's two binding rows, boost_rise and boost_fall, each at 10 or more.
 - settle_rise and settle_fall are measures of their own, which no other line of the deck uses, and the bench lists them in `may_fail`. A step that does not settle within its hold then voids only the two settling rows, where a failed measure that other figures rest on voids the whole run of the deck (review R17). The locked rows read step.settle_rise and step.settle_fall, so settling stays in the step deck, as the corrections after the crossing study in the design review of the plan allow. tests/test_benches.py narrows the settling band of a copy of the deck to 1 nV at tt_27 on the schematic, and the slew, boost and final error rows stay met while only the settling rows go unmeasured.
 

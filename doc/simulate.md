@@ -59,7 +59,7 @@ The template figures come from `tahsize evaluate buffer_50p -j 8` at d2522e9, wh
 
 The replay test, tests/test_replay.py, runs in CI. It re-evaluates the committed sizing through the templates, the reader and the corner reduction at tt_27 and at the two other corners where the record's full step has the largest ratio of rising to falling slew, and checks each fresh figure against the record within 0.01 %. With the committed record these corners are tt_27, fs_m40 and fs_27, where the falling slew is 1.75, 2.01 and 1.90 times the rising one. At ff_m40 it is 1.90 too, less than at fs_27 only in the fourth digit, so tests/fixtures/mismatch/statistics holds every corner. The test fails unless one replayed corner has slews that differ by more than three times the 3 % tolerance. It then compares in two legs (review R16).
 
-- Without the allowance, the step, smallstep and loop gain templates starting at rest are held to the hand-written benches run on the schematic by `signoff sim --schematic` at the same corners, within 3 %, or 0.5 mV for a figure in mV. The operating-point templates carry no allowance, and their figures are held to the quiescent, follower and offset benches in the same way, the offset bench without mismatch.
+- Without the allowance, the step, smallstep and loop gain templates starting at rest are held to the hand-written benches run on the schematic by `signoff sim --schematic` at the same corners, within 3 %, or 0.5 mV for a figure in mV. The operating-point templates carry no allowance, and their figures are held to the quiescent, follower and offset benches in the same way, the offset bench without mismatch. The step and quiescent benches run there at the nominal bias only, with `--at ibscale=1`, since `--corner` would also run the rows at both ends of the bias range.
 - With the allowance, the template figures are held to the extracted figures of the whole run in tests/fixtures/benches, within a tolerance for each figure measured once and recorded in tests/cases/replay/extracted_tolerance.toml. Each tolerance is the largest deviation at the three corners rounded up to the next 5 %. The boost of the rising edge moves most, by 30 %, and the slews of the full step by 1.5 %.
 - The samples are compared as the plan's statistics. The mean of each offset level agrees within 3 sigma / sqrt(40) plus 0.5 mV and sigma within 35 %. Against the schematic's mismatch bench the draws are the same, and at tt_27 the means and sigmas agreed within 0.007 mV. Against the extracted run's mismatch bench the same seeds draw other samples. At 0.2 V the schematic's sigma of 2.63 to 2.72 mV lies 30 to 32 % below the extracted 3.84 to 3.97 mV at the three corners, inside the 35 % but not by much. Other seeds scatter as widely. The mismatch template at tt_27 with seeds 41 to 80 gave 3.37 mV on the schematic, and 2.90 mV with build/extracted/buffer_50p.spice in place of the schematic, run by hand in a folder under build/.
 
