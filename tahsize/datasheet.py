@@ -129,7 +129,7 @@ def _row(entry, kind, path, root):
     scales = entry.get("at", {}).get("ibscale")
     scales = () if scales is None else tuple(scales) if isinstance(scales, list) else (scales,)
     for scale in scales:
-        if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not 0 < scale < 10:
+        if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not math.isfinite(scale) or scale <= 0:
             raise DatasheetError(f"{_shown(path, root)}: row {entry['name']} scales the bias by {scale!r}, not a positive number")
     return Row(entry["name"], entry.get("about") or entry["name"], kind, scales=scales, corners=tuple(entry.get("corners", ())))
 

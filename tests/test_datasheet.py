@@ -284,7 +284,13 @@ def test_no_scaled_row_leaves_every_row_at_the_specification_s_bias(tmp_path):
     assert bias_table(text) == []
 
 
-@pytest.mark.parametrize("value", ['"0.78"', "-0.78", "0", "true", '[0.78, "high"]'])
+def test_a_bias_scale_just_above_zero_is_taken(tmp_path):
+    root = project(tmp_path)
+    replace_line(root / "signoff/buffer_50p.toml", "at = {ibscale", "at = {ibscale = 0.001}\n")
+    assert bias_table(text_of(root)) == ["| 0.001 | 0.0005 uA | 0.0005 uA | iq_bias_range | every corner |"]
+
+
+@pytest.mark.parametrize("value", ['"0.78"', "-0.78", "0", "true", "inf", "nan", '[0.78, "high"]'])
 def test_a_garbled_bias_scale_fails(tmp_path, value):
     root = project(tmp_path)
     replace_line(root / "signoff/buffer_50p.toml", "at = {ibscale", f"at = {{ibscale = {value}}}\n")
