@@ -134,13 +134,13 @@ All of CI must fit in 110 CPU-minutes, so that it ends within 55 minutes on 2 co
 | tests/test_wiring.py | 1 | 0.3 s |
 | tests/test_extraction.py | 1 | 0.2 s |
 | all tests, one file at a time | 27 files, 921 tests | 1,326 s |
-| `.ci/run`, whole, on 2 cores, on a clean clone of 1ed5acd | | 4,862 s, 81.0 min |
-| `.ci/run`, wall time on 2 cores, on a clean clone of 1ed5acd | | 41 min 24 s |
+| `.ci/run`, whole, on 2 cores, on a clean clone of 7620514 | | 5,415 s, 90.3 min |
+| `.ci/run`, wall time on 2 cores, on a clean clone of 7620514 | | 45 min 58 s |
 | `tahsize evaluate buffer_50p -j 8` at d2522e9, outside CI | 225 | 2,430 s |
 | `make size SPEC=specs/buffer_50p.toml` on 8 cores, outside CI | 439, and 4 equation screens | 4,736 s |
 | `.ci/run`, wall time on 8 cores, on a clean clone of 83586be | | 7 min 59 s, 3,538 CPU-s |
 
-The whole run on a clean clone of 1ed5acd meets the budget with 29 CPU-minutes and 13.6 minutes of wall time to spare, with 919 tests passed and the 2 listed misses of the regression over 120 seeds. On a clean clone of c2c9a80 it had taken 5,948 CPU-s and 50 min 30 s on the same kind of machine, so the two runs' difference is not all the change's. Its parts measured alone, the twelve benches, the tests one file at a time and the faults check's 139 s of wall time, add up to about 4,300 s, and the whole run on 2 cores took 5,948 s. At 4d6f098, before the replay, it took 3,460 s and 29 min 11 s. The replay test re-evaluates the sizing at three corners, runs the templates without the allowance and the schematic benches there, and takes 915 s of it. The plan leaves each buffer's `signoff run` about 28 CPU-minutes, and buffer_50p's twelve benches alone take 56.2 by the sum above, as the row tahsize:budget:buffer_cpu in signoff/pending records. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
+The whole run on a clean clone of 7620514 meets the budget with 19.7 CPU-minutes and 9.0 minutes of wall time to spare, with 944 tests passed and the 2 listed misses of the regression over 120 seeds. The step bench's ten more runs at the ends of the bias range, about 500 CPU-s by the table, account for most of the rise from 4,862 s and 41 min 24 s on a clean clone of 1ed5acd. On a clean clone of c2c9a80 it had taken 5,948 CPU-s and 50 min 30 s on the same kind of machine, so the two runs' difference is not all the change's. Its parts measured alone, the twelve benches, the tests one file at a time and the faults check's 139 s of wall time, add up to about 4,300 s, and the whole run on 2 cores took 5,948 s. At 4d6f098, before the replay, it took 3,460 s and 29 min 11 s. The replay test re-evaluates the sizing at three corners, runs the templates without the allowance and the schematic benches there, and takes 915 s of it. The plan leaves each buffer's `signoff run` about 28 CPU-minutes, and buffer_50p's twelve benches alone take 56.2 by the sum above, as the row tahsize:budget:buffer_cpu in signoff/pending records. Earlier runs of the same twelve benches, five at a time on a slower machine, took 9,070 CPU-s, and the whole run 9,571 CPU-s there, so CPU time from another machine does not compare with these figures.
 
 - The step bench steps at 5 ns and the smallstep bench at 10 ns, the largest steps that read every figure within 0.5 % of steps of 5 ns ("Benches of the specification", section "Steps of the step and smallstep benches"). At 20 ns they cost about a third and a half of this. The same section gives the step deck with trtol=1 at 10 ns, at about 45 % of the cost, with boost_rise 0.9 % away on the extracted netlist. On the schematic at tt_27 the step template with that control read boost_fall 5.2 % low ("Batch simulation and replay", section "Templates").
 - The quiescent and follower benches ramp IN slowly in a transient, and the mismatch bench starts each sample from nodesets, where every point of a DC sweep fell back to gmin stepping in signoff's HSPICE mode (same note, section "The solver").

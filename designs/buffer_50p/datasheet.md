@@ -156,7 +156,7 @@ These rows of signoff/pending concern buffer_50p. Their key starts with buffer_5
 | tahsize:stretch:settle_fall | stretch row. The step bench on the extracted netlist settles the falling full step to 0.2 % in 9.9 to 21.2 us against 2 us, worst at fs_85, in the whole run of .ci/run at 4d6f098 |
 | tahsize:stretch:psrr | stretch row, measured by the psrr bench on the extracted netlist at 29.1 to 30.8 dB, no bound. A hand estimate from the output devices' transconductance and the loopgain bench's crossover gives 30.9 dB at tt_27 against the bench's 30.2 dB |
 | tahsize:wrapper:dut | tool: signoff takes no bench that reaches the cell through a wrapper. With the wrapper dut in [spice] include, signoff sim stopped with 'bench quiescent instantiates none of the cells buffer_50p', and with cell = "buffer_50p" on the bench with 'the deck of bench quiescent does not instantiate buffer_50p'. The benches instantiate buffer_50p by name, and tests/test_benches.py checks that each names the configuration's cell with its six ports (R9) |
-| tahsize:budget:buffer_cpu | the plan leaves each buffer's signoff run about 28 CPU-minutes of CI's 110, its faults and replay included. buffer_50p's twelve benches took 2,867 CPU-s, 47.8 min, on a clean clone of 4d6f098, with the step bench at 801 s, and its replay test 915 CPU-s on a clean clone of c2c9a80. With the rows at both ends of the bias range the step bench took 1,304 CPU-s for its 25 runs on the tree of ffbb432, which brings the twelve benches to 3,370 CPU-s, 56.2 min (the README's table). The whole .ci/run took 99.1 CPU-minutes and 50 min 30 s on 2 cores on a clean clone of c2c9a80, and 81.0 CPU-minutes and 41 min 24 s on a clean clone of 1ed5acd, so buffer_20p, buffer_200p and the bias block would not fit. The plan's trtol=1 choice is measured for the step and smallstep benches only |
+| tahsize:budget:buffer_cpu | the plan leaves each buffer's signoff run about 28 CPU-minutes of CI's 110, its faults and replay included. buffer_50p's twelve benches took 2,867 CPU-s, 47.8 min, on a clean clone of 4d6f098, with the step bench at 801 s, and its replay test 915 CPU-s on a clean clone of c2c9a80. With the rows at both ends of the bias range the step bench took 1,304 CPU-s for its 25 runs on the tree of ffbb432, which brings the twelve benches to 3,370 CPU-s, 56.2 min (the README's table). The whole .ci/run took 99.1 CPU-minutes and 50 min 30 s on 2 cores on a clean clone of c2c9a80, 81.0 CPU-minutes and 41 min 24 s on a clean clone of 1ed5acd, and 90.3 CPU-minutes and 45 min 58 s on a clean clone of 7620514 with the step at both ends of the bias range, so buffer_20p, buffer_200p and the bias block would not fit. The plan's trtol=1 choice is measured for the step and smallstep benches only |
 | tahsize:spec:bias_range | the bias range of specs/buffer_50p.toml holds the PTAT drift only. Resistor spread and the mismatch between the bias block's outputs come with its sizing (second review, case 4) |
 | tahsize:circuit:class_ab | the rising path of designs/buffer_50p carries 2.73 % of MCN's rest current into B at ff_85 against the plan's 1 % (study/design/buffer_50p/results.md), a copy error of its mirrors |
 | tahsize:circuit:upper_load_room | in designs/buffer_50p A and C sit only 73.5 mV below VDD at rest at fs_85 (rest.sp, load_room_min_mv, study/design/buffer_50p/results.md), so M3a and M4a work near triode there |
