@@ -393,6 +393,6 @@ for the first hand sizing are in ``tests/cases/schematic/``.
        ties it to the specification. Resistor spread and the bias block's
        mismatch stand in tahsize:spec:bias_range. The rows
        slew_rise_bias_cold and slew_fall_bias_cold run the full step at 0.78
-       times on the -40 C corners, and slew_rise_bias_hot and
-       slew_fall_bias_hot at 1.19 times on the 85 C corners.
-       slew_rise_bias_cold stands unmet at 1.847 V/us.
+       times at -40 C, and slew_rise_bias_hot and slew_fall_bias_hot at 1.19
+       times at 85 C. The first stays unmet, 1.847 V/us in ``.ci/run`` at
+       fc448ee.
